@@ -1,0 +1,45 @@
+* dual-threshold 7T SRAM cell
+
+.subckt sram7t_cell bl blb wwl rwl vdd vss
+* read stack
+* M1 and M6 are wider than M2 so QB stays near 0.2 V while a 1 is read.
+xm1 qb q vg vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm6 vg rwl vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm2 blb rwl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* write access
+xm7 blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 bl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pull-ups
+* Lengths stay clear of 0.5 to 0.65, where the kit's ss bin of pfet_01v8_hvt at W = 0.42
+* has a negative pclm and stops the simulation.
+xm3 qb q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt sram7t_replica blb rwl vdd vss
+* read stack with Q tied high
+xm1 qb vdd vg vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm6 vg rwl vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm2 blb rwl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* write access held off
+xm7 blb vss qb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* left pull-up
+xm3 qb vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt sram7t_dummy wwl rwl vdd vss
+* wordline devices with drain and source grounded
+xm1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm6 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm2 vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pull-ups with every terminal at VDD
+xm3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

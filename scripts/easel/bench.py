@@ -1,0 +1,178 @@
+"""Whole-macro decks of the march and read benches, and the trim search that both start with."""
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+from . import ngspice, stimulus
+from .measure import MeasureError, search_result
+
+ROOT = Path(__file__).resolve().parents[2]
+PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *[f"din{bit}" for bit in range(16)], "trim0", "trim1", "trim2"]
+DOUT = [f"dout{bit}" for bit in range(16)]
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27
+SEARCH_PERIOD = 10e-9
+SEARCH_CYCLES = 90
+
+# Largest time steps: runs judged on logic levels only, and runs that time an edge
+LOGIC_STEP = "1n"
+EDGE_STEP = "50p"
+
+
+@dataclasses.dataclass
+class Setting:
+    """Where signoff put this run, and the corner it asks for."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+    corner: str
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def macro_subcircuit():
+    """The top level alone; its blocks come from the netlist that signoff gives."""
+    text = (ROOT / "macro" / "sram16x16.sp").read_text()
+    found = re.search(r"(?ims)^\.subckt sram16x16\b.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError("macro/sram16x16.sp has no .subckt sram16x16")
+    return found[0]
+
+
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def frame(setting, vdd, temp, title):
+    """Models, cells, supplies, the macro and its output loads."""
+    (setting.folder / "sram16x16_top.sp").write_text(macro_subcircuit() + "\n")
+    lines = [
+        f"* {title}",
+        f'.include "{setting.header}"',
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        ".options klu",
+        f'.include "{setting.netlist}"',
+        f'.include "{kit_cells()}"',
+        ".include sram16x16_top.sp",
+        "",
+        "* supplies: the macro apart from its drivers and loads",
+        "vmacro vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "",
+        "xdut " + " ".join(["clk", "cs", "we", "a0", "a1", "a2", "a3", *[f"din{bit}" for bit in range(16)], *DOUT,
+                            "trim0", "trim1", "trim2"]) + " vdd 0 sram16x16",
+        "",
+        "* output loads",
+    ]
+    lines += [f"xload{bit} dout{bit} 0 0 vbench vbench dout_load{bit} sky130_fd_sc_hd__buf_1" for bit in range(16)]
+    return lines
+
+
+def drivers(sources):
+    """A kit buffer between each bench source and its macro pin, always in the order of PINS_IN.
+
+    The search and the measurement are two runs of one die: with mismatch on, both must read every device in the same
+    order to draw the same sample.
+    """
+    return [f"xdrv_{pin} {sources[pin]} 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2" for pin in PINS_IN]
+
+
+def search_deck(setting):
+    """The trim search's RTL in d_cosim, driving the macro through kit buffers, at 1.8 V and 27 C."""
+    ins = ["clk", "rst_n", "start", *[f"dout{bit}" for bit in range(15, -1, -1)]]
+    outs = ["cs", "we", *[f"a{bit}" for bit in range(3, -1, -1)], *[f"din{bit}" for bit in range(15, -1, -1)],
+            *[f"trim{bit}" for bit in range(2, -1, -1)], *[f"code{bit}" for bit in range(2, -1, -1)], "done", "fail"]
+    half = SEARCH_PERIOD / 2
+    lines = frame(setting, SEARCH_VDD, SEARCH_TEMP, "trim search")
+    (setting.folder / "trim_search").unlink(missing_ok=True)
+    (setting.folder / "trim_search").symlink_to(ROOT / "build" / "trim_search")
+    lines += [
+        "",
+        "* macro clock; the controller runs on the opposite phase",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {half:.4e} 100p 100p {half - 100e-12:.4e} {SEARCH_PERIOD:.4e})",
+        f"vctl ctl_clk 0 pulse(0 {{vdd}} {SEARCH_PERIOD:.4e} 100p 100p {half - 100e-12:.4e} {SEARCH_PERIOD:.4e})",
+        f"vrst rst_n 0 pwl(0 0 {1.5 * SEARCH_PERIOD:.4e} 0 {1.5 * SEARCH_PERIOD + 1e-10:.4e} {{vdd}})",
+        f"vstart start 0 pwl(0 0 {2.5 * SEARCH_PERIOD:.4e} 0 {2.5 * SEARCH_PERIOD + 1e-10:.4e} {{vdd}})",
+        "",
+        "* controller",
+        "aadc [ctl_clk rst_n start " + " ".join(f"dout_load{bit}" for bit in range(15, -1, -1)) + "] ["
+        + " ".join(f"d_{name}" for name in ins) + "] to_logic",
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
+        "asearch [" + " ".join(f"d_{name}" for name in ins) + "] [" + " ".join(f"q_{name}" for name in outs) + "] search",
+        '.model search d_cosim simulation="ivlng" sim_args=["./trim_search"] delay=100p',
+        "adac [" + " ".join(f"q_{name}" for name in outs) + "] [" + " ".join(f"s_{name}" for name in outs) + "] to_analog",
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+    ]
+    lines += drivers({pin: "clk_src" if pin == "clk" else f"s_{pin}" for pin in PINS_IN})
+    lines += [f"rflag_{name} s_{name} 0 1meg" for name in ("code2", "code1", "code0", "done", "fail")]
+    saved = ["s_trim0", "s_trim1", "s_trim2", "s_done", "s_fail", "s_code0", "s_code1", "s_code2"]
+    lines += [
+        "",
+        ".control",
+        "save " + " ".join(f"v({name})" for name in saved),
+        "stop when v(s_done) > {}".format(SEARCH_VDD / 2),
+        f"tran {LOGIC_STEP} {SEARCH_CYCLES * SEARCH_PERIOD:.4e}",
+        "linearize",
+        "wrdata search.txt " + " ".join(f"v({name})" for name in saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def search(setting, minutes):
+    """Run the search at the corner's process, 1.8 V and 27 C; return its result."""
+    deck = setting.folder / "search.sp"
+    deck.write_text(search_deck(setting))
+    text = ngspice.run(deck, minutes)
+    ngspice.check_temperature(text, SEARCH_TEMP, deck.name)
+    table = ngspice.read_table(setting.folder / "search.txt", 8)
+    result = search_result([[row[0], *row[1:9]] for row in table], SEARCH_VDD)
+    print(f"search at {setting.corner} process, {SEARCH_VDD} V, {SEARCH_TEMP} C: tried {result['tried']}, "
+          f"returned {result['trim_code']}, fail {result['search_fail']}", flush=True)
+    return result
+
+
+def stimulus_lines(cycles, vdd, trim):
+    sources, times = stimulus.waveforms(cycles, vdd, trim)
+    lines = ["", "* stimulus"]
+    lines += [f"v_{pin} {pin}_src 0 {sources[pin]}" for pin in PINS_IN]
+    lines += drivers({pin: f"{pin}_src" for pin in PINS_IN})
+    return lines, times
+
+
+def transient(cycles, times, extra_saves, measures, step):
+    lines = ["", ".control", "save " + " ".join([*(f"v({pin})" for pin in DOUT), *extra_saves])]
+    lines.append(f"tran {step} {times.end:.4e}")
+    lines += measures
+    lines += [".endc", ".end"]
+    return lines
+
+
+def sampled_reads(found, times):
+    """The 16 dout levels of every read, from the measures named s<read>b<bit>."""
+    reads = []
+    for read, _ in enumerate(times.samples):
+        try:
+            reads.append([found[f"s{read}b{bit}"] for bit in range(16)])
+        except KeyError as missing:
+            raise MeasureError(f"the run printed no sample {missing}") from None
+    return reads
+
+
+def sample_measures(times):
+    return [f"meas tran s{read}b{bit} find v(dout{bit}) at={time:.5e}"
+            for read, (_, time) in enumerate(times.samples) for bit in range(16)]

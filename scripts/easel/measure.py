@@ -1,0 +1,112 @@
+"""Figures of the command benches, computed from what ngspice printed."""
+
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.I)
+
+
+class MeasureError(Exception):
+    """A figure that can't be computed from the run."""
+
+
+def values(text):
+    """{name in lower case: last value} of the 'name = number' lines, and the set of failed measures."""
+    found, failed = {}, set()
+    for line in text.splitlines():
+        if match := FAILED.match(line):
+            failed.add((match[1] or match[2]).lower())
+        elif match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found, failed
+
+
+def need(found, name):
+    if name not in found:
+        raise MeasureError(f"the run printed no value for {name}")
+    value = found[name]
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    return value
+
+
+def word_from_levels(levels, vdd):
+    """The 16-bit word read from 16 output voltages (bit 0 first), and the number of undecided bits."""
+    if len(levels) != 16:
+        raise MeasureError(f"a word needs 16 levels, not {len(levels)}")
+    word, undecided = 0, 0
+    for bit, level in enumerate(levels):
+        if level > 0.7 * vdd:
+            word |= 1 << bit
+        elif level >= 0.3 * vdd:
+            undecided += 1
+    return word, undecided
+
+
+def bit_errors(sampled, expected, vdd):
+    """Bits that differ from the expected words; a bit between 30% and 70% of VDD counts as wrong."""
+    if len(sampled) != len(expected):
+        raise MeasureError(f"{len(sampled)} reads were sampled for {len(expected)} expected")
+    errors = 0
+    for levels, want in zip(sampled, expected):
+        word, undecided = word_from_levels(levels, vdd)
+        errors += bin((word ^ want) & 0xFFFF).count("1")
+        for bit, level in enumerate(levels):
+            if 0.3 * vdd <= level <= 0.7 * vdd and not (word ^ want) >> bit & 1:
+                errors += 1
+    return errors
+
+
+def search_result(table, vdd):
+    """Codes tried, first passing code, returned code and fail flag from the search's sampled waveforms.
+
+    table holds rows (time, trim0, trim1, trim2, done, fail, code0, code1, code2), in volts.
+    """
+    if not table:
+        raise MeasureError("the search run wrote no waveform")
+    half = vdd / 2
+
+    def bits(row, first):
+        return sum(int(row[first + bit] > half) << bit for bit in range(3))
+
+    done_at = next((index for index, row in enumerate(table) if row[4] > half), None)
+    if done_at is None:
+        raise MeasureError("the search never raised done")
+    tried = []
+    for row in table[:done_at]:
+        code = bits(row, 1)
+        if not tried or tried[-1] != code:
+            tried.append(code)
+    last = table[-1]
+    failed = last[5] > half
+    code = bits(last, 6)
+    first = None if failed else tried[-1]
+    if not failed and code != min(first + 1, 7):
+        raise MeasureError(f"the search returned code {code} after a first pass at {first}")
+    return {"tried": tried, "first_code": first, "trim_code": code, "search_fail": int(failed)}
+
+
+def access_time(rwl_rise, dout_edges, latch_close):
+    """RWL at 50% to latched data: the later of the slowest dout edge and the closing of the output latch."""
+    if not dout_edges:
+        raise MeasureError("no dout edge was measured")
+    for name, time in [("rwl", rwl_rise), ("latch", latch_close), *dout_edges.items()]:
+        if time is None or not math.isfinite(time):
+            raise MeasureError(f"the {name} edge was not found")
+    latest = max(max(dout_edges.values()), latch_close)
+    if latest <= rwl_rise:
+        raise MeasureError("the data were latched before RWL rose")
+    return latest - rwl_rise
+
+
+def blb_difference(blb_at_sense, read_word, vdd):
+    """Smallest BLB of the columns reading 0 less the largest of those reading 1, as a fraction of VDD."""
+    if len(blb_at_sense) != 16:
+        raise MeasureError(f"16 BLB levels are needed, not {len(blb_at_sense)}")
+    zeros = [level for bit, level in enumerate(blb_at_sense) if not read_word >> bit & 1]
+    ones = [level for bit, level in enumerate(blb_at_sense) if read_word >> bit & 1]
+    if not zeros or not ones:
+        raise MeasureError("the word read needs columns reading 0 and columns reading 1")
+    return (min(zeros) - max(ones)) / vdd

@@ -1,0 +1,65 @@
+"""Running ngspice in batch mode and reading its log."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError
+
+ERROR = re.compile(r"^\s*(?!error:\s+measure)(error\b|fatal)|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open|no such command|^undefined parameter|is not a valid .* line|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I)
+
+
+class SimulationError(Exception):
+    """ngspice failed, so the run has no figures."""
+
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def run(deck, minutes):
+    """Run a deck in its own folder; return the log text, or raise SimulationError."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    print(f"running ngspice on {deck.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish {deck.name} within {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if found := errors(text):
+        raise SimulationError(f"ngspice failed on {deck.name}: {found[0]} (see {log})")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {deck.name} (see {log})")
+    return text
+
+
+def temperatures(text):
+    return {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+
+
+def check_temperature(text, wanted, deck):
+    used = temperatures(text)
+    if used != {float(wanted)}:
+        raise SimulationError(f"{deck} ran at {sorted(used)} C, not {wanted} C")
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file: ngspice writes a time column before each vector."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a row of numbers") from None
+        if len(numbers) != 2 * columns:
+            raise MeasureError(f"{path}, line {number}: {len(numbers)} numbers, not {2 * columns}")
+        rows.append([numbers[0], *numbers[1::2]])
+    return rows

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Read bench: the trim search, then the target word read after its inverse."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from easel import bench, measure, ngspice, stimulus  # noqa: E402
+
+TARGET = 15
+PATTERN = 0xAAAA
+
+# The march holds the 20 ns precharge; here a short high phase only shortens the run.
+READ_HIGH = 5e-9
+
+
+def preload():
+    """The target holds the pattern and the other 15 words its inverse, so every column's other cells oppose it."""
+    return {word: PATTERN if word == TARGET else PATTERN ^ 0xFFFF for word in range(16)}
+
+
+def cycles():
+    return [stimulus.Cycle("read", TARGET - 1, high=READ_HIGH), stimulus.Cycle("read", TARGET, high=READ_HIGH)]
+
+
+def edge_measures(times, vdd):
+    start = times.falls[-1]
+    half = vdd / 2
+    lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={start:.5e}",
+             f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={start:.5e}",
+             f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={start:.5e}"]
+    lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={start:.5e}" for bit in range(16)]
+    lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={start:.5e}" for bit in range(16)]
+    return lines
+
+
+def main():
+    setting = bench.Setting.from_environment()
+    result = bench.search(setting, minutes=40)
+
+    # Target read after its inverse, at the corner's supply and temperature
+    sequence = cycles()
+    lines = bench.frame(setting, setting.vdd, setting.temp, "read")
+    stimulus_lines, times = bench.stimulus_lines(sequence, setting.vdd, result["trim_code"])
+    lines += stimulus_lines
+    lines += ["", "* array preloaded, so the run starts at the reads"] + stimulus.preload_conditions(preload(), setting.vdd)
+    saves = [f"v(xdut.rwl{TARGET})", "v(xdut.sae)", "v(xdut.lat)", *(f"v(xdut.blb{bit})" for bit in range(16))]
+    lines += bench.transient(sequence, times, saves, bench.sample_measures(times) + edge_measures(times, setting.vdd), bench.EDGE_STEP)
+    deck = setting.folder / "read.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = ngspice.run(deck, minutes=30)
+    ngspice.check_temperature(text, setting.temp, deck.name)
+    found, failed = measure.values(text)
+
+    reads = bench.sampled_reads(found, times)
+    errors = measure.bit_errors(reads, stimulus.expected_reads(sequence, preload()), setting.vdd)
+    access = blb = math.nan
+    if errors == 0 and not failed:
+        edges = {bit: measure.need(found, f"t_dout{bit}") for bit in range(16)}
+        access = measure.access_time(measure.need(found, "t_rwl"), edges, measure.need(found, "t_lat"))
+        levels = [measure.need(found, f"blb{bit}") for bit in range(16)]
+        blb = measure.blb_difference(levels, PATTERN, setting.vdd)
+    else:
+        print(f"the reads returned {errors} wrong bits (failed measures: {sorted(failed)}), so no access time stands")
+
+    print(f"access_ns = {access * 1e9:.4f}" if math.isfinite(access) else "access_ns = nan")
+    print(f"blb_diff_frac = {blb:.4f}" if math.isfinite(blb) else "blb_diff_frac = nan")
+    print(f"read_errors = {errors}")
+    print(f"trim_code = {result['trim_code']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, ngspice.SimulationError) as error:
+        sys.exit(f"read: {error}")

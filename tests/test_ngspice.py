@@ -1,0 +1,42 @@
+import pytest
+
+from conftest import CASES
+from easel import measure, ngspice
+
+
+def test_errors_finds_fatal_lines_and_keeps_measures():
+    text = "Error: no such vector v(x)\nTimestep too small; time = 1e-9\nmeas tran t1 when v(a)=1 rise=1 failed!\nall fine"
+    found = ngspice.errors(text)
+    assert len(found) == 2 and "Timestep" in found[1]
+
+
+def test_a_measure_out_of_its_interval_is_not_a_simulation_error():
+    text = "Error: measure  t_dout0  when(WHEN) : out of interval\n ERROR: fatal error in ngspice, exit(1)"
+    assert ngspice.errors(text) == ["ERROR: fatal error in ngspice, exit(1)"]
+
+
+def test_check_temperature():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    ngspice.check_temperature(text, 27, "deck")
+    with pytest.raises(ngspice.SimulationError, match="not -40"):
+        ngspice.check_temperature(text, -40, "deck")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_temperature("", 27, "deck")
+
+
+def test_read_table_pairs_of_columns():
+    table = ngspice.read_table(CASES / "search_pass.txt", 8)
+    assert len(table) == 5 and len(table[0]) == 9
+    assert table[2][1] == 1.8 and table[4][0] == pytest.approx(4e-7)
+
+
+def test_read_table_refuses_garbled_and_short_rows():
+    with pytest.raises(measure.MeasureError, match="line 2"):
+        ngspice.read_table(CASES / "search_garbled.txt", 4)
+    with pytest.raises(measure.MeasureError, match="not 16"):
+        ngspice.read_table(CASES / "search_garbled.txt", 8)
+
+
+def test_read_table_missing_file():
+    with pytest.raises(FileNotFoundError):
+        ngspice.read_table(CASES / "absent.txt", 8)

@@ -1,0 +1,141 @@
+# easel-store: sram16x16
+
+sram16x16 is a 256-bit single-port SRAM hard macro, 16 words of 16 bits, for the SKY130 process. It is meant for
+the packet-header and configuration store of a sub-GHz radio SoC, and runs from an unregulated 1.5 V to 1.95 V
+rail from -40 C to 105 C. Each bit is the dual-threshold 7T cell of Ansari et al. ("A near-threshold 7T SRAM cell
+with high write and read margins and low write time for sub-20 nm FinFET technologies", Section 3), with a
+differential write and a single-ended read on BLB. Reads are self-timed by a replica bitline, and the sense-enable
+delay has a 3-bit trim that you search once at 1.8 V and 27 C and then hold.
+
+This release is a first cut on transistors. Every block is a hand-written SPICE schematic and the top level is
+generated from a script. The whole macro writes and reads the march at the typical corner, and every bench runs at
+its corners in CI. No block is drawn
+yet, so every figure below comes from the schematic with estimated wire loads.
+
+```
+             addr[3:0] cs we     clk              trim[2:0]
+                  |     |  |      |                   |
+              +---v-----v--v------v---+        +------v----------------+
+              |      sram_control     |rwl_en  |      sense_timing     |
+              | input flops, phases,  |------->| replica row, replica  |
+              | write window, latches |<-------| bitline, detector,    |
+              +--+----------+------+--+  sae   | starved trim, select  |
+        a_q,     |  wl_far  |      |           +-----------------------+
+      wl enables v          |      | pre_b blb_clr lat wen wdata[15:0]
+     +-----------+--+       |   +--v------------------------------------+
+     | row_decoder  |-------+   | 16 x sram_column                      |
+     | 4:16, RWL and|==========>| 16 x sram7t_cell on bl, blb           |
+     | WWL drivers, |           | write_driver (bl, blb)  blb_sense     |
+     | dummy row    |           +---------------------------+-----------+
+     +--------------+                                       | dout[15:0]
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | The rising edge captures cs, we, addr and din. The falling edge starts the access. |
+| cs | input | Access enable, active high. An idle cycle moves no bitline. |
+| we | input | 1 writes din, 0 reads. |
+| addr[3:0] (a3..a0) | input | Word address. |
+| din[15:0] | input | Write data. |
+| dout[15:0] | output | Read data, latched at the sense-enable and held until the next read. |
+| trim[2:0] | input | Sense-enable delay code, 0 the shortest. Hold it static. |
+| vdd, vss | supply | 1.5 V to 1.95 V. |
+
+## Operation
+
+A read precharges every BLB while clk is high, so hold clk high for at most 20 ns in a read cycle. When clk falls,
+the selected RWL and the replica row rise together. The output latches are transparent until the replica bitline,
+delayed by the trim code, raises sae. sae closes the latches and ends the wordline, and the bitlines are clamped
+low again once the dummy wordline has fallen at its far end.
+
+A write is a self-timed window that opens when clk falls. The write data pass through latches that stay closed
+for the whole window, the drivers set BL and BLB first, and WWL and RWL rise after them. Outside a precharge and a
+write window both bitlines of every column are held low, so you can stop the clock low for any time. A high clock
+also ends any access, so the macro needs no reset pin.
+
+## Trim procedure
+
+Run the trim search once on each part at 1.8 V and 27 C, then hold the code on trim[2:0] over the whole supply
+and temperature range. rtl/trim_search.sv is the production search. It writes 0x5555 to the 15 words other than
+word 15, then tries each code from 0 upward. A code passes when 0xAAAA and then 0x5555, written to word 15, both
+read back. The result is the first passing code plus one, clamped at 7, and fail is raised when no code passes.
+
+## Results
+
+Every figure comes from the schematic, with the kit's corner models and estimated wire loads, in single-bench runs
+of `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` made on the circuits of this release. The read
+figures come from a read bench that still held clk high for 20 ns before each read; the bench now holds it for
+5 ns. The CI run prints every row at every corner. The corners are tt
+(1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C).
+
+| Figure | Specification | Result | Corner |
+|---|---|---|---|
+| March bit errors, function_tt | 0 | 0 bits, code 1 | tt |
+| March bit errors | 0 at every corner | 160 bits, code 1 (open) | ss_cold |
+| Read access, RWL at 50% to latched data | at most 4.5 ns | 0.715 ns, code 1 | tt |
+| Read access | at most 4.5 ns | 1.50 ns, code 1 | ss_cold |
+| Read access | at most 4.5 ns | 0.982 ns, code 1 | sf_cold |
+| Read access | at most 4.5 ns | 1.12 ns, code 1 | fs_cold |
+| Read access | at most 4.5 ns | 0.517 ns, code 1 | ff_hot |
+| BLB difference at sae | at least 0.3 VDD | 0.97 VDD | tt |
+| BLB difference at sae | at least 0.3 VDD | 1.01 VDD | ss_cold |
+| BLB difference at sae | at least 0.3 VDD | 0.90 VDD | ff_hot |
+| Write time, WWL at 50% to Q at 90% | at most 1.5 ns | 0.286 ns | tt |
+| Write time | at most 1.5 ns | 0.752 ns | ss_cold |
+| Write time | at most 1.5 ns | 0.487 ns | fs_cold |
+| Write time | at most 1.5 ns | 0.645 ns | sf_cold |
+| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 664 mV | ss_cold |
+| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 5.53 nA a bit | ff_hot |
+| Hold errors after 20 us with the clock stopped | 0 (project row) | 0 bits | ff_hot |
+| Hold errors at fs, 1.95 V, 105 C | 0 (project row) | 0 bits | fs_cold moved to 1.95 V, 105 C |
+| Read energy of one word after its inverse | at most 6 pJ | 4.19 pJ | tt |
+| Trim step, smallest and largest | 0.08 ns to 0.16 ns (project rows) | 0.109 ns to 0.119 ns | tt |
+| First passing code of the search | 1 to 5 (project row) | 0 (open) | tt |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 1.2 ns after start | tt |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 5.7 ns after start | ss_cold |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 8 bits (open) | fs_cold |
+| Retention at 1.2 V (stretch) | 0 bit errors | 40 bits at 0 C, 0 bits at 70 C | ss_cold moved to 0 C and 70 C |
+
+A BLB difference above 1 VDD is printed as the bench measured it, and its cause (a column above VDD or one below
+ground at sae) has not been looked into yet.
+
+The rows that are not met yet, and the parts that are not built yet, are listed with their reasons in
+signoff/pending, which CI prints.
+
+## Running it
+
+You need these tools on the machine, where CI finds them too: `signoff`, ngspice 45 with d_cosim, Icarus Verilog
+13, Python 3 with pip, GNU make and the sky130A kit under $PDK_ROOT. `signoff` is the project's sign-off command.
+Only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN still has items on the pending
+list.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make march    # builds the search, then runs the march at tt and prints its bit errors
+make test     # builds everything and runs the tests that CI runs
+```
+
+`make march CORNER=ss_cold` runs the march at another corner. `make signoff` runs the whole sign-off, and
+`.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run` on
+signoff/sram16x16.toml and prints signoff/pending.
+
+TIMING_NOTE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cell/sram7t_cell.sp | the 7T cell, the replica cell and the dummy cell |
+| column/ | write driver, BLB precharge and sense, and the column of 16 cells |
+| decoder/row_decoder.sp | 4:16 decoder, RWL and WWL drivers, dummy row |
+| timing/sense_timing.sp | replica row and bitline, detector, trim line and tap select |
+| control/sram_control.sp | input flops, read phases, write window, write-data latches |
+| macro/sram16x16.sp | top level, generated by scripts/gen_macro.py |
+| rtl/trim_search.sv | the production trim search |
+| benches/ | deck benches; most are generated by scripts/gen_benches.py |
+| scripts/ | the march and read benches and the code that computes their figures |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes |
