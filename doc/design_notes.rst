@@ -53,7 +53,8 @@ Data lost at low temperature
 Several runs at 1.5 V and low temperature return whole words as 0x0000 or 0xFFFF, while the same benches pass at
 tt, ff_hot and fs at 1.95 V and 105 C:
 
-- the march at ss_cold, with the searched code 1: 160 bit errors, each failing word wrong in both of its reads;
+- the march at ss_cold, fs_cold and sf_cold, with the searched code 1: 160, 64 and 80 bit errors, each failing
+  word wrong in both of its reads;
 - the leakage bench at fs, 1.5 V and -40 C (a run outside the configuration's rows): 32 bits after the 20 us hold;
 - the retention bench at ss and 0 C: 40 bits with vret at 1.2 V, and 32 bits with vret left at 1.5 V, so the
   lowered supply is not the cause;
@@ -64,4 +65,4 @@ tt, ff_hot and fs at 1.95 V and 105 C:
 A deck that writes and reads words 4 to 10 at ss_cold with code 7 and no hold returns every word. In the decks at
 ss_cold, Q of a cell storing 0 sits 0.13 V to 0.33 V below ground after its write, because WWL couples it down
 through M4 as it falls and only the leakage of M4 restores it, which is slow at -40 C. The cause of the lost words
-is not settled yet, and the row march stays open at ss_cold until it is.
+is not settled yet, and the row march stays open at the cold corners until it is.

@@ -67,13 +67,17 @@ read back. The result is the first passing code plus one, clamped at 7, and fail
 Every figure comes from the schematic, with the kit's corner models and estimated wire loads, in single-bench runs
 of `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` made on the circuits of this release. The read
 figures come from a read bench that still held clk high for 20 ns before each read; the bench now holds it for
-5 ns. The CI run prints every row at every corner. The corners are tt
+5 ns. The march figures at fs_cold and sf_cold come from the CI run of this release, which prints every row at
+every corner. The corners are tt
 (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C).
 
 | Figure | Specification | Result | Corner |
 |---|---|---|---|
 | March bit errors, function_tt | 0 | 0 bits, code 1 | tt |
 | March bit errors | 0 at every corner | 160 bits, code 1 (open) | ss_cold |
+| March bit errors | 0 at every corner | 64 bits, code 1 (open) | fs_cold |
+| March bit errors | 0 at every corner | 80 bits, code 1 (open) | sf_cold |
+| March bit errors | 0 at every corner | 0 bits, code 1 | ff_hot |
 | Read access, RWL at 50% to latched data | at most 4.5 ns | 0.715 ns, code 1 | tt |
 | Read access | at most 4.5 ns | 1.50 ns, code 1 | ss_cold |
 | Read access | at most 4.5 ns | 0.982 ns, code 1 | sf_cold |
@@ -122,7 +126,13 @@ make test     # builds everything and runs the tests that CI runs
 `.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run` on
 signoff/sram16x16.toml and prints signoff/pending.
 
-TIMING_NOTE
+### Run time
+
+One march at ss_cold took 33 minutes on one core (1994 s, `signoff sim signoff/sram16x16.toml march --corner
+ss_cold -j 1`, with other runs sharing the machine). The search and the march of the other corners take about as
+long. In the CI run of this release on a clean clone with 8 cores, the
+specification rows of `signoff run` took 71 minutes (4282 s) before the planted faults reran their rows, which is
+over the 60 minutes that CI may take. The whole time is recorded in signoff/pending until it fits.
 
 ## Files
 
