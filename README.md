@@ -132,7 +132,7 @@ One march at ss_cold took 33 minutes on one core (1994 s, `signoff sim signoff/s
 ss_cold -j 1`, with other runs sharing the machine). The search and the march of the other corners take about as
 long. In the CI run of this release on a clean clone with 8 cores, the
 specification rows of `signoff run` took 71 minutes (4282 s) before the planted faults reran their rows, which is
-over the 60 minutes that CI may take. The whole time is recorded in signoff/pending until it fits.
+over the 60 minutes that CI may take. The overrun is listed in signoff/pending.
 
 ## Files
 
