@@ -44,25 +44,29 @@ Largest time step of the timing benches
 The first whole-macro decks ran with a largest time step of 20 ps and took about 6 minutes for 65 ns of the write
 bench. With 0.2 ns the run took a tenth of that, but write_ns at tt moved from 0.286 ns to 0.240 ns, because Q
 reaches 90% on a slow tail that the coarser points cut. The benches that time an edge (write, read, energy) keep
-20 ps to 50 ps, and only the runs judged on logic levels (the search, the march, leakage, retention, power-up)
-use 0.2 ns to 1 ns.
+20 ps to 50 ps with the trapezoidal rule. The runs judged on logic levels are the subject of the next note.
 
-Data lost at low temperature
-----------------------------
+Written 1 lost at low temperature, a fault of the integration
+-------------------------------------------------------------
 
-Several runs at 1.5 V and low temperature return whole words as 0x0000 or 0xFFFF, while the same benches pass at
-tt, ff_hot and fs at 1.95 V and 105 C:
+The runs judged on logic levels (the search, the march, leakage, retention and power-up) first used the
+trapezoidal rule with steps of up to 1 ns, and several of them returned whole words as 0x0000 or 0xFFFF at 1.5 V and
+low temperature while they passed at tt and ff_hot: the march at ss_cold, fs_cold and sf_cold with 160, 64 and 80
+bit errors, the leakage bench at fs, 1.5 V and -40 C with 32 bits, the retention bench at ss and 0 C with 40 bits,
+and the power-up bench at fs_cold with 8 bits.
 
-- the march at ss_cold, fs_cold and sf_cold, with the searched code 1: 160, 64 and 80 bit errors, each failing
-  word wrong in both of its reads;
-- the leakage bench at fs, 1.5 V and -40 C (a run outside the configuration's rows): 32 bits after the 20 us hold;
-- the retention bench at ss and 0 C: 40 bits with vret at 1.2 V, and 32 bits with vret left at 1.5 V, so the
-  lowered supply is not the cause;
-- the power-up bench at fs_cold: word 0 reads 0xFFFF for 0x5555 (8 bits), while tt, ss_cold, sf_cold and ff_hot
-  pass;
-- a whole-macro deck at ss_cold that writes all 16 words and reads them back with code 1: 24 bits.
+The cause was in the simulation, not in the circuit. A deck at ss_cold that writes words 0 to 5 and reads them back
+was run with the trapezoidal rule at largest steps of 1 ns, 0.5 ns, 0.2 ns, 0.1 ns and 0.05 ns and with Gear at
+1 ns. At 1 ns and 0.5 ns the trapezoidal rule took steps of about 0.3 ns through the write timing chain, whose
+eight stages then fired in 0.36 ns instead of about 3.2 ns. The write window closed before the cell had flipped, the
+drivers returned BL low under the still-open WWL, and a written 1 went back to 0 (8 bit errors). With 0.05 ns the
+chain took 3.20 ns, with Gear at 1 ns 3.17 ns, and every word read back. The trapezoidal rule at 0.1 ns and 0.2 ns
+kept the data but stretched the chain to 3.70 ns and 4.00 ns, and Gear with reltol loosened to 0.002 collapsed it
+again, so the tolerances stay at ngspice's defaults.
 
-A deck that writes and reads words 4 to 10 at ss_cold with code 7 and no hold returns every word. In the decks at
-ss_cold, Q of a cell storing 0 sits 0.13 V to 0.33 V below ground after its write, because WWL couples it down
-through M4 as it falls and only the leakage of M4 restores it, which is slow at -40 C. The cause of the lost words
-is not settled yet, and the row march stays open at the cold corners until it is.
+The logic runs now integrate with Gear at steps of up to 1 ns, and up to 10 ns in the 20 us holds of the leakage and
+retention benches. With that, every word came back in the march at all five corners (0 bit errors), in the power-up
+bench at all five corners and in the retention bench at ss and 0 C (``signoff sim`` runs of each). The search keeps
+trtol at its default of 7 (ngspice lowers it to 1 when d_cosim is present, which made the run 2.7 times slower and
+changed no decision of the search at tt). The chain's sensitivity to the integration is a warning about the chain
+itself, whose delay cells have slow internal edges at -40 C, and it is listed for the next revision of the control.

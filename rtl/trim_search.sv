@@ -92,21 +92,24 @@ module trim_search #(
       // One idle cycle, so that dout is sampled while no access runs
       WaitA: state_d = CheckA;
 
-      // Sample the read of PatternA and write PatternB
-      CheckA: begin
-        if (dout == PatternA) begin
-          cs      = 1'b1;
-          we      = 1'b1;
-          din     = PatternB;
-          state_d = ReadB;
-        end else begin
-          if (try_q == 3'd7) begin
-            state_d = Finish;
-            fail_d  = 1'b1;
+      // Sample a read: write PatternB after PatternA, keep one step of guard after both, else try the next code
+      CheckA, CheckB: begin
+        if (dout == ((state_q == CheckA) ? PatternA : PatternB)) begin
+          if (state_q == CheckA) begin
+            cs      = 1'b1;
+            we      = 1'b1;
+            din     = PatternB;
+            state_d = ReadB;
           end else begin
-            state_d = WriteA;
-            try_d   = try_q + 3'd1;
+            code_d  = (try_q == 3'd7) ? 3'd7 : try_q + 3'd1;
+            state_d = Finish;
           end
+        end else if (try_q == 3'd7) begin
+          state_d = Finish;
+          fail_d  = 1'b1;
+        end else begin
+          state_d = WriteA;
+          try_d   = try_q + 3'd1;
         end
       end
 
@@ -116,22 +119,6 @@ module trim_search #(
       end
 
       WaitB: state_d = CheckB;
-
-      // Both patterns read back: keep one step of guard, clamped at the top code
-      CheckB: begin
-        if (dout == PatternB) begin
-          code_d  = (try_q == 3'd7) ? 3'd7 : try_q + 3'd1;
-          state_d = Finish;
-        end else begin
-          if (try_q == 3'd7) begin
-            state_d = Finish;
-            fail_d  = 1'b1;
-          end else begin
-            state_d = WriteA;
-            try_d   = try_q + 3'd1;
-          end
-        end
-      end
 
       Finish: begin
         done_d  = 1'b1;

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *[f"din{bit}" for bit in range(16)], "trim0", "trim1", "trim2"]
 DOUT = [f"dout{bit}" for bit in range(16)]
 HOLD = 20e-6
+HOLD_STEP = "10n"
 RAMP_FROM = 0.6
 RAMP_TIME = 8e-9
 WORST_ROW = 15
@@ -46,6 +47,13 @@ def read_checks(cycles, times, name):
         terms.append(f"e{read}")
     lines.append(f".meas tran {name} param='{' + '.join(terms)}'")
     return lines
+
+
+def logic_transient(end, step="1n"):
+    """A run judged on logic levels, integrated with Gear."""
+    return ["* Gear integration: with the trapezoidal rule at steps of 0.5 ns and more, the write timing chain",
+            "* collapsed at 1.5 V and -40 C and a written 1 was lost.",
+            ".options method=gear", f".tran {step} {end:.4e}"]
 
 
 def save_line(nodes):
@@ -83,7 +91,7 @@ def leakage_bench():
     lines, times = frame("leakage bench: hold with the clock stopped low, then read back", cycles, 7, notes)
     hold = len(writes)
     end = times.rises[hold + 1]
-    lines += ["", save_line(DOUT), f".tran 1n {times.end:.4e}",
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.", *logic_transient(times.end, HOLD_STEP),
               f".meas tran i_hold avg i(vmacro) from={end - 1e-6:.5e} to={end:.5e}",
               ".meas tran leak_na_per_bit param='-i_hold*1e9/256'"]
     lines += read_checks(cycles, times, "hold_errors") + [".end"]
@@ -112,7 +120,7 @@ def retention_bench():
     notes = ["* The read-back uses code 7, the latest sense enable, because it checks the data held, not the timing."]
     lines, times = frame("retention bench: write, hold at vret, restore, read", cycles, 7, notes, supply,
                          [".param vret=1.2"])
-    lines += ["", save_line(DOUT), f".tran 1n {times.end:.4e}"]
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.", *logic_transient(times.end, HOLD_STEP)]
     lines += read_checks(cycles, times, "bit_errors") + [".end"]
     return lines
 
@@ -132,7 +140,7 @@ def powerup_bench():
     lines += ["", "* state at the start of the ramp",
               f".ic v(xdut.rwl_en)={start} v(xdut.xctl.done)=0 v(xdut.xtim.rbl)=0",
               f".ic v({flop}.a_891_413#)={start} v({flop}.a_1059_315#)=0",
-              save_line(DOUT + ["xdut.rwl_en"]), f".tran 1n {times.end:.4e}",
+              save_line(DOUT + ["xdut.rwl_en"]), *logic_transient(times.end),
               f".meas tran stray_end when v(xdut.rwl_en)='{RAMP_FROM / 2}*vdd' fall=1",
               ".meas tran stray_ns param='stray_end*1e9'"]
     lines += read_checks(cycles, times, "bit_errors") + [".end"]

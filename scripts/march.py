@@ -22,7 +22,7 @@ def main():
     deck = setting.folder / "march.sp"
     deck.write_text("\n".join(lines) + "\n")
     print(f"march of {len(cycles)} cycles at {setting.corner} with code {result['trim_code']}", flush=True)
-    text = ngspice.run(deck, minutes=60)
+    text = ngspice.run(deck, minutes=80)
     ngspice.check_temperature(text, setting.temp, deck.name)
     found, _ = measure.values(text)
     errors = measure.bit_errors(bench.sampled_reads(found, times), stimulus.expected_reads(cycles), setting.vdd)

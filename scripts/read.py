@@ -45,9 +45,13 @@ def main():
     lines = bench.frame(setting, setting.vdd, setting.temp, "read")
     stimulus_lines, times = bench.stimulus_lines(sequence, setting.vdd, result["trim_code"])
     lines += stimulus_lines
-    lines += ["", "* array preloaded, so the run starts at the reads"] + stimulus.preload_conditions(preload(), setting.vdd)
+
+    # Start from the idle operating point with the array preloaded
+    start = bench.preloaded_start(setting, lines, stimulus.preload_levels(preload(), setting.vdd), minutes=10)
+    lines += ["", "* idle operating point with the array preloaded, so the run starts at the reads", *start]
     saves = [f"v(xdut.rwl{TARGET})", "v(xdut.sae)", "v(xdut.lat)", *(f"v(xdut.blb{bit})" for bit in range(16))]
-    lines += bench.transient(sequence, times, saves, bench.sample_measures(times) + edge_measures(times, setting.vdd), bench.EDGE_STEP)
+    lines += bench.transient(sequence, times, saves, bench.sample_measures(times) + edge_measures(times, setting.vdd),
+                             bench.EDGE_STEP, start="uic")
     deck = setting.folder / "read.sp"
     deck.write_text("\n".join(lines) + "\n")
     text = ngspice.run(deck, minutes=30)

@@ -71,10 +71,10 @@ def test_expected_reads_start_from_the_preload():
 
 
 def test_preload_sets_q_to_the_bit_and_qb_to_its_complement():
-    text = " ".join(stimulus.preload_conditions({3: 0x0001}, 1.8))
-    assert "v(xdut.xcol0.xcell3.q)=1.8" in text and "v(xdut.xcol0.xcell3.qb)=0" in text
-    assert "v(xdut.xcol1.xcell3.q)=0" in text and "v(xdut.xcol1.xcell3.qb)=1.8" in text
-    assert text.count("xcell3.q)") == 16
+    levels = stimulus.preload_levels({3: 0x0001}, 1.8)
+    assert levels["xdut.xcol0.xcell3.q"] == 1.8 and levels["xdut.xcol0.xcell3.qb"] == 0
+    assert levels["xdut.xcol1.xcell3.q"] == 0 and levels["xdut.xcol1.xcell3.qb"] == 1.8
+    assert len(levels) == 32
 
 
 def test_a_short_high_phase_moves_the_fall_and_the_sample():

@@ -20,6 +20,10 @@ SEARCH_CYCLES = 90
 LOGIC_STEP = "1n"
 EDGE_STEP = "50p"
 
+# Runs with 1 ns steps integrate with Gear: with the trapezoidal rule at 0.5 ns and 1 ns steps the write timing
+# chain collapsed at 1.5 V and -40 C, and a written 1 was lost.
+LOGIC_OPTIONS = ".options method=gear"
+
 
 @dataclasses.dataclass
 class Setting:
@@ -121,11 +125,13 @@ def search_deck(setting):
     saved = ["s_trim0", "s_trim1", "s_trim2", "s_done", "s_fail", "s_code0", "s_code1", "s_code2"]
     lines += [
         "",
+        LOGIC_OPTIONS,
         ".control",
         "save " + " ".join(f"v({name})" for name in saved),
+        "* ngspice lowers trtol from 7 to 1 when A devices are present, which made this run 2.7 times slower",
+        "set xtrtol=7",
         "stop when v(s_done) > {}".format(SEARCH_VDD / 2),
         f"tran {LOGIC_STEP} {SEARCH_CYCLES * SEARCH_PERIOD:.4e}",
-        "linearize",
         "wrdata search.txt " + " ".join(f"v({name})" for name in saved),
         ".endc",
         ".end",
@@ -154,9 +160,12 @@ def stimulus_lines(cycles, vdd, trim):
     return lines, times
 
 
-def transient(cycles, times, extra_saves, measures, step):
-    lines = ["", ".control", "save " + " ".join([*(f"v({pin})" for pin in DOUT), *extra_saves])]
-    lines.append(f"tran {step} {times.end:.4e}")
+def transient(cycles, times, extra_saves, measures, step, start=""):
+    lines = [""]
+    if step == LOGIC_STEP:
+        lines.append(LOGIC_OPTIONS)
+    lines += [".control", "save " + " ".join([*(f"v({pin})" for pin in DOUT), *extra_saves])]
+    lines.append(f"tran {step} {times.end:.4e} {start}".rstrip())
     lines += measures
     lines += [".endc", ".end"]
     return lines
@@ -176,3 +185,23 @@ def sampled_reads(found, times):
 def sample_measures(times):
     return [f"meas tran s{read}b{bit} find v(dout{bit}) at={time:.5e}"
             for read, (_, time) in enumerate(times.samples) for bit in range(16)]
+
+
+def preloaded_start(setting, lines, cells, minutes):
+    """.ic lines for every node: the idle operating point of the deck in lines, with the cells in cells overriding it.
+
+    A transient that starts from these with uic skips its own operating point. With the array preloaded by .ic,
+    that operating point took up to 14 minutes at sf_cold, and the idle one takes seconds.
+    """
+    deck = setting.folder / "idle.sp"
+    raw = setting.folder / "idle.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text("\n".join([*lines, "", ".control", "op", "set filetype=ascii", f"write {raw.name}", ".endc",
+                               ".end"]) + "\n")
+    ngspice.run(deck, minutes)
+    voltages = ngspice.node_voltages(raw)
+    missing = sorted(set(cells) - set(voltages))
+    if missing:
+        raise MeasureError(f"the operating point has no node {missing[0]}")
+    voltages.update(cells)
+    return [f".ic v({node})={value:.6g}" for node, value in voltages.items()]

@@ -63,3 +63,29 @@ def read_table(path, columns):
             raise MeasureError(f"{path}, line {number}: {len(numbers)} numbers, not {2 * columns}")
         rows.append([numbers[0], *numbers[1::2]])
     return rows
+
+
+
+def node_voltages(path):
+    """Node voltages of a one-point ASCII raw file, such as an operating point written by 'write'.
+
+    Internal nodes of the device models (names that start with 'm.') are left out.
+    """
+    parts = re.split(r"^(Variables|Values):[ \t]*$", Path(path).read_text(), flags=re.M)
+    if len(parts) != 5 or parts[1:4:2] != ["Variables", "Values"]:
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    if not re.search(r"^No\. Points:\s*1\s*$", parts[0], re.M):
+        raise MeasureError(f"{path}: an operating point has exactly one point")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", parts[2], re.M)
+    try:
+        numbers = [float(word) for word in parts[4].split()[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not names or len(numbers) != len(names):
+        raise MeasureError(f"{path}: {len(names)} variables but {len(numbers)} values")
+    voltages = {}
+    for name, number in zip(names, numbers):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and not node[1].startswith("m."):
+            voltages[node[1]] = number
+    return voltages

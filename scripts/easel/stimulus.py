@@ -128,12 +128,13 @@ def expected_reads(cycles, preload=None):
     return expected
 
 
-def preload_conditions(words, vdd, prefix="xdut"):
-    """.ic lines that start the array holding {word: data}; Q is the stored bit and QB its complement."""
-    nodes = []
+def preload_levels(words, vdd, prefix="xdut"):
+    """Node levels of an array holding {word: data}; Q is the stored bit and QB its complement."""
+    levels = {}
     for word, data in sorted(words.items()):
         for bit in range(16):
             cell = f"{prefix}.xcol{bit}.xcell{word}"
             high = data >> bit & 1
-            nodes += [f"v({cell}.q)={vdd if high else 0}", f"v({cell}.qb)={0 if high else vdd}"]
-    return [".ic " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+            levels[f"{cell}.q"] = vdd if high else 0
+            levels[f"{cell}.qb"] = 0 if high else vdd
+    return levels

@@ -64,19 +64,19 @@ read back. The result is the first passing code plus one, clamped at 7, and fail
 
 ## Results
 
-Every figure comes from the schematic, with the kit's corner models and estimated wire loads, in single-bench runs
-of `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` made on the circuits of this release. The read
-figures come from a read bench that still held clk high for 20 ns before each read; the bench now holds it for
-5 ns. The march figures at fs_cold and sf_cold come from the CI run of this release, which prints every row at
-every corner. The corners are tt
-(1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C).
+Every figure comes from the schematic, with the kit's corner models and estimated wire loads. The march, power-up,
+leakage and retention figures come from single-bench runs of `signoff sim signoff/sram16x16.toml BENCH --corner
+CORNER` made on this release. The other figures come from the CI run of the previous release, whose circuits are
+those of this one. Its read bench started from a DC solution with the array held by .ic, where this one starts from
+the idle operating point, which moved the access time at sf_cold by 0.1 ps (0.9815 ns and 0.9814 ns). The corners
+are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C).
 
 | Figure | Specification | Result | Corner |
 |---|---|---|---|
 | March bit errors, function_tt | 0 | 0 bits, code 1 | tt |
-| March bit errors | 0 at every corner | 160 bits, code 1 (open) | ss_cold |
-| March bit errors | 0 at every corner | 64 bits, code 1 (open) | fs_cold |
-| March bit errors | 0 at every corner | 80 bits, code 1 (open) | sf_cold |
+| March bit errors | 0 at every corner | 0 bits, code 1 | ss_cold |
+| March bit errors | 0 at every corner | 0 bits, code 1 | fs_cold |
+| March bit errors | 0 at every corner | 0 bits, code 1 | sf_cold |
 | March bit errors | 0 at every corner | 0 bits, code 1 | ff_hot |
 | Read access, RWL at 50% to latched data | at most 4.5 ns | 0.715 ns, code 1 | tt |
 | Read access | at most 4.5 ns | 1.50 ns, code 1 | ss_cold |
@@ -98,12 +98,15 @@ every corner. The corners are tt
 | Trim step, smallest and largest | 0.08 ns to 0.16 ns (project rows) | 0.109 ns to 0.119 ns | tt |
 | First passing code of the search | 1 to 5 (project row) | 0 (open) | tt |
 | Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 1.2 ns after start | tt |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 5.7 ns after start | ss_cold |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 8 bits (open) | fs_cold |
-| Retention at 1.2 V (stretch) | 0 bit errors | 40 bits at 0 C, 0 bits at 70 C | ss_cold moved to 0 C and 70 C |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 4.74 ns after start | ss_cold |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 2.69 ns after start | fs_cold |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 5.37 ns after start | sf_cold |
+| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 0.57 ns after start | ff_hot |
+| Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
 
-A BLB difference above 1 VDD is printed as the bench measured it, and its cause (a column above VDD or one below
-ground at sae) has not been looked into yet.
+A BLB difference above 1 VDD is what the bench measured. In the read at sf_cold (1.5 V) the floating BLB of a
+column reading 0 stood at 1.522 V at sae, most likely lifted by the rising RWL through the gate overlap of M2 once
+the precharge was off, while BLB of a column reading 1 was down at 6 mV.
 
 The rows that are not met yet, and the parts that are not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
@@ -128,11 +131,14 @@ signoff/sram16x16.toml and prints signoff/pending.
 
 ### Run time
 
-One march at ss_cold took 33 minutes on one core (1994 s, `signoff sim signoff/sram16x16.toml march --corner
-ss_cold -j 1`, with other runs sharing the machine). The search and the march of the other corners take about as
-long. In the CI run of this release on a clean clone with 8 cores, the
-specification rows of `signoff run` took 71 minutes (4282 s) before the planted faults reran their rows, which is
-over the 60 minutes that CI may take. The overrun is listed in signoff/pending.
+The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (10 ns in the 20 us holds of
+the leakage and retention benches), and the benches that time an edge use the trapezoidal rule at 20 ps to 50 ps.
+The read bench starts its transient from the idle operating point with the array preloaded, because a DC solution
+that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold.
+
+One march at ss_cold took 41 minutes on one core: 6.5 minutes for the search and 34.5 minutes for the march
+(`signoff sim signoff/sram16x16.toml march --corner ss_cold -j 1`, with other runs sharing the machine). The
+marches at the other corners take about as long, and they set the length of the CI run.
 
 ## Files
 
