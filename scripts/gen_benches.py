@@ -91,7 +91,8 @@ def leakage_bench():
     lines, times = frame("leakage bench: hold with the clock stopped low, then read back", cycles, 7, notes)
     hold = len(writes)
     end = times.rises[hold + 1]
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.", *logic_transient(times.end, HOLD_STEP),
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.",
+              *logic_transient(times.end, HOLD_STEP),
               f".meas tran i_hold avg i(vmacro) from={end - 1e-6:.5e} to={end:.5e}",
               ".meas tran leak_na_per_bit param='-i_hold*1e9/256'"]
     lines += read_checks(cycles, times, "hold_errors") + [".end"]
@@ -120,7 +121,8 @@ def retention_bench():
     notes = ["* The read-back uses code 7, the latest sense enable, because it checks the data held, not the timing."]
     lines, times = frame("retention bench: write, hold at vret, restore, read", cycles, 7, notes, supply,
                          [".param vret=1.2"])
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.", *logic_transient(times.end, HOLD_STEP)]
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.",
+              *logic_transient(times.end, HOLD_STEP)]
     lines += read_checks(cycles, times, "bit_errors") + [".end"]
     return lines
 

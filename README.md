@@ -64,44 +64,31 @@ read back. The result is the first passing code plus one, clamped at 7, and fail
 
 ## Results
 
-Every figure comes from the schematic, with the kit's corner models and estimated wire loads. The march, power-up,
-leakage and retention figures come from single-bench runs of `signoff sim signoff/sram16x16.toml BENCH --corner
-CORNER` made on this release. The other figures come from the CI run of the previous release, whose circuits are
-those of this one. Its read bench started from a DC solution with the array held by .ic, where this one starts from
-the idle operating point, which moved the access time at sf_cold by 0.1 ps (0.9815 ns and 0.9814 ns). The corners
-are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C).
+Every figure comes from the schematic, with the kit's corner models and estimated wire loads, in the CI run of this
+release on a clean clone (`.ci/run`, commit 74c73d1, 2026-12-25), which prints every row at every corner. The
+corners are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C). The trim
+search returned code 1 at every corner.
+
+| Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| March bit errors (function_tt at tt) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read access, RWL at 50% to latched data (ns) | at most 4.5 | 0.714 | 1.50 | 1.12 | 0.981 | 0.517 |
+| BLB difference at sae (VDD) | at least 0.3 | 0.972 | 1.009 | 0.984 | 1.011 | 0.900 |
+| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.286 | 0.752 | 0.487 | 0.645 | 0.247 |
+| First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
+| Power-up with a read access stuck on, bit errors (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| End of the stray access after the start of the ramp (ns) | | 1.25 | 4.74 | 2.69 | 5.37 | 0.569 |
 
 | Figure | Specification | Result | Corner |
 |---|---|---|---|
-| March bit errors, function_tt | 0 | 0 bits, code 1 | tt |
-| March bit errors | 0 at every corner | 0 bits, code 1 | ss_cold |
-| March bit errors | 0 at every corner | 0 bits, code 1 | fs_cold |
-| March bit errors | 0 at every corner | 0 bits, code 1 | sf_cold |
-| March bit errors | 0 at every corner | 0 bits, code 1 | ff_hot |
-| Read access, RWL at 50% to latched data | at most 4.5 ns | 0.715 ns, code 1 | tt |
-| Read access | at most 4.5 ns | 1.50 ns, code 1 | ss_cold |
-| Read access | at most 4.5 ns | 0.982 ns, code 1 | sf_cold |
-| Read access | at most 4.5 ns | 1.12 ns, code 1 | fs_cold |
-| Read access | at most 4.5 ns | 0.517 ns, code 1 | ff_hot |
-| BLB difference at sae | at least 0.3 VDD | 0.97 VDD | tt |
-| BLB difference at sae | at least 0.3 VDD | 1.01 VDD | ss_cold |
-| BLB difference at sae | at least 0.3 VDD | 0.90 VDD | ff_hot |
-| Write time, WWL at 50% to Q at 90% | at most 1.5 ns | 0.286 ns | tt |
-| Write time | at most 1.5 ns | 0.752 ns | ss_cold |
-| Write time | at most 1.5 ns | 0.487 ns | fs_cold |
-| Write time | at most 1.5 ns | 0.645 ns | sf_cold |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 1.38 ns to 1.61 ns | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.972 VDD to 1.010 VDD | ss_cold |
 | Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 664 mV | ss_cold |
 | Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 5.53 nA a bit | ff_hot |
-| Hold errors after 20 us with the clock stopped | 0 (project row) | 0 bits | ff_hot |
-| Hold errors at fs, 1.95 V, 105 C | 0 (project row) | 0 bits | fs_cold moved to 1.95 V, 105 C |
+| Hold errors after 20 us with the clock stopped (project row) | 0 | 0 bits | ff_hot |
+| Hold errors at fs, 1.95 V, 105 C (project row) | 0 | 0 bits | fs_cold moved to 1.95 V, 105 C |
 | Read energy of one word after its inverse | at most 6 pJ | 4.19 pJ | tt |
-| Trim step, smallest and largest | 0.08 ns to 0.16 ns (project rows) | 0.109 ns to 0.119 ns | tt |
-| First passing code of the search | 1 to 5 (project row) | 0 (open) | tt |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 1.2 ns after start | tt |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 4.74 ns after start | ss_cold |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 2.69 ns after start | fs_cold |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 5.37 ns after start | sf_cold |
-| Power-up with a read access stuck on | 0 bit errors (project row) | 0 bits, stray access ended 0.57 ns after start | ff_hot |
+| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.109 ns to 0.119 ns | tt |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
 
 A BLB difference above 1 VDD is what the bench measured. In the read at sf_cold (1.5 V) the floating BLB of a
@@ -138,7 +125,11 @@ that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold.
 
 One march at ss_cold took 41 minutes on one core: 6.5 minutes for the search and 34.5 minutes for the march
 (`signoff sim signoff/sram16x16.toml march --corner ss_cold -j 1`, with other runs sharing the machine). The
-marches at the other corners take about as long, and they set the length of the CI run.
+marches at the other corners take 31 to 41 minutes, and they set the length of the specification rows.
+
+The CI run of this release on a clean clone with 8 cores took 79 minutes (4724 s): 54 minutes for the
+specification rows and 25 minutes for the two planted faults, whose reruns of the write and read benches come after
+them. That is over the 60 minutes that CI may take, and the overrun is listed in signoff/pending.
 
 ## Files
 
