@@ -125,7 +125,7 @@ that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold.
 
 One march at ss_cold took 41 minutes on one core: 6.5 minutes for the search and 34.5 minutes for the march
 (`signoff sim signoff/sram16x16.toml march --corner ss_cold -j 1`, with other runs sharing the machine). The
-marches at the other corners take 31 to 41 minutes, and they set the length of the specification rows.
+marches at the other corners took 31 to 44 minutes in the same way, and they set the length of the specification rows.
 
 The CI run of this release on a clean clone with 8 cores took 79 minutes (4724 s): 54 minutes for the
 specification rows and 25 minutes for the two planted faults, whose reruns of the write and read benches come after
