@@ -7,7 +7,7 @@ from easel import bench, measure, ngspice
 
 
 def fake_run(deck, minutes):
-    shutil.copy(CASES / "idle_op.raw", deck.parent / "idle.raw")
+    shutil.copy(CASES / "idle_op_raw.txt", deck.parent / "idle.raw")
     return ""
 
 

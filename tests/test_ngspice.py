@@ -43,12 +43,12 @@ def test_read_table_missing_file():
 
 
 def test_node_voltages_of_an_operating_point():
-    voltages = ngspice.node_voltages(CASES / "idle_op.raw")
+    voltages = ngspice.node_voltages(CASES / "idle_op_raw.txt")
     assert voltages == {"vdd": 1.8, "xdut.rwl_en": pytest.approx(2.0936e-9), "xdut.xctl.xff_rd.a_27_47#": 1.75}
 
 
 def test_node_voltages_refuse_a_garbled_or_long_file(tmp_path):
-    text = (CASES / "idle_op.raw").read_text()
+    text = (CASES / "idle_op_raw.txt").read_text()
     cases = {"cut.raw": text[:text.index("Values:")], "word.raw": text.replace("1.750000000000000e+00", "n/a"),
              "short.raw": text.replace("\t-4.200000000000000e-06\n", ""),
              "two.raw": text.replace("No. Points: 1", "No. Points: 2")}
