@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of sram16x16 was reviewed before design work started, by reading the requirements and the plan and working
-concrete cases through them. Nothing was simulated in the review. Each finding below changed the plan, and no limit
-of the specification was eased. The last column names the bench or project row that now covers the case. A row
+concrete cases through them, and nothing was simulated in that review (R1 to R15). The first cut was reviewed
+again against its CI runs (R16 to R21), and the plan's first answer to R16, a hold bias on the WWL rest level, was
+reviewed by hand and with two cell decks of a few seconds (R22 to R26). Each finding below changed the plan, and no
+limit of the specification was eased. The last column names the bench or project row that now covers the case. A row
 marked pending in ``signoff/pending`` is not met yet, and this table does not claim that it is.
 
 .. list-table::
@@ -122,6 +124,85 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
      - clk high forces rwl_en and wwl_en low and clears the done state, and the done state is set by the level of
        sae, not its edge. The replica bitline is precharged whenever rwl_en is low.
      - powerup bench, starting with rwl_en set and the replica bitline low (project row powerup)
+   * - R16
+     - A stored 0 was held only by the off current of M4 into the grounded BL. The kit's pfet_01v8_hvt pull-up
+       leaks 0.3 pA to 1.6 pA through gate-induced drain leakage, nearly flat with temperature, while M4 sinks
+       about 0.0007 pA at -40 C. In a DC hold Q of a stored 0 settled at 0.17 V to 0.90 V at -40 C, and a 3 ns
+       read at ss, 1.95 V, -40 C then pulled QB down to about 1.08 V. Every hold bench lasted 20 us, so none saw
+       it.
+     - critical
+     - The pull-ups are thick-oxide pfet_g5v0d10v5 devices, whose gate-induced drain leakage is negligible at
+       these supplies, so M4 and M7 hold their nodes at every temperature. A hold bias on the WWL rest level was
+       the other candidate and was not built.
+     - hold bench, a DC hold of cells on idle rows through the row decoder at every corner, at 1.5 V and 1.95 V
+       and at -40, 27 and 105 C (project rows hold_q0 and hold_qb1), and its mismatch rows
+   * - R17
+     - The hold rule of R5 was not met at fs, 1.95 V and 105 C (a ratio under 2), and the matching of M4 against
+       M5 put some of the 256 cells out of it. The hold_errors rows passed because they run without mismatch and
+       for 20 us.
+     - high
+     - R5 is replaced by a rule on the DC hold itself: Q of a stored 0 and QB of a stored 1 stay at or under
+       0.1 V in the macro's idle state at every process, supply and temperature, with mismatch.
+     - hold bench mismatch rows at both ends of the temperature range
+   * - R18
+     - dout fell to 0 at the start of every read, because the output latch opened while BLB was still
+       precharged, so a read of 1 after 1 pulsed every dout low for about 0.5 ns. The energy pattern was not the
+       worst one, and the energy bench did not judge its own read.
+     - medium
+     - dout is captured at the sense-enable and held until the next read. The energy bench takes the worse of
+       0x5555 after 0xAAAA and 0xFFFF after 0xFFFF and judges the word it reads.
+     - read bench (a second read of the same word, with a dout glitch figure), energy bench (read_errors)
+   * - R19
+     - The kit's standard cells in the control and in the bench drivers had no junction areas, because the kit's
+       SPICE gives only w and l, so the control's timing was optimistic and its junction leakage was missing.
+     - medium
+     - The kit cells are simulated with junction areas.
+     - every macro bench
+   * - R20
+     - A whole-macro ngspice run takes about 2.7 GB. Eight at once took about 22 GB of 24 GB, and a run with two
+       more simulations beside it lost 16 runs to the out-of-memory killer.
+     - high
+     - CI sets the job count from the available memory as well as the cores, at 3 GB a job and at most 7.
+     - CI script, peak memory in the README
+   * - R21
+     - CI took 79 minutes on 8 cores, and 99 minutes in a rerun, against a budget of 60. The marches and the
+       fault reruns of the read bench at five corners set the length.
+     - high
+     - The march reads each word once in each polarity, the read-disturb case moves to the read bench, and the
+       planted circuit faults aim at rows that run at one corner, in blocks that stay schematic.
+     - CI run time in the README
+   * - R22
+     - (Hold bias) A falling WWL puts about 46 fC into a shared WWL rest node, and a bare diode sinks only about
+       1.7 nA near its bias, so the node stays high for tens of microseconds after writes and settles near
+       0.69 V under sustained writes, where half-selected cells are disturbed.
+     - high
+     - No hold bias is built. The WWL drivers return to VSS, so no rest node takes the write charge.
+     - hold bench (WWL of idle rows through the row decoder)
+   * - R23
+     - (Hold bias) The off PMOS of each idle WWL driver leaks about 93 pA into the rest node at ff, 1.95 V,
+       105 C, which would raise the cells' currents 11 to 14 times.
+     - medium
+     - No hold bias is built, so the drivers' leakage goes to VSS.
+     - leakage bench at ff_hot
+   * - R24
+     - (Hold bias) The pull-up leaks 1.6 pA at 1.95 V, so a 30 pA reference leaves too little ratio for the
+       worst of 256 cells, and a reference of off replicas of M5 tracks the cell's leakage badly.
+     - high
+     - No reference is needed. The thick-oxide pull-ups remove the leakage that the reference had to beat, and the
+       hold is judged with mismatch at both ends of the temperature range.
+     - hold bench mismatch rows
+   * - R25
+     - A hold bench that wired WWL to its rest level directly would pass a decoder whose drivers still return
+       to VSS.
+     - high
+     - The hold bench holds cells on idle rows through the real row decoder.
+     - hold bench
+   * - R26
+     - (Hold bias) At power-up a rest node charged from about 40 pA would take milliseconds to reach its level,
+       while a newly written 0 drifts within a millisecond.
+     - medium
+     - No hold bias is built, so the hold needs no wake time after power-up.
+     - powerup bench (writes and reads from the first clock)
 
 No block needs a stability or start-up row for an amplifier or a bias network, because the macro has neither. The
 starved cells of the trim take their gate bias from the rails, and no block draws static current.
