@@ -3,9 +3,9 @@
 SIGNOFF_CONFIG := signoff/sram16x16.toml
 CORNER ?= tt
 
-.PHONY: all deps rtl netlists test march signoff clean
+.PHONY: all deps rtl netlists layout plot test march crossings signoff clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: build/trim_search
 
@@ -13,7 +13,20 @@ build/trim_search: rtl/trim_search.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout: build/gds/sram_column.gds
+
+build/gds/sram_column.gds: column/sram_column.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc column/sram_column.tcl </dev/null
+	test -s $@
+
+plot: doc/sram_column.png
+
+doc/sram_column.png: build/gds/sram_column.gds doc/sram_column_plot.py
+	$${PYTHON_EXE:-python3} doc/sram_column_plot.py build/gds/sram_column.gds $@
+
 netlists: macro/sram16x16.sp
+	python3 scripts/gen_kit_cells.py
 	python3 scripts/gen_benches.py
 
 macro/sram16x16.sp: scripts/gen_macro.py
@@ -27,6 +40,9 @@ test: deps all
 
 march: all
 	signoff sim $(SIGNOFF_CONFIG) march --corner $(CORNER)
+
+crossings: all
+	python3 scripts/crossings.py
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

@@ -1,20 +1,21 @@
 * trim bench: sense-enable delay of every code
 .param vdd=1.8
 .include ../timing/sense_timing.sp
+.include ../control/kit_cells.sp
 
 vsupply vdd 0 {vdd}
 
 * one sense_timing per code, all started by one rwl_en edge
 * Each copy has its own kit driver, so every copy sees the same edge and load.
 vrwl rwl_src 0 pulse(0 {vdd} 2n 100p 100p 20n 40n)
-xdrv0 rwl_src 0 0 vdd vdd rwl_en0 sky130_fd_sc_hd__buf_2
-xdrv1 rwl_src 0 0 vdd vdd rwl_en1 sky130_fd_sc_hd__buf_2
-xdrv2 rwl_src 0 0 vdd vdd rwl_en2 sky130_fd_sc_hd__buf_2
-xdrv3 rwl_src 0 0 vdd vdd rwl_en3 sky130_fd_sc_hd__buf_2
-xdrv4 rwl_src 0 0 vdd vdd rwl_en4 sky130_fd_sc_hd__buf_2
-xdrv5 rwl_src 0 0 vdd vdd rwl_en5 sky130_fd_sc_hd__buf_2
-xdrv6 rwl_src 0 0 vdd vdd rwl_en6 sky130_fd_sc_hd__buf_2
-xdrv7 rwl_src 0 0 vdd vdd rwl_en7 sky130_fd_sc_hd__buf_2
+xdrv0 rwl_src 0 0 vdd vdd rwl_en0 bench_buf_2
+xdrv1 rwl_src 0 0 vdd vdd rwl_en1 bench_buf_2
+xdrv2 rwl_src 0 0 vdd vdd rwl_en2 bench_buf_2
+xdrv3 rwl_src 0 0 vdd vdd rwl_en3 bench_buf_2
+xdrv4 rwl_src 0 0 vdd vdd rwl_en4 bench_buf_2
+xdrv5 rwl_src 0 0 vdd vdd rwl_en5 bench_buf_2
+xdrv6 rwl_src 0 0 vdd vdd rwl_en6 bench_buf_2
+xdrv7 rwl_src 0 0 vdd vdd rwl_en7 bench_buf_2
 
 * codes on the trim pins, each from its own kit tie cell
 xtie0 0 0 vdd vdd hi0 lo0 sky130_fd_sc_hd__conb_1
@@ -35,14 +36,14 @@ xtie7 0 0 vdd vdd hi7 lo7 sky130_fd_sc_hd__conb_1
 xt7 rwl_en7 hi7 hi7 hi7 sae7 vdd 0 sense_timing
 
 * sae loads, the control's done gate and latch NOR
-xdone0 sae0 0 0 0 0 vdd vdd done0 sky130_fd_sc_hd__o21a_1
-xdone1 sae1 0 0 0 0 vdd vdd done1 sky130_fd_sc_hd__o21a_1
-xdone2 sae2 0 0 0 0 vdd vdd done2 sky130_fd_sc_hd__o21a_1
-xdone3 sae3 0 0 0 0 vdd vdd done3 sky130_fd_sc_hd__o21a_1
-xdone4 sae4 0 0 0 0 vdd vdd done4 sky130_fd_sc_hd__o21a_1
-xdone5 sae5 0 0 0 0 vdd vdd done5 sky130_fd_sc_hd__o21a_1
-xdone6 sae6 0 0 0 0 vdd vdd done6 sky130_fd_sc_hd__o21a_1
-xdone7 sae7 0 0 0 0 vdd vdd done7 sky130_fd_sc_hd__o21a_1
+xdone0 sae0 0 0 0 0 vdd vdd done0 bench_o21a_1
+xdone1 sae1 0 0 0 0 vdd vdd done1 bench_o21a_1
+xdone2 sae2 0 0 0 0 vdd vdd done2 bench_o21a_1
+xdone3 sae3 0 0 0 0 vdd vdd done3 bench_o21a_1
+xdone4 sae4 0 0 0 0 vdd vdd done4 bench_o21a_1
+xdone5 sae5 0 0 0 0 vdd vdd done5 bench_o21a_1
+xdone6 sae6 0 0 0 0 vdd vdd done6 bench_o21a_1
+xdone7 sae7 0 0 0 0 vdd vdd done7 bench_o21a_1
 xlat0 sae0 0 0 0 vdd vdd lat0 sky130_fd_sc_hd__nor2_4
 xlat1 sae1 0 0 0 vdd vdd lat1 sky130_fd_sc_hd__nor2_4
 xlat2 sae2 0 0 0 vdd vdd lat2 sky130_fd_sc_hd__nor2_4

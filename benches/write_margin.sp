@@ -1,6 +1,7 @@
 * write margin of the 7T cell
 .param vdd=1.8
 .include ../cell/sram7t_cell.sp
+.include ../control/kit_cells.sp
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -9,16 +10,16 @@ vground vss 0 0
 * The ramp feeds the supply pins of two kit inverters, one passing it through its NMOS and
 * one through its PMOS, so each wordline has a real driver's impedance over the whole range.
 vramp ramp 0 pwl(0 0 20n 0 1020n {vdd})
-xpassn0 vdd ramp vss vdd vdd wl0 sky130_fd_sc_hd__inv_1
-xpassp0 vss vss vss vdd ramp wl0 sky130_fd_sc_hd__inv_1
-xpassn1 vdd ramp vss vdd vdd wl1 sky130_fd_sc_hd__inv_1
-xpassp1 vss vss vss vdd ramp wl1 sky130_fd_sc_hd__inv_1
+xpassn0 vdd ramp vss vdd vdd wl0 bench_inv_1
+xpassp0 vss vss vss vdd ramp wl0 bench_inv_1
+xpassn1 vdd ramp vss vdd vdd wl1 bench_inv_1
+xpassp1 vss vss vss vdd ramp wl1 bench_inv_1
 
 * set the bitlines to the write levels
-xhigh0 vss vss vss vdd vdd blb0 sky130_fd_sc_hd__inv_1
-xlow0 vdd vss vss vdd vdd bl0 sky130_fd_sc_hd__inv_1
-xhigh1 vss vss vss vdd vdd bl1 sky130_fd_sc_hd__inv_1
-xlow1 vdd vss vss vdd vdd blb1 sky130_fd_sc_hd__inv_1
+xhigh0 vss vss vss vdd vdd blb0 bench_inv_1
+xlow0 vdd vss vss vdd vdd bl0 bench_inv_1
+xhigh1 vss vss vss vdd vdd bl1 bench_inv_1
+xlow1 vdd vss vss vdd vdd blb1 bench_inv_1
 
 * write 0 over a stored 1, and 1 over a stored 0
 xwrite0 bl0 blb0 wl0 wl0 vdd vss sram7t_cell

@@ -12,10 +12,12 @@ xm7 blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 xm4 bl wwl q vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pull-ups
-* Lengths stay clear of 0.5 to 0.65, where the kit's ss bin of pfet_01v8_hvt at W = 0.42
-* has a negative pclm and stops the simulation.
-xm3 qb q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm5 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Thick-oxide devices, because a stored 0 is held only by the off current of M4 (M7 for QB),
+* which falls to under a femtoampere at -40 C, while pfet_01v8_hvt leaks 0.3 to 1.6 pA of
+* gate-induced drain leakage at any temperature. W = 0.84 keeps a write of 1 within 1.5 ns at
+* sf, 1.5 V and -40 C, and L = 0.8 keeps the fast-PMOS subthreshold leakage off Q at fs.
+xm3 qb q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm5 q qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt sram7t_replica blb rwl vdd vss
@@ -28,7 +30,7 @@ xm2 blb rwl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xm7 blb vss qb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * left pull-up
-xm3 qb vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 qb vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt sram7t_dummy wwl rwl vdd vss
@@ -40,6 +42,6 @@ xm7 vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xm4 vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pull-ups with every terminal at VDD
-xm3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm5 vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends

@@ -1,5 +1,7 @@
 * SRAM control and input registers
 
+.include kit_cells.sp
+
 .subckt sram_control clk cs we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + sae wl_far a_q0 a_q1 a_q2 a_q3
@@ -66,10 +68,10 @@ xlat_d14 din_q14 wen_gate vss vss vdd vdd wdata14 sky130_fd_sc_hd__dlxtn_1
 xlat_d15 din_q15 wen_gate vss vss vdd vdd wdata15 sky130_fd_sc_hd__dlxtn_1
 
 * sense the dummy wordline
-* The detector trips near 0.3 VDD, so the bitlines are released only once the
-* wordlines are below the access threshold.
-xmp_far far_lo wl_far vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up sets the low trip
-xmn_far far_lo wl_far vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the PMOS width for a trip near 0.3 VDD
+* The NMOS is three times the PMOS width, so the detector trips near 0.3 VDD and the
+* bitlines are released only once the wordlines are below the access threshold.
+xmp_far far_lo wl_far vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_far far_lo wl_far vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xfar_hi far_lo vss vss vdd vdd far_hi sky130_fd_sc_hd__inv_1
 
 * precharge while clk is high in a read
@@ -78,8 +80,8 @@ xfar_hi far_lo vss vss vdd vdd far_hi sky130_fd_sc_hd__inv_1
 xrd_pre clk_i rd_d vss vss vdd vdd rd_pre sky130_fd_sc_hd__dlclkp_1
 * Sensing blb_clr on its own net keeps the clamp and the precharge from
 * overlapping.
-xpre_nand blb_clr rd_pre vss vss vdd vdd pre_n sky130_fd_sc_hd__nand2b_1
-xpre_buf pre_n vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_6
+xpre_nand blb_clr rd_pre vss vss vdd vdd pre_b_raw sky130_fd_sc_hd__nand2b_1
+xpre_buf pre_b_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_6
 
 * hold the done state from sae until clk rises
 * Clock high wins over sae, so a state that powers up wrong is cleared by the
@@ -92,10 +94,13 @@ xrd_busy rd_q clk_b done_b vss vss vdd vdd rd_busy sky130_fd_sc_hd__and3_1
 xrd_go rd_q clk_b done_b pre_b vss vss vdd vdd rd_go sky130_fd_sc_hd__and4_1
 xrwl_buf rd_go vss vss vdd vdd rwl_en sky130_fd_sc_hd__buf_2
 
-* close the output latches at sae
-* One NOR stage from sae to lat, because every gate here adds to the trimmed access time.
-xrd_go_inv rd_go vss vss vdd vdd rd_go_b sky130_fd_sc_hd__inv_1
-xlat_nor sae rd_go_b vss vss vdd vdd lat sky130_fd_sc_hd__nor2_4
+* capture the word at sae
+* lat rises with rd_go and falls at sae, and the output capture takes the word on that
+* falling edge. One NOR stage from sae to lat, because every gate here adds to the
+* trimmed access time. The NOR is of size 8 because lat carries about 12 fF of wire in
+* each extracted column, and at size 4 it rose to only 1.2 V before sae at tt.
+xrd_go_inv rd_go vss vss vdd vdd rd_go_b sky130_fd_sc_hd__inv_2
+xlat_nor sae rd_go_b vss vss vdd vdd lat sky130_fd_sc_hd__nor2_8
 
 * open the write window when clk falls
 xws wr_q clk_b vss vss vdd vdd ws sky130_fd_sc_hd__and2_1
@@ -104,9 +109,9 @@ xwin fired wr_q clk_b vss vss vdd vdd win sky130_fd_sc_hd__and3b_1
 
 * drive the write data until the dummy wordline is low
 xwen_hold wen_int far_hi win vss vss vdd vdd wen_int sky130_fd_sc_hd__a21o_1
-xwen_and blb_clr wen_int vss vss vdd vdd wen_n sky130_fd_sc_hd__nor2b_1
-xwen_buf wen_n vss vss vdd vdd wen sky130_fd_sc_hd__buf_6
-xwen_gate wen_n vss vss vdd vdd wen_gate sky130_fd_sc_hd__buf_2
+xwen_and blb_clr wen_int vss vss vdd vdd wen_raw sky130_fd_sc_hd__nor2b_1
+xwen_buf wen_raw vss vss vdd vdd wen sky130_fd_sc_hd__buf_6
+xwen_gate wen_raw vss vss vdd vdd wen_gate sky130_fd_sc_hd__buf_2
 
 * raise the write wordline after the drivers
 xwen_dly wen vss vss vdd vdd wen_dly sky130_fd_sc_hd__dlygate4sd1_1
@@ -138,6 +143,6 @@ xch_s8 ch_d8 wwl_go vss vss vdd vdd chain_out sky130_fd_sc_hd__and2_1
 * pre_b and wen are back and the dummy wordline is low.
 xclr_a rd_pre rd_busy win vss vss vdd vdd clr_a sky130_fd_sc_hd__nor3_1
 xclr_b wen far_lo pre_b vss vss vdd vdd clr_b sky130_fd_sc_hd__and3b_1
-xclr_and clr_a clr_b vss vss vdd vdd clr_n sky130_fd_sc_hd__and2_1
-xclr_buf clr_n vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_6
+xclr_and clr_a clr_b vss vss vdd vdd blb_clr_raw sky130_fd_sc_hd__and2_1
+xclr_buf blb_clr_raw vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_6
 .ends

@@ -4,48 +4,48 @@
 
 * address inverter
 .subckt row_decoder_inv in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static path, about even edges
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * predecoder gate, one line of a 2:4
 .subckt row_decoder_pre a b y vdd vss
-xmpa yb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static path
-xmpb yb b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static path
-xmna yb a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xmpo y yb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives eight row gates and the line wire
-xmno y yb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS width
+xmpa yb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb yb b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna yb a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpo y yb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmno y yb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 * either enable
 .subckt row_decoder_nor2 a b y vdd vss
-xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, sized for the rising edge into the enable driver
-xmpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, sized for the rising edge into the enable driver
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one device pulls down alone
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ one device pulls down alone
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends
 
 * first stage of the write enable
 .subckt row_decoder_buf_in in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fanout of about four into the enable driver
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the PMOS width
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 * enable line driver
 .subckt row_decoder_en_drv in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 17 NAND3 inputs and 80 um of wire
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the PMOS width
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends
 
 * wordline driver, NAND3 and inverter
 .subckt row_decoder_wl_drv a b en wl vdd vss
-xmpa wlb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one device pulls up alone
-xmpb wlb b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one device pulls up alone
-xmpe wlb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the wordline fall after the enable
-xmne wlb en n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series; the enable is the late input, so it sits next to the output
-xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-xmna n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+xmpa wlb a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpb wlb b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpe wlb en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmne wlb en n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the enable arrives last, so it sits next to the output
+xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmna n2 a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmpo wl wlb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 cells and 80 um of wire, 10-90 rise under 0.3 ns at ss, 1.5 V, -40 C
 xmno wl wlb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast fall, so the dummy row releases the bitlines early
 .ends
@@ -136,32 +136,32 @@ xdummy14 vss wl_far vdd vss sram7t_dummy
 xdummy15 vss wl_far vdd vss sram7t_dummy
 
 * dummy wordline wire, one 5.0 um piece per column
-cw_far0 wl_far vss 0.5f $ wire estimate
-cw_far1 wl_far vss 0.5f $ wire estimate
-cw_far2 wl_far vss 0.5f $ wire estimate
-cw_far3 wl_far vss 0.5f $ wire estimate
-cw_far4 wl_far vss 0.5f $ wire estimate
-cw_far5 wl_far vss 0.5f $ wire estimate
-cw_far6 wl_far vss 0.5f $ wire estimate
-cw_far7 wl_far vss 0.5f $ wire estimate
-cw_far8 wl_far vss 0.5f $ wire estimate
-cw_far9 wl_far vss 0.5f $ wire estimate
-cw_far10 wl_far vss 0.5f $ wire estimate
-cw_far11 wl_far vss 0.5f $ wire estimate
-cw_far12 wl_far vss 0.5f $ wire estimate
-cw_far13 wl_far vss 0.5f $ wire estimate
-cw_far14 wl_far vss 0.5f $ wire estimate
-cw_far15 wl_far vss 0.5f $ wire estimate
+cw_far0 wl_far vss 0.5f
+cw_far1 wl_far vss 0.5f
+cw_far2 wl_far vss 0.5f
+cw_far3 wl_far vss 0.5f
+cw_far4 wl_far vss 0.5f
+cw_far5 wl_far vss 0.5f
+cw_far6 wl_far vss 0.5f
+cw_far7 wl_far vss 0.5f
+cw_far8 wl_far vss 0.5f
+cw_far9 wl_far vss 0.5f
+cw_far10 wl_far vss 0.5f
+cw_far11 wl_far vss 0.5f
+cw_far12 wl_far vss 0.5f
+cw_far13 wl_far vss 0.5f
+cw_far14 wl_far vss 0.5f
+cw_far15 wl_far vss 0.5f
 
 * enable and predecode wire along 16 rows of 3.0 um
-cw_any any_en vss 4.8f $ wire estimate
-cw_wr wr_en vss 4.8f $ wire estimate
-cw_low0 low0 vss 4.8f $ wire estimate
-cw_low1 low1 vss 4.8f $ wire estimate
-cw_low2 low2 vss 4.8f $ wire estimate
-cw_low3 low3 vss 4.8f $ wire estimate
-cw_high0 high0 vss 4.8f $ wire estimate
-cw_high1 high1 vss 4.8f $ wire estimate
-cw_high2 high2 vss 4.8f $ wire estimate
-cw_high3 high3 vss 4.8f $ wire estimate
+cw_any any_en vss 4.8f
+cw_wr wr_en vss 4.8f
+cw_low0 low0 vss 4.8f
+cw_low1 low1 vss 4.8f
+cw_low2 low2 vss 4.8f
+cw_low3 low3 vss 4.8f
+cw_high0 high0 vss 4.8f
+cw_high1 high1 vss 4.8f
+cw_high2 high2 vss 4.8f
+cw_high3 high3 vss 4.8f
 .ends

@@ -70,3 +70,55 @@ bench at all five corners and in the retention bench at ss and 0 C (``signoff si
 trtol at its default of 7 (ngspice lowers it to 1 when d_cosim is present, which made the run 2.7 times slower and
 changed no decision of the search at tt). The chain's sensitivity to the integration is a warning about the chain
 itself, whose delay cells have slow internal edges at -40 C, and it is listed for the next revision of the control.
+
+A stored 0 lost at room temperature and cold
+--------------------------------------------
+
+The first cell held a stored 0 only through the off current of M4 into BL, against the off current of the
+pull-up M5 (pfet_01v8_hvt). In the kit's models that PMOS leaks 0.3 pA at 1.8 V and 1.6 pA at 1.95 V through
+gate-induced drain leakage, nearly flat with temperature, while M4 sinks under a femtoampere at -40 C. The hold bench
+(cells on idle rows of the real row decoder, BL, BLB and RWL at 0, gmin 1e-18) showed it on that cell with
+``signoff sim signoff/sram16x16.toml hold --corner fs_cold,tt,ss_cold --at vdd=1.95 --at temp=-40,27`` (schematic):
+Q of a stored 0 settled at 895 mV at fs, 874 mV at ss and 745 mV at tt at -40 C, and at 449 mV, 415 mV and 241 mV at
+27 C, against the project row of 100 mV. QB of a stored 1 settled at up to 970 mV.
+
+Of the two fixes in the plan's Hold section, the cell takes the second, thick-oxide pull-ups
+(pfet_g5v0d10v5), whose gate-induced drain leakage is far lower, so the hold needs no bias network and none of the
+conditions that a bias would bring. The study was a cell-only DC hold at gmin 1e-18 with .nodeset on the stored
+state, and a write of 1 into the cell with an ideal wordline at sf and ss, 1.5 V, -40 C (plain ngspice decks):
+
+- W 0.42 um, L 1.0 um: Q of a stored 0 at or under 6 mV at every point, but a write of 1 took 2.09 ns (sf) and
+  2.00 ns (ss), over the 1.5 ns write time;
+- W 0.42 um, L 0.5 um: the stored 0 failed at fs, where the fast PMOS leaks by subthreshold;
+- W 0.84 um, L 0.8 um: millivolts at every point but some at fs and -40 C, where the DC solution converged with both
+  cells flipped at femtoampere currents, and a write of 1 in 1.15 ns (sf) and 1.07 ns (ss);
+- W 0.84 um, L 0.7 um and L 0.6 um: writes of 1 in 0.97 ns and 0.78 ns (sf), kept in reserve.
+
+The cell takes W 0.84 um and L 0.8 um. Because the DC operating point was in doubt at fs and -40 C, the hold bench
+settles a 1000 s Gear transient from the stored states rather than a DC point. With the new pull-ups the hold rows
+hold at every process, at 1.5 V and 1.95 V, and at -40, 27 and 105 C: Q of a stored 0 at most 11.7 mV and QB of a
+stored 1 at most 8.1 mV (``signoff sim signoff/sram16x16.toml hold``, schematic of the cell and decoder), and over
+40 mismatch samples at fs, 1.95 V, at -40 C and 105 C, at most 30.1 mV and 85.6 mV. The write time at ss_cold in the
+macro rose from 0.752 ns to 1.256 ns (``signoff sim ... write --corner ss_cold``, extracted column).
+
+lat too slow on the extracted column
+------------------------------------
+
+With the extracted column in the macro, lat carries about 13 fF of wire and coupling in each column, against the
+0.5 fF that the schematic had estimated. Driven by a NOR2 of size 4, it rose at about 0.6 V/ns and reached only
+1.2 V before sae pulled it down, so the master of the output capture never took a 1. The energy bench at tt read
+0x5555 for two words holding 0xFFFF (16 bit errors), the power-up bench at ss_cold lost 32 bits, and the march at
+ss_cold lost all 256 (``signoff sim`` runs of each, extracted column). The fix is a NOR2 of size 8 driven by an
+inverter of size 2, with which the energy bench at tt read every word back (0 bit errors).
+
+Output capture too slow on the extracted column
+-----------------------------------------------
+
+The output capture of blb_sense takes the word on the falling edge of lat (finding R18 of the design review). With
+its devices at the minimum width, the first read at ss_cold on the extracted column
+(``signoff sim signoff/sram16x16.toml read --corner ss_cold``) took 4.71 ns against the read access of 4.5 ns:
+sae fired 2.07 ns after RWL and lat fell 0.25 ns later, but dout crossed 1.9 ns to 2.4 ns after lat. In the drawn
+column lat_b carries about 14 fF of wire, master_b about 9 fF and the slave node about 12 fF, each driven by a
+minimum inverter or through a minimum pass gate. The fix doubles the lat_b inverter (0.84/1.68 um), the master's
+forward inverter (0.84/1.68 um) and the slave's pass gate (0.84 um each), and the replica detector's load copies
+the new forward inverter. The same run then gave 3.51 ns, with dout 1.0 ns after lat.

@@ -134,8 +134,9 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
      - The pull-ups are thick-oxide pfet_g5v0d10v5 devices, whose gate-induced drain leakage is negligible at
        these supplies, so M4 and M7 hold their nodes at every temperature. A hold bias on the WWL rest level was
        the other candidate and was not built.
-     - hold bench, a DC hold of cells on idle rows through the row decoder at every corner, at 1.5 V and 1.95 V
-       and at -40, 27 and 105 C (project rows hold_q0 and hold_qb1), and its mismatch rows
+     - hold bench, cells on idle rows through the row decoder settled for 1000 s from their stored states at
+       gmin 1e-18, at every corner, at 1.5 V and 1.95 V and at -40, 27 and 105 C (project rows hold_q0 and
+       hold_qb1), and its mismatch rows; the same bench on the first cell is in the design notes
    * - R17
      - The hold rule of R5 was not met at fs, 1.95 V and 105 C (a ratio under 2), and the matching of M4 against
        M5 put some of the 256 cells out of it. The hold_errors rows passed because they run without mismatch and
@@ -156,7 +157,9 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
      - The kit's standard cells in the control and in the bench drivers had no junction areas, because the kit's
        SPICE gives only w and l, so the control's timing was optimistic and its junction leakage was missing.
      - medium
-     - The kit cells are simulated with junction areas.
+     - The kit cells are simulated from a generated copy of the kit's netlist with junction areas
+       (control/kit_cells.sp, written by scripts/gen_kit_cells.py), which gives every device its own diffusion
+       and so overstates the junctions that series devices share.
      - every macro bench
    * - R20
      - A whole-macro ngspice run takes about 2.7 GB. Eight at once took about 22 GB of 24 GB, and a run with two

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read bench: the trim search, then the target word read after its inverse."""
+"""Read bench: the trim search, then the target word read after its inverse and read again."""
 
 import math
 import sys
@@ -22,17 +22,24 @@ def preload():
 
 
 def cycles():
-    return [stimulus.Cycle("read", TARGET - 1, high=READ_HIGH), stimulus.Cycle("read", TARGET, high=READ_HIGH)]
+    """The word before the target, the target, then the target again, which must leave dout still."""
+    return [stimulus.Cycle("read", TARGET - 1, high=READ_HIGH), stimulus.Cycle("read", TARGET, high=READ_HIGH),
+            stimulus.Cycle("read", TARGET, high=READ_HIGH)]
 
 
 def edge_measures(times, vdd):
-    start = times.falls[-1]
+    """Edges of the read that toggles every bit, and the extremes of dout over the repeated read."""
+    start = times.falls[1]
+    repeat_from, repeat_to = times.rises[2], times.samples[2][1]
     half = vdd / 2
     lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={start:.5e}",
              f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={start:.5e}",
              f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={start:.5e}"]
     lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={start:.5e}" for bit in range(16)]
     lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={start:.5e}" for bit in range(16)]
+    for bit in range(16):
+        lines += [f"meas tran high{bit} max v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}",
+                  f"meas tran low{bit} min v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}"]
     return lines
 
 
@@ -40,7 +47,7 @@ def main():
     setting = bench.Setting.from_environment()
     result = bench.search(setting, minutes=40)
 
-    # Target read after its inverse, at the corner's supply and temperature
+    # Read the target after its inverse and again, at the corner's supply and temperature
     sequence = cycles()
     lines = bench.frame(setting, setting.vdd, setting.temp, "read")
     stimulus_lines, times = bench.stimulus_lines(sequence, setting.vdd, result["trim_code"])
@@ -60,17 +67,25 @@ def main():
 
     reads = bench.sampled_reads(found, times)
     errors = measure.bit_errors(reads, stimulus.expected_reads(sequence, preload()), setting.vdd)
-    access = blb = math.nan
+    access = blb = glitch = glitch_bits = math.nan
     if errors == 0 and not failed:
         edges = {bit: measure.need(found, f"t_dout{bit}") for bit in range(16)}
-        access = measure.access_time(measure.need(found, "t_rwl"), edges, measure.need(found, "t_lat"))
+        try:
+            access = measure.access_time(measure.need(found, "t_rwl"), edges, measure.need(found, "t_lat"))
+        except measure.MeasureError as error:
+            print(f"no access time stands: {error}")
         levels = [measure.need(found, f"blb{bit}") for bit in range(16)]
         blb = measure.blb_difference(levels, PATTERN, setting.vdd)
+        highest = [measure.need(found, f"high{bit}") for bit in range(16)]
+        lowest = [measure.need(found, f"low{bit}") for bit in range(16)]
+        glitch, glitch_bits = measure.glitch(highest, lowest, PATTERN, setting.vdd)
     else:
         print(f"the reads returned {errors} wrong bits (failed measures: {sorted(failed)}), so no access time stands")
 
     print(f"access_ns = {access * 1e9:.4f}" if math.isfinite(access) else "access_ns = nan")
     print(f"blb_diff_frac = {blb:.4f}" if math.isfinite(blb) else "blb_diff_frac = nan")
+    print(f"dout_glitch_frac = {glitch:.4f}" if math.isfinite(glitch) else "dout_glitch_frac = nan")
+    print(f"dout_glitch_bits = {glitch_bits}" if math.isfinite(glitch_bits) else "dout_glitch_bits = nan")
     print(f"read_errors = {errors}")
     print(f"trim_code = {result['trim_code']}")
 

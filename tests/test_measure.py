@@ -92,19 +92,63 @@ def test_search_result_needs_done():
         measure.search_result([], 1.8)
 
 
-def test_access_time_takes_the_later_of_dout_and_latch():
-    assert measure.access_time(1.0e-9, {0: 2.0e-9, 1: 3.0e-9}, 2.5e-9) == pytest.approx(2.0e-9)
-    assert measure.access_time(1.0e-9, {0: 3.0e-9, 1: 2.0e-9}, 2.5e-9) == pytest.approx(2.0e-9)
-    assert measure.access_time(1.0e-9, {0: 2.0e-9, 1: 1.5e-9}, 4.5e-9) == pytest.approx(3.5e-9)
+def test_access_time_is_the_slowest_dout_edge_after_the_capture():
+    assert measure.access_time(1.0e-9, {0: 3.0e-9, 1: 3.4e-9}, 2.5e-9) == pytest.approx(2.4e-9)
+    assert measure.access_time(1.0e-9, {0: 3.4e-9, 1: 3.0e-9}, 2.5e-9) == pytest.approx(2.4e-9)
+    assert measure.access_time(0.5e-9, {0: 2.5e-9}, 2.4e-9) == pytest.approx(2.0e-9)
+
+
+def test_access_time_refuses_dout_ahead_of_the_capture():
+    with pytest.raises(measure.MeasureError, match="dout1 moved before"):
+        measure.access_time(1.0e-9, {0: 3.0e-9, 1: 1.5e-9}, 2.5e-9)
 
 
 def test_access_time_refuses_missing_or_swapped_edges():
-    with pytest.raises(measure.MeasureError, match="latch"):
+    with pytest.raises(measure.MeasureError, match="capture"):
         measure.access_time(1.0e-9, {0: 2.0e-9}, None)
     with pytest.raises(measure.MeasureError, match="before RWL"):
-        measure.access_time(5.0e-9, {0: 2.0e-9}, 3.0e-9)
+        measure.access_time(5.0e-9, {0: 6.0e-9}, 3.0e-9)
     with pytest.raises(measure.MeasureError, match="no dout"):
         measure.access_time(1.0e-9, {}, 3.0e-9)
+    with pytest.raises(measure.MeasureError, match="dout0 edge"):
+        measure.access_time(1.0e-9, {0: math.nan}, 3.0e-9)
+
+
+def held_levels(word, vdd):
+    high = [vdd if word >> bit & 1 else 0.0 for bit in range(16)]
+    return list(high), list(high)
+
+
+def test_glitch_known_answer_on_either_level():
+    highest, lowest = held_levels(0xAAAA, 1.8)
+    assert measure.glitch(highest, lowest, 0xAAAA, 1.8) == (0.0, 0)
+    lowest[1] = 0.9
+    assert measure.glitch(highest, lowest, 0xAAAA, 1.8) == (pytest.approx(0.5), 1)
+    highest[0] = 0.36
+    assert measure.glitch(highest, lowest, 0xAAAA, 1.8) == (pytest.approx(0.5), 2)
+
+
+def test_glitch_takes_the_largest_move_in_either_order():
+    highest, lowest = held_levels(0x0003, 1.8)
+    lowest[0], lowest[1] = 1.62, 1.08
+    assert measure.glitch(highest, lowest, 0x0003, 1.8) == (pytest.approx(0.4), 1)
+    lowest[0], lowest[1] = 1.08, 1.62
+    assert measure.glitch(highest, lowest, 0x0003, 1.8) == (pytest.approx(0.4), 1)
+
+
+def test_glitch_ignores_a_bump_under_a_tenth_of_vdd():
+    highest, lowest = held_levels(0xFFFF, 1.8)
+    lowest[7] = 1.7
+    assert measure.glitch(highest, lowest, 0xFFFF, 1.8)[1] == 0
+
+
+def test_glitch_refuses_missing_levels():
+    highest, lowest = held_levels(0xAAAA, 1.8)
+    with pytest.raises(measure.MeasureError, match="16 highs"):
+        measure.glitch(highest[:15], lowest, 0xAAAA, 1.8)
+    highest[4] = math.nan
+    with pytest.raises(measure.MeasureError, match="dout4"):
+        measure.glitch(highest, lowest, 0xAAAA, 1.8)
 
 
 def test_blb_difference_known_answer_and_worst_pair():

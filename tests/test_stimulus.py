@@ -4,15 +4,17 @@ from easel import stimulus
 from easel.stimulus import Cycle
 
 
-def test_march_has_every_word_written_and_read_twice_in_each_polarity():
+def test_march_has_every_word_written_and_read_once_in_each_polarity():
     cycles = stimulus.march_cycles()
     writes = [cycle for cycle in cycles if cycle.kind == "write"]
     reads = [cycle for cycle in cycles if cycle.kind == "read"]
-    assert len(writes) == 32 and len(reads) == 64
+    assert len(writes) == 32 and len(reads) == 32
     expected = stimulus.expected_reads(cycles)
-    assert expected[:2] == [0x5555, 0xAAAA] and expected[32:34] == [0xAAAA, 0x5555]
+    assert expected[:2] == [0x5555, 0xAAAA] and expected[16:18] == [0xAAAA, 0x5555]
     for word in range(16):
-        assert sum(1 for cycle in reads if cycle.word == word) == 4
+        assert [cycle.word for cycle in cycles[:16]].count(word) == 1
+        assert sum(1 for cycle in reads if cycle.word == word) == 2
+    assert all(cycle.kind == "read" for cycle in cycles[16:32] + cycles[48:])
 
 
 def test_reads_hold_the_clock_high_for_20_ns():

@@ -6,8 +6,8 @@
 
 * inverter of the timing path
 .subckt sense_timing_inv in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about even edges
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * current-starved inverter
@@ -15,8 +15,8 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * network and draws no static current.
 .subckt sense_timing_starved in out vdd vss
 xmp_starve top vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ limits the reset edge only
-xmp out in top vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
-xmn out in foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+xmp out in top vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn out in foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_starve foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the step of the timed edge
 .ends
 
@@ -28,18 +28,18 @@ xrestore mid out vdd vss sense_timing_inv
 
 * one-hot select line, high when every input is low
 .subckt sense_timing_nor3 a b c y vdd vss
-xmpa pa a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, the code is held
-xmpb pb b pa vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, the code is held
-xmpc y c pb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, the code is held
-xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xmpa pa a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpb pb b pa vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpc y c pb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * select branch of the tap mux
 .subckt sense_timing_branch node sel tap foot vss
 xmsel node sel mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static select on the node side, so an unselected tap shares no charge with it
-xmtap mid tap foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same width as the select
+xmtap mid tap foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt sense_timing rwl_en trim0 trim1 trim2 sae vdd vss
@@ -67,22 +67,25 @@ xrow12 vss rrwl vdd vss sram7t_dummy
 xrow13 vss rrwl vdd vss sram7t_dummy
 xrow14 vss rrwl vdd vss sram7t_dummy
 xrow15 vss rrwl vdd vss sram7t_dummy
-cw_rrwl0 rrwl vss 0.5f $ wire estimate
-cw_rrwl1 rrwl vss 0.5f $ wire estimate
-cw_rrwl2 rrwl vss 0.5f $ wire estimate
-cw_rrwl3 rrwl vss 0.5f $ wire estimate
-cw_rrwl4 rrwl vss 0.5f $ wire estimate
-cw_rrwl5 rrwl vss 0.5f $ wire estimate
-cw_rrwl6 rrwl vss 0.5f $ wire estimate
-cw_rrwl7 rrwl vss 0.5f $ wire estimate
-cw_rrwl8 rrwl vss 0.5f $ wire estimate
-cw_rrwl9 rrwl vss 0.5f $ wire estimate
-cw_rrwl10 rrwl vss 0.5f $ wire estimate
-cw_rrwl11 rrwl vss 0.5f $ wire estimate
-cw_rrwl12 rrwl vss 0.5f $ wire estimate
-cw_rrwl13 rrwl vss 0.5f $ wire estimate
-cw_rrwl14 rrwl vss 0.5f $ wire estimate
-cw_rrwl15 rrwl vss 0.5f $ wire estimate
+
+* replica row wire, 2.62 fF a column: RWL wiring of the extracted sram_column (2.62 fF
+* on each of rwl0 to rwl15, Magic, capacitance only)
+cw_rrwl0 rrwl vss 2.62f
+cw_rrwl1 rrwl vss 2.62f
+cw_rrwl2 rrwl vss 2.62f
+cw_rrwl3 rrwl vss 2.62f
+cw_rrwl4 rrwl vss 2.62f
+cw_rrwl5 rrwl vss 2.62f
+cw_rrwl6 rrwl vss 2.62f
+cw_rrwl7 rrwl vss 2.62f
+cw_rrwl8 rrwl vss 2.62f
+cw_rrwl9 rrwl vss 2.62f
+cw_rrwl10 rrwl vss 2.62f
+cw_rrwl11 rrwl vss 2.62f
+cw_rrwl12 rrwl vss 2.62f
+cw_rrwl13 rrwl vss 2.62f
+cw_rrwl14 rrwl vss 2.62f
+cw_rrwl15 rrwl vss 2.62f
 
 * replica bitline, loaded like two columns
 * The unselected positions are replica cells with their RWL grounded, so each one has
@@ -122,38 +125,41 @@ xwd1 rbl_wd1 rbl vss vss vdd vss write_driver
 xmclr0 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp copy, held off
 xmclr1 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp copy, held off
 xsense_load rbl sense_load vdd vss sense_inv
-cw_rbl0 rbl vss 0.3f $ wire estimate
-cw_rbl1 rbl vss 0.3f $ wire estimate
-cw_rbl2 rbl vss 0.3f $ wire estimate
-cw_rbl3 rbl vss 0.3f $ wire estimate
-cw_rbl4 rbl vss 0.3f $ wire estimate
-cw_rbl5 rbl vss 0.3f $ wire estimate
-cw_rbl6 rbl vss 0.3f $ wire estimate
-cw_rbl7 rbl vss 0.3f $ wire estimate
-cw_rbl8 rbl vss 0.3f $ wire estimate
-cw_rbl9 rbl vss 0.3f $ wire estimate
-cw_rbl10 rbl vss 0.3f $ wire estimate
-cw_rbl11 rbl vss 0.3f $ wire estimate
-cw_rbl12 rbl vss 0.3f $ wire estimate
-cw_rbl13 rbl vss 0.3f $ wire estimate
-cw_rbl14 rbl vss 0.3f $ wire estimate
-cw_rbl15 rbl vss 0.3f $ wire estimate
-cw_rbl16 rbl vss 0.3f $ wire estimate
-cw_rbl17 rbl vss 0.3f $ wire estimate
-cw_rbl18 rbl vss 0.3f $ wire estimate
-cw_rbl19 rbl vss 0.3f $ wire estimate
-cw_rbl20 rbl vss 0.3f $ wire estimate
-cw_rbl21 rbl vss 0.3f $ wire estimate
-cw_rbl22 rbl vss 0.3f $ wire estimate
-cw_rbl23 rbl vss 0.3f $ wire estimate
-cw_rbl24 rbl vss 0.3f $ wire estimate
-cw_rbl25 rbl vss 0.3f $ wire estimate
-cw_rbl26 rbl vss 0.3f $ wire estimate
-cw_rbl27 rbl vss 0.3f $ wire estimate
-cw_rbl28 rbl vss 0.3f $ wire estimate
-cw_rbl29 rbl vss 0.3f $ wire estimate
-cw_rbl30 rbl vss 0.3f $ wire estimate
-cw_rbl31 rbl vss 0.3f $ wire estimate
+
+* replica bitline wire, 2.12 fF a cell: BLB wiring of the extracted sram_column (33.9 fF
+* over 16 cells, Magic, capacitance only), twice over for the two columns
+cw_rbl0 rbl vss 2.12f
+cw_rbl1 rbl vss 2.12f
+cw_rbl2 rbl vss 2.12f
+cw_rbl3 rbl vss 2.12f
+cw_rbl4 rbl vss 2.12f
+cw_rbl5 rbl vss 2.12f
+cw_rbl6 rbl vss 2.12f
+cw_rbl7 rbl vss 2.12f
+cw_rbl8 rbl vss 2.12f
+cw_rbl9 rbl vss 2.12f
+cw_rbl10 rbl vss 2.12f
+cw_rbl11 rbl vss 2.12f
+cw_rbl12 rbl vss 2.12f
+cw_rbl13 rbl vss 2.12f
+cw_rbl14 rbl vss 2.12f
+cw_rbl15 rbl vss 2.12f
+cw_rbl16 rbl vss 2.12f
+cw_rbl17 rbl vss 2.12f
+cw_rbl18 rbl vss 2.12f
+cw_rbl19 rbl vss 2.12f
+cw_rbl20 rbl vss 2.12f
+cw_rbl21 rbl vss 2.12f
+cw_rbl22 rbl vss 2.12f
+cw_rbl23 rbl vss 2.12f
+cw_rbl24 rbl vss 2.12f
+cw_rbl25 rbl vss 2.12f
+cw_rbl26 rbl vss 2.12f
+cw_rbl27 rbl vss 2.12f
+cw_rbl28 rbl vss 2.12f
+cw_rbl29 rbl vss 2.12f
+cw_rbl30 rbl vss 2.12f
+cw_rbl31 rbl vss 2.12f
 
 * precharge the replica whenever rwl_en is low
 * The replica is re-armed by rwl_en alone, so an access that powers up stuck on is
@@ -162,11 +168,13 @@ xmpre0 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xmpre1 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a column precharge
 
 * detect the replica bitline with a copy of the sense path
-* det is the copy of the latch's data node, with the same gate and inverter on it.
+* det is the copy of the master node of the output capture, with the same gate and inverter on it.
 xdetect rbl det_out vdd vss sense_inv
-xmdet_n det_out vdd det vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the open latch gate
-xmdet_p det_out vss det vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the open latch gate
-xdet_load det det_b vdd vss sense_timing_inv
+xmdet_n det_out vdd det vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the open master gate
+xmdet_p det_out vss det vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the open master gate
+* the master's forward inverter, at its size
+xmdet_load_p det_b det vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmdet_load_n det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * delay line of seven equal steps
 * Every tap drives one select branch and the next step, so every step sees the same load.
@@ -209,7 +217,7 @@ xbranch6 tap_sel sel6 tap6 foot vss sense_timing_branch
 xbranch7 tap_sel sel7 tap7 foot vss sense_timing_branch
 
 * drive sae
-xmp_out sae tap_sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the control's done gate, latch NOR and 50 um of wire
-xmn_out sae tap_sel vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the PMOS width
-cw_sae sae vss 5f $ wire estimate, 50 um to the control
+xmp_out sae tap_sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the control's done gate, lat NOR and 50 um of wire
+xmn_out sae tap_sel vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_sae sae vss 5f $ 50 um of wire to the control
 .ends

@@ -55,10 +55,6 @@ def macro_subcircuit():
     return found[0]
 
 
-def kit_cells():
-    return Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-
-
 def frame(setting, vdd, temp, title):
     """Models, cells, supplies, the macro and its output loads."""
     (setting.folder / "sram16x16_top.sp").write_text(macro_subcircuit() + "\n")
@@ -69,7 +65,7 @@ def frame(setting, vdd, temp, title):
         f".temp {temp}",
         ".options klu",
         f'.include "{setting.netlist}"',
-        f'.include "{kit_cells()}"',
+        f'.include "{ROOT / "control" / "kit_cells.sp"}"',
         ".include sram16x16_top.sp",
         "",
         "* supplies: the macro apart from its drivers and loads",
@@ -81,7 +77,7 @@ def frame(setting, vdd, temp, title):
         "",
         "* output loads",
     ]
-    lines += [f"xload{bit} dout{bit} 0 0 vbench vbench dout_load{bit} sky130_fd_sc_hd__buf_1" for bit in range(16)]
+    lines += [f"xload{bit} dout{bit} 0 0 vbench vbench dout_load{bit} bench_buf_1" for bit in range(16)]
     return lines
 
 
@@ -91,7 +87,7 @@ def drivers(sources):
     The search and the measurement are two runs of one die: with mismatch on, both must read every device in the same
     order to draw the same sample.
     """
-    return [f"xdrv_{pin} {sources[pin]} 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2" for pin in PINS_IN]
+    return [f"xdrv_{pin} {sources[pin]} 0 0 vbench vbench {pin} bench_buf_2" for pin in PINS_IN]
 
 
 def search_deck(setting):
@@ -187,6 +183,15 @@ def sample_measures(times):
             for read, (_, time) in enumerate(times.samples) for bit in range(16)]
 
 
+def extracted_name(node, voltages):
+    """The node as the operating point names it: a flat extracted column turns xcell3.q into xcell3_q."""
+    if node in voltages:
+        return node
+    path, _, net = node.rpartition(".")
+    flat = f"{path}_{net}"
+    return flat if path and flat in voltages else node
+
+
 def preloaded_start(setting, lines, cells, minutes):
     """.ic lines for every node: the idle operating point of the deck in lines, with the cells in cells overriding it.
 
@@ -200,6 +205,7 @@ def preloaded_start(setting, lines, cells, minutes):
                                ".end"]) + "\n")
     ngspice.run(deck, minutes)
     voltages = ngspice.node_voltages(raw)
+    cells = {extracted_name(node, voltages): value for node, value in cells.items()}
     missing = sorted(set(cells) - set(voltages))
     if missing:
         raise MeasureError(f"the operating point has no node {missing[0]}")

@@ -88,17 +88,37 @@ def search_result(table, vdd):
     return {"tried": tried, "first_code": first, "trim_code": code, "search_fail": int(failed)}
 
 
-def access_time(rwl_rise, dout_edges, latch_close):
-    """RWL at 50% to latched data: the later of the slowest dout edge and the closing of the output latch."""
+def access_time(rwl_rise, dout_edges, capture):
+    """RWL at 50% to latched data: the slowest dout edge, which must follow the capture edge at sae."""
     if not dout_edges:
         raise MeasureError("no dout edge was measured")
-    for name, time in [("rwl", rwl_rise), ("latch", latch_close), *dout_edges.items()]:
+    named = [("rwl", rwl_rise), ("capture", capture), *((f"dout{bit}", edge) for bit, edge in dout_edges.items())]
+    for name, time in named:
         if time is None or not math.isfinite(time):
             raise MeasureError(f"the {name} edge was not found")
-    latest = max(max(dout_edges.values()), latch_close)
-    if latest <= rwl_rise:
-        raise MeasureError("the data were latched before RWL rose")
-    return latest - rwl_rise
+    if capture <= rwl_rise:
+        raise MeasureError("the capture edge came before RWL rose")
+    early = sorted(bit for bit, time in dout_edges.items() if time < capture)
+    if early:
+        raise MeasureError(f"dout{early[0]} moved before the capture edge")
+    return max(dout_edges.values()) - rwl_rise
+
+
+def glitch(highest, lowest, held, vdd):
+    """Largest move of any dout bit away from its held level, as a fraction of VDD, and the bits that moved
+    more than a tenth of VDD.
+
+    highest and lowest hold each bit's extremes over a read of the word already on dout, and held is that word.
+    """
+    if len(highest) != 16 or len(lowest) != 16:
+        raise MeasureError(f"a glitch check needs 16 highs and 16 lows, not {len(highest)} and {len(lowest)}")
+    moves = []
+    for bit in range(16):
+        for level in (highest[bit], lowest[bit]):
+            if level is None or not math.isfinite(level):
+                raise MeasureError(f"dout{bit} has no extreme level")
+        moves.append((vdd - lowest[bit] if held >> bit & 1 else highest[bit]) / vdd)
+    return max(moves), sum(move > 0.1 for move in moves)
 
 
 def blb_difference(blb_at_sense, read_word, vdd):

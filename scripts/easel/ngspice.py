@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from .measure import MeasureError
@@ -24,6 +25,7 @@ def run(deck, minutes):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     print(f"running ngspice on {deck.name}", flush=True)
+    start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                               timeout=minutes * 60)
@@ -31,6 +33,7 @@ def run(deck, minutes):
         raise SimulationError(f"ngspice did not finish {deck.name} within {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+    print(f"ngspice finished {deck.name} in {time.monotonic() - start:.0f} s", flush=True)
     if found := errors(text):
         raise SimulationError(f"ngspice failed on {deck.name}: {found[0]} (see {log})")
     if done.returncode != 0:

@@ -106,12 +106,11 @@ def checkerboard(word):
 
 
 def march_cycles():
-    """Checkerboard then its inverse on all 16 words, every word read twice in each polarity."""
+    """Checkerboard then its inverse on all 16 words, every word read once in each polarity."""
     cycles = []
     for invert in (0, 0xFFFF):
         cycles += [Cycle("write", word, checkerboard(word) ^ invert) for word in range(16)]
-        for _ in range(2):
-            cycles += [Cycle("read", word) for word in range(16)]
+        cycles += [Cycle("read", word) for word in range(16)]
     return cycles
 
 
