@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *[f"din{bit}" for bit in range(16)], "trim0", "trim1", "trim2"]
 DOUT = [f"dout{bit}" for bit in range(16)]
 HOLD = 20e-6
-HOLD_STEP = "10n"
+HOLD_STEP = "100n"
 RAMP_FROM = 0.6
 RAMP_TIME = 8e-9
 WORST_ROW = 15
@@ -110,7 +110,7 @@ def leakage_bench():
     lines, times = frame("leakage bench: hold with the clock stopped low, then read back", cycles, 7, notes)
     hold = len(writes)
     end = times.rises[hold + 1]
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.",
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 100 ns; Gear keeps them short at the edges.",
               *logic_transient(times.end, HOLD_STEP),
               f".meas tran i_hold avg i(vmacro) from={end - 1e-6:.5e} to={end:.5e}",
               ".meas tran leak_na_per_bit param='-i_hold*1e9/256'"]
@@ -147,7 +147,7 @@ def retention_bench():
     notes = ["* The read-back uses code 7, the latest sense enable, because it checks the data held, not the timing."]
     lines, times = frame("retention bench: write, hold at vret, restore, read", cycles, 7, notes, supply,
                          [".param vret=1.2"])
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 10 ns there.",
+    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 100 ns; Gear keeps them short at the edges.",
               *logic_transient(times.end, HOLD_STEP)]
     lines += read_checks(cycles, times, "bit_errors") + [".end"]
     return lines
