@@ -121,4 +121,6 @@ sae fired 2.07 ns after RWL and lat fell 0.25 ns later, but dout crossed 1.9 ns 
 column lat_b carries about 14 fF of wire, master_b about 9 fF and the slave node about 12 fF, each driven by a
 minimum inverter or through a minimum pass gate. The fix doubles the lat_b inverter (0.84/1.68 um), the master's
 forward inverter (0.84/1.68 um) and the slave's pass gate (0.84 um each), and the replica detector's load copies
-the new forward inverter. The same run then gave 3.51 ns, with dout 1.0 ns after lat.
+the new forward inverter. The same run then gave 3.51 ns, with dout 1.0 ns after lat. The march at ss_cold
+(``signoff sim signoff/sram16x16.toml march --corner ss_cold``, extracted column) lost 24 bits with the minimum
+capture, three reads of 0x5555 or 0xAAAA returning 0x0000, and read every word back with the doubled one.

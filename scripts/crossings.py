@@ -42,7 +42,8 @@ def run(bench, crossing, out):
     (out / bench / f"{name}.log").write_text(done.stdout + done.stderr)
     rows = read_rows(folder / "spec")
     failure = ""
-    if done.returncode != 0 or not rows:
+    # signoff sim exits 1 when a row is missed, and the row's status says so; any other exit is a failed run.
+    if not rows or done.returncode not in (0, 1):
         lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
         failure = f"exit {done.returncode}: {lines[-1] if lines else 'no output'}"
     print(f"finished {bench} at {name}: {len(rows)} rows{', ' + failure if failure else ''}", flush=True)
@@ -70,6 +71,9 @@ def document(results, commit):
              "This page holds the shortest bench of each block run at the other pairings, once, outside CI, "
              f"at commit {commit}, with the column as extracted from its layout and the other blocks as schematics. "
              "A run that failed is listed with its last line of output.",
+             "", "Rows whose specification names one corner only (the trim steps, set at tt, 1.8 V and 27 C) are "
+             "printed here against the same limits, so a miss there is outside the row's own corner and is listed "
+             "in signoff/pending as a finding, not as a missed row.",
              "", "You can repeat it with ``make crossings``. Each run is "
              "``signoff sim signoff/sram16x16.toml BENCH --corner CORNER --at vdd=V --at temp=T --samples 0``.",
              "", ".. list-table::", "   :header-rows: 1", "",

@@ -7,10 +7,11 @@ with high write and read margins and low write time for sub-20 nm FinFET technol
 differential write and a single-ended read on BLB. Reads are self-timed by a replica bitline, and the sense-enable
 delay has a 3-bit trim that you search once at 1.8 V and 27 C and then hold.
 
-This release is a first cut on transistors. Every block is a hand-written SPICE schematic and the top level is
-generated from a script. The whole macro writes and reads the march at the typical corner, and every bench runs at
-its corners in CI. No block is drawn
-yet, so every figure below comes from the schematic with estimated wire loads.
+This release is the second cut on transistors. The column (16 cells, write driver, precharge, sense and output
+capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
+simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
+schematics, and the top level is generated from a script. The cell holds its data at every process, supply and
+temperature of the range through thick-oxide pull-ups.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -39,16 +40,17 @@ yet, so every figure below comes from the schematic with estimated wire loads.
 | we | input | 1 writes din, 0 reads. |
 | addr[3:0] (a3..a0) | input | Word address. |
 | din[15:0] | input | Write data. |
-| dout[15:0] | output | Read data, latched at the sense-enable and held until the next read. |
+| dout[15:0] | output | Read data. The new word is captured at the sense-enable; until then dout holds the last word read. |
 | trim[2:0] | input | Sense-enable delay code, 0 the shortest. Hold it static. |
 | vdd, vss | supply | 1.5 V to 1.95 V. |
 
 ## Operation
 
 A read precharges every BLB while clk is high, so hold clk high for at most 20 ns in a read cycle. When clk falls,
-the selected RWL and the replica row rise together. The output latches are transparent until the replica bitline,
-delayed by the trim code, raises sae. sae closes the latches and ends the wordline, and the bitlines are clamped
-low again once the dummy wordline has fallen at its far end.
+the selected RWL and the replica row rise together. The master of each column's output capture follows the sense
+inverter while the slave holds the last word on dout. When the replica bitline, delayed by the trim code, raises
+sae, the master closes, the slave passes the new word to dout, and the wordline ends. The bitlines are clamped low
+again once the dummy wordline has fallen at its far end. A read of the word already on dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that stay closed
 for the whole window, the drivers set BL and BLB first, and WWL and RWL rise after them. Outside a precharge and a
@@ -61,6 +63,22 @@ Run the trim search once on each part at 1.8 V and 27 C, then hold the code on t
 and temperature range. rtl/trim_search.sv is the production search. It writes 0x5555 to the 15 words other than
 word 15, then tries each code from 0 upward. A code passes when 0xAAAA and then 0x5555, written to word 15, both
 read back. The result is the first passing code plus one, clamped at 7, and fail is raised when no code passes.
+
+## Layout
+
+column/sram_column.tcl draws sram_column in Magic with explicit wires: the cell is drawn once and placed 16 times,
+odd rows mirrored so that neighbours share their rails and well, with the write driver, precharge, clamp, sense
+inverter and output capture below the array in rows of devices joined by metal3 tracks and metal4 risers. Every
+port is labelled on metal in the top cell. `make layout` builds build/gds/sram_column.gds, and `make plot` draws
+doc/sram_column.png from it with KLayout (doc/sram_column_plot.py), turned on its side with the array on the left.
+
+![sram_column, drawn](doc/sram_column.png)
+
+The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit). The column is 7.30 um by
+141.37 um, of which the 16 cells take 81.6 um and the periphery the rest. `signoff run signoff/sram_column.toml`
+checks the column alone: the kit's DRC in KLayout and Magic, LVS against column/sram_column.sp, one row on the
+extracted column (RWL of row 15 to BLB at the sense trip, benches/column_read.sp) at the five corners, and a
+planted layout fault.
 
 ## Results
 
