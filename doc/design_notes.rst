@@ -108,8 +108,8 @@ With the extracted column in the macro, lat carries about 13 fF of wire and coup
 0.5 fF that the schematic had estimated. Driven by a NOR2 of size 4, it rose at about 0.6 V/ns and reached only
 1.2 V before sae pulled it down, so the master of the output capture never took a 1. The energy bench at tt read
 0x5555 for two words holding 0xFFFF (16 bit errors), the power-up bench at ss_cold lost 32 bits, and the march at
-ss_cold lost all 256 (``signoff sim`` runs of each, extracted column). The fix is a NOR2 of size 8 driven by an
-inverter of size 2, with which the energy bench at tt read every word back (0 bit errors).
+ss_cold lost all 256 (``signoff sim`` runs of each, extracted column). A NOR2 of size 8 driven by an inverter of
+size 2 made the energy bench at tt read every word back (0 bit errors), but left the race of the next note.
 
 Output capture too slow on the extracted column
 -----------------------------------------------
@@ -124,3 +124,15 @@ forward inverter (0.84/1.68 um) and the slave's pass gate (0.84 um each), and th
 the new forward inverter. The same run then gave 3.51 ns, with dout 1.0 ns after lat. The march at ss_cold
 (``signoff sim signoff/sram16x16.toml march --corner ss_cold``, extracted column) lost 24 bits with the minimum
 capture, three reads of 0x5555 or 0xAAAA returning 0x0000, and read every word back with the doubled one.
+
+lat raced sae at sf_cold
+------------------------
+
+Even with the NOR of size 8, lat rose with rd_go, together with RWL, and had to open the master of the output
+capture before sae closed it. At sf, 1.5 V, -40 C the read path is quick and lat, with about 300 fF of wire and
+gates over the 16 columns, is not: in the march at sf_cold (``signoff sim signoff/sram16x16.toml march --corner
+sf_cold``, extracted column) lat had reached only 0.77 V when sae fired 1.4 ns after RWL, lat_late never rose, the
+master never opened, and every one of the 32 reads returned 0x0000 (256 bit errors), while BLB of the columns
+reading 1 had fallen to 0.02 V. The cause is the race itself, not the size of the driver. The fix opens the master
+with the precharge: lat_open is set by rd_pre at the rise of clk in a read and held until the done state is set at
+sae, so lat has the whole precharge to rise and only its fall at sae stays on the timed path.

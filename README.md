@@ -119,7 +119,8 @@ signoff/pending, which CI prints.
 ## Running it
 
 You need these tools on the machine, where CI finds them too: `signoff`, ngspice 45 with d_cosim, Icarus Verilog
-13, Python 3 with pip, GNU make and the sky130A kit under $PDK_ROOT. `signoff` is the project's sign-off command.
+13, Magic, Python 3 with pip, GNU make and the sky130A kit under $PDK_ROOT (`make plot` also needs KLayout's Python
+module). `signoff` is the project's sign-off command.
 Only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN still has items on the pending
 list.
 
@@ -130,9 +131,11 @@ make march    # builds the search, then runs the march at tt and prints its bit 
 make test     # builds everything and runs the tests that CI runs
 ```
 
-`make march CORNER=ss_cold` runs the march at another corner. `make signoff` runs the whole sign-off, and
-`.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run` on
-signoff/sram16x16.toml and prints signoff/pending.
+`make march CORNER=ss_cold` runs the march at another corner. `make signoff` runs the whole sign-off of the macro,
+`make crossings` runs the shortest bench of each block at the crossings of the ranges into doc/crossings.rst, and
+`.ci/run` is what CI runs: it installs what it uses, runs `make test`, sets the job count from the cores and the
+memory (3 GB a job, at most 7), runs `signoff run` on each configuration in signoff/ (the macro and the drawn column)
+and prints signoff/pending.
 
 ### Run time
 
