@@ -150,8 +150,10 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
        precharged, so a read of 1 after 1 pulsed every dout low for about 0.5 ns. The energy pattern was not the
        worst one, and the energy bench did not judge its own read.
      - medium
-     - dout is captured at the sense-enable and held until the next read. The energy bench takes the worse of
-       0x5555 after 0xAAAA and 0xFFFF after 0xFFFF and judges the word it reads.
+     - dout comes from a master-slave capture in each column: the master follows the sense inverter from the
+       start of the precharge, and the slave takes the new word only at sae, so dout holds the last word until
+       then. The energy bench takes the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF and judges the
+       word it reads.
      - read bench (a second read of the same word, with a dout glitch figure), energy bench (read_errors)
    * - R19
      - The kit's standard cells in the control and in the bench drivers had no junction areas, because the kit's
