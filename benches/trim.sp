@@ -35,7 +35,7 @@ xt6 rwl_en6 lo6 hi6 hi6 sae6 vdd 0 sense_timing
 xtie7 0 0 vdd vdd hi7 lo7 sky130_fd_sc_hd__conb_1
 xt7 rwl_en7 hi7 hi7 hi7 sae7 vdd 0 sense_timing
 
-* sae loads, the control's done gate and latch NOR
+* sae loads, the control's done gate and lat NOR (size 8, as in the control)
 xdone0 sae0 0 0 0 0 vdd vdd done0 bench_o21a_1
 xdone1 sae1 0 0 0 0 vdd vdd done1 bench_o21a_1
 xdone2 sae2 0 0 0 0 vdd vdd done2 bench_o21a_1
@@ -44,14 +44,14 @@ xdone4 sae4 0 0 0 0 vdd vdd done4 bench_o21a_1
 xdone5 sae5 0 0 0 0 vdd vdd done5 bench_o21a_1
 xdone6 sae6 0 0 0 0 vdd vdd done6 bench_o21a_1
 xdone7 sae7 0 0 0 0 vdd vdd done7 bench_o21a_1
-xlat0 sae0 0 0 0 vdd vdd lat0 sky130_fd_sc_hd__nor2_4
-xlat1 sae1 0 0 0 vdd vdd lat1 sky130_fd_sc_hd__nor2_4
-xlat2 sae2 0 0 0 vdd vdd lat2 sky130_fd_sc_hd__nor2_4
-xlat3 sae3 0 0 0 vdd vdd lat3 sky130_fd_sc_hd__nor2_4
-xlat4 sae4 0 0 0 vdd vdd lat4 sky130_fd_sc_hd__nor2_4
-xlat5 sae5 0 0 0 vdd vdd lat5 sky130_fd_sc_hd__nor2_4
-xlat6 sae6 0 0 0 vdd vdd lat6 sky130_fd_sc_hd__nor2_4
-xlat7 sae7 0 0 0 vdd vdd lat7 sky130_fd_sc_hd__nor2_4
+xlat0 sae0 0 0 0 vdd vdd lat0 bench_nor2_8
+xlat1 sae1 0 0 0 vdd vdd lat1 bench_nor2_8
+xlat2 sae2 0 0 0 vdd vdd lat2 bench_nor2_8
+xlat3 sae3 0 0 0 vdd vdd lat3 bench_nor2_8
+xlat4 sae4 0 0 0 vdd vdd lat4 bench_nor2_8
+xlat5 sae5 0 0 0 vdd vdd lat5 bench_nor2_8
+xlat6 sae6 0 0 0 vdd vdd lat6 bench_nor2_8
+xlat7 sae7 0 0 0 vdd vdd lat7 bench_nor2_8
 
 .save v(rwl_en0) v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7)
 .tran 10p 30n

@@ -85,7 +85,8 @@ Q of a stored 0 settled at 895 mV at fs, 874 mV at ss and 745 mV at tt at -40 C,
 Of the two fixes in the plan's Hold section, the cell takes the second, thick-oxide pull-ups
 (pfet_g5v0d10v5), whose gate-induced drain leakage is far lower, so the hold needs no bias network and none of the
 conditions that a bias would bring. The study was a cell-only DC hold at gmin 1e-18 with .nodeset on the stored
-state, and a write of 1 into the cell with an ideal wordline at sf and ss, 1.5 V, -40 C (plain ngspice decks):
+state, and a write of 1 into the cell with an ideal wordline at sf and ss, 1.5 V, -40 C (plain ngspice decks
+outside the repository, which are not kept):
 
 - W 0.42 um, L 1.0 um: Q of a stored 0 at or under 6 mV at every point, but a write of 1 took 2.09 ns (sf) and
   2.00 ns (ss), over the 1.5 ns write time;
@@ -136,3 +137,19 @@ master never opened, and every one of the 32 reads returned 0x0000 (256 bit erro
 reading 1 had fallen to 0.02 V. The cause is the race itself, not the size of the driver. The fix opens the master
 with the precharge: lat_open is set by rd_pre at the rise of clk in a read and held until the done state is set at
 sae, so lat has the whole precharge to rise and only its fall at sae stays on the timed path.
+With the fix the march read every word back at sf_cold and at tt (0 bit errors), the read bench gave 2.56 ns at
+sf_cold and 3.50 ns at ss_cold, and the power-up bench lost no bit at sf_cold (``signoff sim`` runs of each,
+extracted column).
+
+Read-back after the hold lost at ff_hot (open)
+----------------------------------------------
+
+In the CI run of commit 3741871 on a clean clone (extracted column), the leakage bench read back every word after
+its 20 us hold at ff_hot except word 11 (0xFFF8) and word 14 (0xFFFF), which came back as 0x0000 (29 bits), and the
+same bench at fs, 1.95 V, 105 C lost 16 bits. Its hold steps were allowed to grow to 100 ns; a rerun at ff_hot with
+10 ns steps (``signoff sim signoff/sram16x16.toml leakage --corner ff_hot``) lost word 11 alone (13 bits), with the
+same leakage figure (5.557 nA a bit), so the integration is not the cause. Before the master of the output capture
+was made to open with the precharge, the same bench with 100 ns steps read every word back at ff_hot (0 bits), so
+that change is the suspect: at ff_hot the failing reads are the first read of 1s after reads of 0s. The cause is not
+found yet, no fix is made, and the rows stay open in signoff/pending. In the same CI run the march, the read bench,
+the energy bench and the power-up bench read every word back at every corner where they run.

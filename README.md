@@ -82,39 +82,46 @@ planted layout fault.
 
 ## Results
 
-Every figure comes from the schematic, with the kit's corner models and estimated wire loads, in the CI run of this
-release on a clean clone (`.ci/run`, commit 74c73d1, 2026-12-25), which prints every row at every corner. The
-corners are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C). The trim
+Every figure below comes from the CI run of commit 3741871 on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
+prints every row at every corner. In every whole-macro bench the column is the netlist extracted from its layout
+(Magic, wiring capacitance) and the row decoder, sense timing and control are their schematics; signoff's table calls
+such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics.
+The corners are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C). The trim
 search returned code 1 at every corner.
 
 | Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| March bit errors (function_tt at tt) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, RWL at 50% to latched data (ns) | at most 4.5 | 0.714 | 1.50 | 1.12 | 0.981 | 0.517 |
-| BLB difference at sae (VDD) | at least 0.3 | 0.972 | 1.009 | 0.984 | 1.011 | 0.900 |
-| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.286 | 0.752 | 0.487 | 0.645 | 0.247 |
+| March bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.605 | 3.501 | 2.507 | 2.558 | 1.234 |
+| BLB difference at sae (VDD) | at least 0.3 | 0.872 | 0.974 | 0.869 | 0.984 | 0.788 |
+| dout bits moving in a repeated read (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.520 | 1.256 | 0.791 | 1.225 | 0.446 |
 | First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
 | Power-up with a read access stuck on, bit errors (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| End of the stray access after the start of the ramp (ns) | | 1.25 | 4.74 | 2.69 | 5.37 | 0.569 |
 
-| Figure | Specification | Result | Corner |
+| Figure | Specification | Result | Where |
 |---|---|---|---|
-| Read access with mismatch, 10 samples | at most 4.5 ns | 1.38 ns to 1.61 ns | ss_cold |
-| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.972 VDD to 1.010 VDD | ss_cold |
-| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 664 mV | ss_cold |
-| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 5.53 nA a bit | ff_hot |
-| Hold errors after 20 us with the clock stopped (project row) | 0 | 0 bits | ff_hot |
-| Hold errors at fs, 1.95 V, 105 C (project row) | 0 | 0 bits | fs_cold moved to 1.95 V, 105 C |
-| Read energy of one word after its inverse | at most 6 pJ | 4.19 pJ | tt |
-| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.109 ns to 0.119 ns | tt |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 3.445 ns to 3.669 ns in 8 samples; samples 3 and 6 read one bit of the word before the target wrong, so they give no figure (open) | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.901 VDD to 0.967 VDD in 8 samples; no figure from samples 3 and 6 (open) | ss_cold |
+| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 664 mV | ss_cold (cell schematic) |
+| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 5.56 nA a bit | ff_hot |
+| Hold errors after 20 us with the clock stopped (project rows) | 0 | 29 bits at ff_hot, 16 bits at fs, 1.95 V, 105 C (open) | ff_hot; fs_cold moved to 1.95 V, 105 C |
+| Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.7 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
+| QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.1 mV at worst | fs, 1.95 V, 27 C; the same points |
+| The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.1 mV, QB 85.2 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
+| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 10.27 pJ (open) | tt |
+| Read errors of the energy bench (project row) | 0 | 0 bits | tt |
+| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.101 ns to 0.119 ns | tt |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
+| Column area, bounding box (reported) | | 1032.9 um2 | drawn column |
+| RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.47 ns to 0.90 ns (fs_cold) | extracted column, five corners |
 
-A BLB difference above 1 VDD is what the bench measured. In the read at sf_cold (1.5 V) the floating BLB of a
-column reading 0 stood at 1.522 V at sae, most likely lifted by the rising RWL through the gate overlap of M2 once
-the precharge was off, while BLB of a column reading 1 was down at 6 mV.
+The planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too long by
+trim_step_max, and the precharge gate without its inversion by the energy bench's read errors.
 
-The rows that are not met yet, and the parts that are not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
+the parts that are not built yet. doc/crossings.rst holds the shortest bench of each block at the crossings of the
+supply and temperature ranges.
 
 ## Running it
 
@@ -139,31 +146,48 @@ and prints signoff/pending.
 
 ### Run time
 
-The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (10 ns in the 20 us holds of
-the leakage and retention benches), and the benches that time an edge use the trapezoidal rule at 20 ps to 50 ps.
+The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (longer in the 20 us holds
+of the leakage and retention benches), and the benches that time an edge use the trapezoidal rule at 20 ps to 50 ps.
 The read bench starts its transient from the idle operating point with the array preloaded, because a DC solution
 that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold.
 
-One march at ss_cold took 41 minutes on one core: 6.5 minutes for the search and 34.5 minutes for the march
-(`signoff sim signoff/sram16x16.toml march --corner ss_cold -j 1`, with other runs sharing the machine). The
-marches at the other corners took 31 to 44 minutes in the same way, and they set the length of the specification rows.
+The CI run of commit 3741871 on a clean clone took 3655 s (61 minutes) on 8 cores with 7 jobs: 3312 s for the
+specification rows of the macro, 331 s for its two planted circuit faults, which run after them, and 6 s for the
+drawn column's DRC, LVS, row and layout fault. Each job's time below runs from the start to the end of its
+simulation log in that run, on one core beside six others.
 
-The CI run of this release on a clean clone with 8 cores took 79 minutes (4724 s): 54 minutes for the
-specification rows and 25 minutes for the two planted faults, whose reruns of the write and read benches come after
-them. That is over the 60 minutes that CI may take, and the overrun is listed in signoff/pending.
+| Bench | Runs | Core-minutes | Longest run (minutes) |
+|---|---|---|---|
+| march (search, then 64 cycles) | 5 | 140.4 | 32.2 |
+| read (search, then three reads), with 10 mismatch samples | 15 | 128.0 | 8.8 |
+| retention | 2 | 21.4 | 11.3 |
+| leakage | 2 | 20.5 | 10.5 |
+| write | 5 | 20.4 | 4.3 |
+| powerup | 5 | 20.0 | 6.1 |
+| hold (cells and decoder) | 110 | 10.8 | 0.7 |
+| energy | 1 | 5.7 | 5.7 |
+| trim | 1 | 2.1 | 2.1 |
+| write_margin (one cell) | 40 | 0.6 | 0.0 |
+| fault reruns (energy at tt, trim at tt) | 4 | 15.1 | 5.5 |
+
+The largest run, a whole-macro simulation, held 2.82 GB at its peak, and the seven simulations at once held 19.3 GB
+together (the machine's used memory peaked at 19.8 GB of 23), sampled every 5 s during that run. `.ci/run`
+therefore gives each job 3 GB and starts at most 7.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cell/sram7t_cell.sp | the 7T cell, the replica cell and the dummy cell |
+| column/sram_column.tcl | the Magic layout of the column, built by `make layout` |
 | column/ | write driver, BLB precharge and sense, and the column of 16 cells |
 | decoder/row_decoder.sp | 4:16 decoder, RWL and WWL drivers, dummy row |
 | timing/sense_timing.sp | replica row and bitline, detector, trim line and tap select |
 | control/sram_control.sp | input flops, read phases, write window, write-data latches |
+| control/kit_cells.sp | the kit's standard cells with junction areas, generated by scripts/gen_kit_cells.py |
 | macro/sram16x16.sp | top level, generated by scripts/gen_macro.py |
 | rtl/trim_search.sv | the production trim search |
 | benches/ | deck benches; most are generated by scripts/gen_benches.py |
 | scripts/ | the march and read benches and the code that computes their figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings of the ranges and the plot of the column |
