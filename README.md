@@ -10,8 +10,10 @@ delay has a 3-bit trim that you search once at 1.8 V and 27 C and then hold.
 This release is the second cut on transistors. The column (16 cells, write driver, precharge, sense and output
 capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
 simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
-schematics, and the top level is generated from a script. The cell holds its data at every process, supply and
-temperature of the range through thick-oxide pull-ups.
+schematics, and the top level is generated from a script. Thick-oxide pull-ups hold the cell's data at every
+process, supply and temperature of the hold bench. Some rows are still open (see Results): the read energy, two
+mismatch samples of the read, and the read-back after the long hold at 1.95 V and 105 C. This cut is not signed
+off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -116,8 +118,12 @@ search returned code 1 at every corner.
 | Column area, bounding box (reported) | | 1032.9 um2 | drawn column |
 | RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.47 ns to 0.90 ns (fs_cold) | extracted column, five corners |
 
-The planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too long by
-trim_step_max, and the precharge gate without its inversion by the energy bench's read errors.
+In that run the planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too
+long by trim_step_max, and the precharge gate without its inversion by the energy bench's read errors. The run
+ended in SIGNOFF FAIL, because the four rows of the mismatch read and the read-back after the hold that it missed
+were not yet in signoff/pending; they are listed there now, and no clean-clone run has been made since. After that
+run the trim bench's sae loads were changed to the control's lat NOR of size 8; at tt the trim steps then came out
+at 0.100 ns to 0.119 ns (`signoff sim signoff/sram16x16.toml trim --corner tt`).
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
 the parts that are not built yet. doc/crossings.rst holds the shortest bench of each block at the crossings of the
