@@ -150,6 +150,10 @@ same bench at fs, 1.95 V, 105 C lost 16 bits. Its hold steps were allowed to gro
 10 ns steps (``signoff sim signoff/sram16x16.toml leakage --corner ff_hot``) lost word 11 alone (13 bits), with the
 same leakage figure (5.557 nA a bit), so the integration is not the cause. Before the master of the output capture
 was made to open with the precharge, the same bench with 100 ns steps read every word back at ff_hot (0 bits), so
-that change is the suspect: at ff_hot the failing reads are the first read of 1s after reads of 0s. The cause is not
-found yet, no fix is made, and the rows stay open in signoff/pending. In the same CI run the march, the read bench,
+that change is the suspect: at ff_hot the failing reads are the first read of 1s after reads of 0s. A rerun of the
+CI's own ff_hot deck with more nodes saved, in ngspice's control mode (plain ngspice outside the repository), read
+bit 3 of word 11 back as 1, and the capture there took place across solver steps of about 0.4 ns, with master,
+master_b and the slave all mid-rail at one step; so the result also depends on how the capture edge is integrated
+in the read-back after the hold. The cause is not found yet, no fix is made, and the rows stay open in
+signoff/pending. In the same CI run the march, the read bench,
 the energy bench and the power-up bench read every word back at every corner where they run.
