@@ -26,8 +26,10 @@ xm_late_n lat_late lat_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xm_late_p lat_late lat_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * master, open while lat is high
-xm_mpass_n sense_out lat_late master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_mpass_p sense_out lat_b master vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pass gate is twice the minimum, because its keeper engages on lat_b: the master must have
+* flipped its forward inverter before lat falls, even on a column with a weak cell.
+xm_mpass_n sense_out lat_late master vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_mpass_p sense_out lat_b master vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * master_b drives about 9 fF of wire and the slave through its pass gate, and the slave then
 * drives the output stage; both links are twice the minimum, so dout follows lat within about
 * a nanosecond at 1.5 V and -40 C.

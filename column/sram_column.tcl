@@ -275,9 +275,9 @@ set periphery {
     }
     {
         {sense_p pfet_01v8_lvt 0.84 0.35 so blb vdd 0 0.75}
-        {mpass_p pfet_01v8_hvt 0.42 0.15 so lat_b master 1}
+        {mpass_p pfet_01v8_hvt 0.84 0.15 so lat_b master 1}
         {mkeep_p2 pfet_01v8_hvt 0.42 0.15 master lat_late mkeep_p 2}
-        {mpass_n nfet_01v8 0.42 0.15 so lat_late master 3}
+        {mpass_n nfet_01v8 0.84 0.15 so lat_late master 3}
         {mkeep_n2 nfet_01v8 0.42 0.15 master lat_b mkeep_n 4}
     }
     {

@@ -141,19 +141,45 @@ With the fix the march read every word back at sf_cold and at tt (0 bit errors),
 sf_cold and 3.50 ns at ss_cold, and the power-up bench lost no bit at sf_cold (``signoff sim`` runs of each,
 extracted column).
 
-Read-back after the hold lost at ff_hot (open)
-----------------------------------------------
+Read-back after the hold lost at ff_hot, a fault of the integration
+-------------------------------------------------------------------
 
 In the CI run of commit 3741871 on a clean clone (extracted column), the leakage bench read back every word after
 its 20 us hold at ff_hot except word 11 (0xFFF8) and word 14 (0xFFFF), which came back as 0x0000 (29 bits), and the
-same bench at fs, 1.95 V, 105 C lost 16 bits. Its hold steps were allowed to grow to 100 ns; a rerun at ff_hot with
-10 ns steps (``signoff sim signoff/sram16x16.toml leakage --corner ff_hot``) lost word 11 alone (13 bits), with the
-same leakage figure (5.557 nA a bit), so the integration is not the cause. Before the master of the output capture
-was made to open with the precharge, the same bench with 100 ns steps read every word back at ff_hot (0 bits), so
-that change is the suspect: at ff_hot the failing reads are the first read of 1s after reads of 0s. A rerun of the
-CI's own ff_hot deck with more nodes saved, in ngspice's control mode (plain ngspice outside the repository), read
-bit 3 of word 11 back as 1, and the capture there took place across solver steps of about 0.4 ns, with master,
-master_b and the slave all mid-rail at one step; so the result also depends on how the capture edge is integrated
-in the read-back after the hold. The cause is not found yet, no fix is made, and the rows stay open in
-signoff/pending. In the same CI run the march, the read bench,
-the energy bench and the power-up bench read every word back at every corner where they run.
+same bench at fs, 1.95 V, 105 C lost 16 bits. The bench set the largest step to 100 ns for the whole run, so that
+the quiet hold would be quick, and a rerun with 10 ns (``signoff sim signoff/sram16x16.toml leakage --corner
+ff_hot``) still lost word 11 (13 bits). The failing reads were the first read of 1s after reads of 0s, where the
+master of the output capture must rise and its forward inverter flip before lat falls. The ff_hot deck of commit
+b8e123e, run again in plain ngspice with signoff's start-up file and with a source added whose edges put a
+breakpoint every 50 ps through the read-back, read words 11, 12 and 13 back right (0xFFF8, 0xFFFF, 0xFFFF), with the
+master of column 3 settled about 0.5 ns before sae; the run was stopped there. So the loss came from steps that
+stepped over the capture edge, not from the circuit. The fix keeps the steps within 1 ns through the writes before
+the hold and the reads after it, as the march does, with a pulse source whose edges are breakpoints, and lets them
+grow to 100 ns in the hold alone. With it the leakage bench at ff_hot read every word back (0 bits, 5.557 nA a bit,
+606 s; ``signoff sim signoff/sram16x16.toml leakage --corner ff_hot``, commit b8e123e with the new bench). The
+retention bench has the same bound. With the changes of the next note as well, the bench at fs, 1.95 V, 105 C read
+every word back (0 bits, 13.3 nA a bit; ``signoff sim signoff/sram16x16.toml leakage --corner fs_cold``).
+
+A weak cell read wrong at ss_cold with mismatch
+-----------------------------------------------
+
+In the CI run of commit 3741871, mismatch samples 3 and 6 of the read bench at ss_cold each read one bit of their
+first word wrong (bit 4 and bit 14 of word 14 as 0), so they gave no access time. Sample 3 was run again with the
+read bench's script and signoff's header for seed 3, and its waveforms saved. Its cell of word 14 in column 4 is
+weak: BLB of that column reached 0.8 V 0.50 ns after BLB of column 0, and the sense inverter's output followed 0.66
+ns after column 0's. The master of the output capture then charged through its minimum pass gate (0.42 um) for a
+further 0.38 ns, so it stood at about 0.75 V when lat fell. The master's keeper engages on lat_b, while its forward
+inverter had not yet flipped, and pulled the master to 0.6 V and then down, so the column kept 0. The replica path
+is built to track a typical column, and the search at 1.8 V and 27 C reads only word 15, so it can't see a weak cell
+in another word; the guard step of one code (about 0.1 ns at tt) is far short of the 0.5 ns that this cell lagged by
+at ss_cold.
+
+The fix is in two parts. The master's pass gate is doubled (0.84 um each), with its copy in the replica detector,
+which brought the master's mid-rail point 0.22 ns after the sense output's instead of 0.33 ns; sample 3 still read
+the bit wrong. The replica bitline is then loaded like three columns with its two reading cells, so that it falls at
+two thirds of a column's rate and sae follows a typical column's read by about half its discharge time. With both,
+samples 3 and 6 read right at ss_cold (3.974 ns and 3.948 ns), and the read access at ss_cold without mismatch rose
+from 3.44 ns with the wider pass gate alone to 3.94 ns (read script runs with signoff's headers, extracted column).
+The slower replica lets code 0 pass the search by a wider margin still, so the project row first_code stays open; a
+guard of one step can't hold a weak cell of the array at ss_cold, so margin against such a cell has to come from the
+replica.

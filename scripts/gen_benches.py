@@ -19,6 +19,9 @@ RAMP_TIME = 8e-9
 WORST_ROW = 15
 WORST_COLUMN = 15
 
+# A read whose precharge need not last the 20 ns of the march, which only lengthens a run
+SHORT_HIGH = 5e-9
+
 
 def cycle_list(cycles, times):
     """One comment line a cycle: its clock rise and what it does."""
@@ -74,8 +77,23 @@ def logic_transient(end, step="1n"):
             ".options method=gear", f".tran {step} {end:.4e}"]
 
 
+def step_bound(name, start, end):
+    """A source whose every edge is a breakpoint, so that steps stay within 1 ns from start to end."""
+    count = max(1, round((end - start) / 2e-9))
+    return [f"v{name} {name} 0 pulse(0 1 {start:.5e} 1n 1n 0 2n {count})", f"r{name} {name} 0 1g"]
+
+
 def save_line(nodes):
     return ".save " + " ".join(f"v({node})" for node in nodes)
+
+
+def quiet_hold(times, hold):
+    """Steps of up to 100 ns in the hold alone, and of at most 1 ns through the writes before it and the reads after it."""
+    return ["* The hold is quiet, so the steps may grow to 100 ns there. Through the accesses the steps stay within 1 ns,",
+            "* as in the march: at ff_hot a read-back with steps of up to 10 ns and more lost the first word of 1s after",
+            "* words of 0s in its output capture.",
+            *step_bound("tick_writes", 0.0, times.rises[hold] + 20e-9),
+            *step_bound("tick_reads", times.rises[hold + 1] - 2e-9, times.end)]
 
 
 def write_bench():
@@ -86,7 +104,7 @@ def write_bench():
     # The column is simulated as extracted, where Magic names the cell's node xcell15_q.
     q = f"xdut.xcol{WORST_COLUMN}.xcell{WORST_ROW}_q"
     wwl = f"xdut.wwl{WORST_ROW}"
-    lines += ["", save_line([q, wwl]), f".tran 20p {times.end:.4e}",
+    lines += ["", save_line([q, wwl]), f".tran 50p {times.end:.4e}",
               f".meas tran t_wwl0 when v({wwl})='vdd/2' rise=1 td={times.falls[1]:.5e}",
               f".meas tran t_q0 when v({q})='0.1*vdd' fall=1 td={times.falls[1]:.5e}",
               f".meas tran t_wwl1 when v({wwl})='vdd/2' rise=1 td={times.falls[2]:.5e}",
@@ -105,12 +123,13 @@ def hold_pattern():
 def leakage_bench():
     pattern = hold_pattern()
     writes = [Cycle("write", word, data) for word, data in enumerate(pattern)]
-    cycles = writes + [Cycle("idle", low=HOLD)] + [Cycle("read", word) for word in range(16)] + [Cycle("idle")]
+    cycles = writes + [Cycle("idle", low=HOLD)] + [Cycle("read", word, high=SHORT_HIGH) for word in range(16)]
+    cycles += [Cycle("idle")]
     notes = ["* The read-back uses code 7, the latest sense enable, because it checks the data held, not the timing."]
     lines, times = frame("leakage bench: hold with the clock stopped low, then read back", cycles, 7, notes)
     hold = len(writes)
     end = times.rises[hold + 1]
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 100 ns; Gear keeps them short at the edges.",
+    lines += ["", save_line(DOUT), *quiet_hold(times, hold),
               *logic_transient(times.end, HOLD_STEP),
               f".meas tran i_hold avg i(vmacro) from={end - 1e-6:.5e} to={end:.5e}",
               ".meas tran leak_na_per_bit param='-i_hold*1e9/256'"]
@@ -120,7 +139,7 @@ def leakage_bench():
 
 def energy_bench():
     cycles = [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA), Cycle("write", 2, 0xFFFF),
-              Cycle("write", 3, 0xFFFF), Cycle("read", 1), Cycle("read", 0), Cycle("read", 2), Cycle("read", 3),
+              Cycle("write", 3, 0xFFFF), *(Cycle("read", word, high=SHORT_HIGH) for word in (1, 0, 2, 3)),
               Cycle("idle")]
     notes = ["* Code 3 is held on the trim pins, because the energy of a read hardly depends on the code.",
              "* A read of 0x5555 after 0xAAAA toggles every dout, and a read of 0xFFFF after 0xFFFF discharges",
@@ -138,7 +157,8 @@ def energy_bench():
 
 def retention_bench():
     writes = [Cycle("write", word, stimulus.checkerboard(word)) for word in range(16)]
-    cycles = writes + [Cycle("idle", low=HOLD + 400e-9)] + [Cycle("read", word) for word in range(16)] + [Cycle("idle")]
+    cycles = writes + [Cycle("idle", low=HOLD + 400e-9)] + [Cycle("read", word, high=SHORT_HIGH) for word in range(16)]
+    cycles += [Cycle("idle")]
     times = stimulus.timeline(cycles)
     start = times.falls[len(writes)] + 50e-9
     ramp = 100e-9
@@ -147,8 +167,7 @@ def retention_bench():
     notes = ["* The read-back uses code 7, the latest sense enable, because it checks the data held, not the timing."]
     lines, times = frame("retention bench: write, hold at vret, restore, read", cycles, 7, notes, supply,
                          [".param vret=1.2"])
-    lines += ["", save_line(DOUT), "* The hold is quiet, so the steps may grow to 100 ns; Gear keeps them short at the edges.",
-              *logic_transient(times.end, HOLD_STEP)]
+    lines += ["", save_line(DOUT), *quiet_hold(times, len(writes)), *logic_transient(times.end, HOLD_STEP)]
     lines += read_checks(cycles, times, "bit_errors") + [".end"]
     return lines
 
@@ -156,7 +175,7 @@ def retention_bench():
 def powerup_bench():
     """The supply ramps up with a read access stuck on, the replica bitline low and the clock low."""
     cycles = [Cycle("write", word, stimulus.checkerboard(word) ^ 0xFFFF * (word > 1)) for word in (0, 1, 14, 15)]
-    cycles += [Cycle("read", word) for word in (0, 1, 14, 15)] + [Cycle("idle")]
+    cycles += [Cycle("read", word, high=SHORT_HIGH) for word in (0, 1, 14, 15)] + [Cycle("idle")]
     ramp = f"pwl(0 {{{RAMP_FROM}*vdd}} {RAMP_TIME:.4e} {{vdd}})"
     notes = ["* The supply starts at 60% of VDD with rd_q set, the done state clear, rwl_en high and the replica",
              "* bitline low, a state that a ramp can leave, and reaches VDD before the first clock. The macro must end",

@@ -25,3 +25,50 @@ def test_preloaded_start_refuses_a_cell_that_the_deck_lacks(tmp_path, monkeypatc
     setting = bench.Setting(tmp_path, tmp_path / "h", tmp_path / "n", 1.8, 27.0, "tt")
     with pytest.raises(measure.MeasureError, match="xcell9"):
         bench.preloaded_start(setting, ["* deck"], {"xdut.xcol0.xcell9.q": 0}, minutes=1)
+
+
+def search_setting(folder, netlist_text):
+    folder.mkdir()
+    (folder / "h").write_text("* tt\n")
+    (folder / "n").write_text(netlist_text)
+    return bench.Setting(folder, folder / "h", folder / "n", 1.8, 27.0, "tt")
+
+
+def recorded_searches(monkeypatch):
+    """Stand in for ngspice with a run that writes a passing search; returns the list of decks it was given."""
+    runs = []
+
+    def fake_search(deck, minutes):
+        runs.append(deck)
+        shutil.copy(CASES / "search_pass.txt", deck.parent / "search.txt")
+        return "Doing analysis at TEMP = 27.000000"
+
+    monkeypatch.setattr(ngspice, "run", fake_search)
+    return runs
+
+
+def test_search_runs_once_and_a_second_bench_takes_its_waveforms(tmp_path, monkeypatch):
+    runs = recorded_searches(monkeypatch)
+    cache = tmp_path / "cache"
+    first = bench.search(search_setting(tmp_path / "march", "* cells\n"), 1, cache)
+    second = bench.search(search_setting(tmp_path / "read", "* cells\n"), 1, cache)
+    assert len(runs) == 1 and first == second
+    assert (tmp_path / "read" / "search.txt").read_text() == (CASES / "search_pass.txt").read_text()
+
+
+def test_search_runs_again_on_another_netlist(tmp_path, monkeypatch):
+    runs = recorded_searches(monkeypatch)
+    cache = tmp_path / "cache"
+    bench.search(search_setting(tmp_path / "march", "* cells\n"), 1, cache)
+    bench.search(search_setting(tmp_path / "patched", "* cells with a fault\n"), 1, cache)
+    assert len(runs) == 2 and len(list(cache.glob("*.txt"))) == 2
+
+
+def test_search_refuses_a_garbled_stored_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, minutes: pytest.fail("the stored table was not used"))
+    cache = tmp_path / "cache"
+    setting = search_setting(tmp_path / "read", "* cells\n")
+    cache.mkdir()
+    (cache / f"{bench.search_key(setting, bench.search_deck(setting))}.txt").write_text("1e-9 0.0 done\n")
+    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
+        bench.search(setting, 1, cache)

@@ -1,8 +1,10 @@
 """Whole-macro decks of the march and read benches, and the trim search that both start with."""
 
 import dataclasses
+import hashlib
 import os
 import re
+import shutil
 from pathlib import Path
 
 from . import ngspice, stimulus
@@ -135,13 +137,39 @@ def search_deck(setting):
     return "\n".join(lines) + "\n"
 
 
-def search(setting, minutes):
-    """Run the search at the corner's process, 1.8 V and 27 C; return its result."""
+def search_key(setting, deck_text):
+    """A digest of everything the search run reads: its deck, header, netlist, kit cells, top level and controller.
+
+    The march and the read bench at one corner run the same search, so the second one can take the first one's
+    waveforms. A mismatch sample's header holds its seed, so no two samples share a key.
+    """
+    digest = hashlib.sha256(deck_text.replace(str(setting.folder), "$SIGNOFF_DIR").encode())
+    for path in (setting.header, setting.netlist, ROOT / "control" / "kit_cells.sp", setting.folder / "sram16x16_top.sp",
+                 ROOT / "build" / "trim_search"):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def search(setting, minutes, cache=ROOT / "build" / "search_cache"):
+    """Run the search at the corner's process, 1.8 V and 27 C, or take the waveforms of the same run; return its result."""
     deck = setting.folder / "search.sp"
-    deck.write_text(search_deck(setting))
-    text = ngspice.run(deck, minutes)
-    ngspice.check_temperature(text, SEARCH_TEMP, deck.name)
-    table = ngspice.read_table(setting.folder / "search.txt", 8)
+    deck_text = search_deck(setting)
+    deck.write_text(deck_text)
+    waveforms = setting.folder / "search.txt"
+    stored = cache / f"{search_key(setting, deck_text)}.txt"
+    if stored.exists():
+        shutil.copyfile(stored, waveforms)
+        print(f"search waveforms taken from {stored.relative_to(ROOT) if stored.is_relative_to(ROOT) else stored}, "
+              "written by the same search deck on the same netlist", flush=True)
+    else:
+        text = ngspice.run(deck, minutes)
+        ngspice.check_temperature(text, SEARCH_TEMP, deck.name)
+        # Store through a temporary name, so that a bench running beside this one never reads half a file
+        cache.mkdir(parents=True, exist_ok=True)
+        partial = cache / f"{stored.stem}.{os.getpid()}.partial"
+        shutil.copyfile(waveforms, partial)
+        os.replace(partial, stored)
+    table = ngspice.read_table(waveforms, 8)
     result = search_result([[row[0], *row[1:9]] for row in table], SEARCH_VDD)
     print(f"search at {setting.corner} process, {SEARCH_VDD} V, {SEARCH_TEMP} C: tried {result['tried']}, "
           f"returned {result['trim_code']}, fail {result['search_fail']}", flush=True)

@@ -11,9 +11,8 @@ This release is the second cut on transistors. The column (16 cells, write drive
 capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
 simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
 schematics, and the top level is generated from a script. Thick-oxide pull-ups hold the cell's data at every
-process, supply and temperature of the hold bench. Some rows are still open (see Results): the read energy, two
-mismatch samples of the read, and the read-back after the long hold at 1.95 V and 105 C. This cut is not signed
-off.
+process, supply and temperature of the hold bench. Two rows are still open (see Results): the read energy, and the
+first passing code of the trim search. This cut is not signed off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -51,7 +50,9 @@ off.
 A read precharges every BLB while clk is high, so hold clk high for at most 20 ns in a read cycle. When clk falls,
 the selected RWL and the replica row rise together. The master of each column's output capture follows the sense
 inverter while the slave holds the last word on dout. When the replica bitline, delayed by the trim code, raises
-sae, the master closes, the slave passes the new word to dout, and the wordline ends. The bitlines are clamped low
+sae, the master closes, the slave passes the new word to dout, and the wordline ends. The replica bitline carries
+three columns' load on its two reading cells, so sae follows a typical column's read by about half of its
+discharge time, which covers a weak cell that the trim search does not read. The bitlines are clamped low
 again once the dummy wordline has fallen at its far end. A read of the word already on dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that stay closed
@@ -76,11 +77,11 @@ doc/sram_column.png from it with KLayout (doc/sram_column_plot.py), turned on it
 
 ![sram_column, drawn](doc/sram_column.png)
 
-The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit). The column is 7.30 um by
-141.37 um, of which the 16 cells take 81.6 um and the periphery the rest. `signoff run signoff/sram_column.toml`
-checks the column alone: the kit's DRC in KLayout and Magic, LVS against column/sram_column.sp, one row on the
-extracted column (RWL of row 15 to BLB at the sense trip, benches/column_read.sp) at the five corners, and a
-planted layout fault.
+The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit). The column is 7.30 um by 141.50 um
+over its bounding box, of which the 16 cells take 81.6 um and the periphery the rest. `signoff run
+signoff/sram_column.toml` checks the column alone: the kit's DRC in KLayout and Magic, LVS against
+column/sram_column.sp, one row on the extracted column (RWL of row 15 to BLB at the sense trip,
+benches/column_read.sp) at the five corners, and a planted layout fault.
 
 ## Results
 
@@ -155,7 +156,11 @@ and prints signoff/pending.
 The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (longer in the 20 us holds
 of the leakage and retention benches), and the benches that time an edge use the trapezoidal rule at 20 ps to 50 ps.
 The read bench starts its transient from the idle operating point with the array preloaded, because a DC solution
-that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold.
+that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold. The march and the read bench at one corner run the
+same trim search. The first of them to finish stores the search's waveforms in build/search_cache under a digest of
+its deck, header, netlist, kit cells and controller, and a later run with the same digest takes them in place of a
+run of its own. A mismatch sample's header holds its seed, so every sample runs its own search, and `make clean`
+empties the store.
 
 The CI run of commit 3741871 on a clean clone took 3655 s (61 minutes) on 8 cores with 7 jobs: 3312 s for the
 specification rows of the macro, 331 s for its two planted circuit faults, which run after them, and 6 s for the
