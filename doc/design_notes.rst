@@ -183,3 +183,27 @@ from 3.44 ns with the wider pass gate alone to 3.94 ns (read script runs with si
 The slower replica lets code 0 pass the search by a wider margin still, so the project row first_code stays open; a
 guard of one step can't hold a weak cell of the array at ss_cold, so margin against such a cell has to come from the
 replica.
+
+Read energy over its limit (open)
+--------------------------------
+
+The energy bench at tt gives 10.56 pJ a read on the extracted column (``signoff sim signoff/sram16x16.toml energy
+--corner tt``, commit 9dabada), against the 6 pJ of the specification. A copy of the energy deck of commit b8e123e
+with the supply of each block split out (same devices, plain ngspice with signoff's start-up file) put 2.78 pJ in
+the 16 BLB precharges, 4.6 pJ in the sense inverters, the output capture and the lat driver, 1.0 pJ in the replica
+and sense timing, 0.73 pJ in the decoder and 1.8 pJ in the rest of the control. In the drawn column BLB carries
+about 52 fF, 34 fF of it wire, and lat, lat_b and lat_late together about 31 fF of wire, which toggle on every read.
+Three attempts were simulated with the energy bench at tt on copies of commit 9dabada, each reading every bit back:
+
+1. the master of the output capture closed through the precharge and opened when clk falls: 10.57 pJ. The master still
+   falls and rises on a read of 1, because it opens while BLB is precharged, and lat's rise moves back toward the race
+   with sae of an earlier note (the read bench at sf_cold still read right, 2.78 ns);
+2. the lat riser of the drawn column ended two channels higher, with two keeper nodes rerouted (DRC and LVS clean): lat
+   from 13.6 fF to 10.6 fF of wire a column, 10.51 pJ;
+3. attempts 1 and 2 together: 10.42 pJ.
+
+A sense inverter of half the width saved 0.35 pJ more, but its trip fell to 0.480 VDD at sf, 1.5 V, -40 C, outside
+the 0.5 to 0.6 VDD that the plan sets, so it is not counted. None of the attempts is kept, since the best saves 0.14
+pJ of the 4.56 pJ that the row needs. The precharge of 16 bitlines that must return low after every read takes 2.78
+pJ alone, and the capture clocks that run over every column take most of the rest, so the row needs a different
+sense and capture scheme or a lower BLB capacitance, and it stays open in signoff/pending with its best figure.

@@ -153,8 +153,10 @@ and prints signoff/pending.
 
 ### Run time
 
-The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (longer in the 20 us holds
-of the leakage and retention benches), and the benches that time an edge use the trapezoidal rule at 20 ps to 50 ps.
+The benches that are judged on logic levels integrate with Gear at steps of up to 1 ns (up to 100 ns inside the
+20 us holds of the leakage and retention benches, and within 1 ns through their accesses), and the whole-macro
+benches that time an edge use the trapezoidal rule at steps of up to 50 ps. Reads that need no 20 ns precharge (the
+read, energy, power-up, leakage and retention benches) hold clk high for 5 ns.
 The read bench starts its transient from the idle operating point with the array preloaded, because a DC solution
 that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold. The march and the read bench at one corner run the
 same trim search. The first of them to finish stores the search's waveforms in build/search_cache under a digest of
