@@ -56,11 +56,19 @@ def test_search_runs_once_and_a_second_bench_takes_its_waveforms(tmp_path, monke
     assert (tmp_path / "read" / "search.txt").read_text() == (CASES / "search_pass.txt").read_text()
 
 
+def test_search_is_shared_by_netlists_that_differ_in_their_titles(tmp_path, monkeypatch):
+    runs = recorded_searches(monkeypatch)
+    cache = tmp_path / "cache"
+    bench.search(search_setting(tmp_path / "march", "* The cells of bench march\nr1 a b 1k\n"), 1, cache)
+    bench.search(search_setting(tmp_path / "read", "* The cells of bench read\nr1 a b 1k\n"), 1, cache)
+    assert len(runs) == 1
+
+
 def test_search_runs_again_on_another_netlist(tmp_path, monkeypatch):
     runs = recorded_searches(monkeypatch)
     cache = tmp_path / "cache"
-    bench.search(search_setting(tmp_path / "march", "* cells\n"), 1, cache)
-    bench.search(search_setting(tmp_path / "patched", "* cells with a fault\n"), 1, cache)
+    bench.search(search_setting(tmp_path / "march", "r1 a b 1k\n"), 1, cache)
+    bench.search(search_setting(tmp_path / "patched", "r1 a b 2k\n"), 1, cache)
     assert len(runs) == 2 and len(list(cache.glob("*.txt"))) == 2
 
 

@@ -144,9 +144,10 @@ def search_key(setting, deck_text):
     waveforms. A mismatch sample's header holds its seed, so no two samples share a key.
     """
     digest = hashlib.sha256(deck_text.replace(str(setting.folder), "$SIGNOFF_DIR").encode())
-    for path in (setting.header, setting.netlist, ROOT / "control" / "kit_cells.sp", setting.folder / "sram16x16_top.sp",
-                 ROOT / "build" / "trim_search"):
-        digest.update(path.read_bytes())
+    # signoff titles each bench's netlist with the bench's name, so comment lines are left out of the digest
+    for path in (setting.header, setting.netlist, ROOT / "control" / "kit_cells.sp", setting.folder / "sram16x16_top.sp"):
+        digest.update("\n".join(line for line in path.read_text().splitlines() if not line.startswith("*")).encode())
+    digest.update((ROOT / "build" / "trim_search").read_bytes())
     return digest.hexdigest()[:24]
 
 
