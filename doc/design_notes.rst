@@ -141,8 +141,8 @@ With the fix the march read every word back at sf_cold and at tt (0 bit errors),
 sf_cold and 3.50 ns at ss_cold, and the power-up bench lost no bit at sf_cold (``signoff sim`` runs of each,
 extracted column).
 
-Read-back after the hold lost at ff_hot, a fault of the integration
--------------------------------------------------------------------
+Read-back after the hold lost at ff_hot, a fault of the integration (open)
+--------------------------------------------------------------------------
 
 In the CI run of commit 3741871 on a clean clone (extracted column), the leakage bench read back every word after
 its 20 us hold at ff_hot except word 11 (0xFFF8) and word 14 (0xFFFF), which came back as 0x0000 (29 bits), and the
@@ -152,13 +152,24 @@ ff_hot``) still lost word 11 (13 bits). The failing reads were the first read of
 master of the output capture must rise and its forward inverter flip before lat falls. The ff_hot deck of commit
 b8e123e, run again in plain ngspice with signoff's start-up file and with a source added whose edges put a
 breakpoint every 50 ps through the read-back, read words 11, 12 and 13 back right (0xFFF8, 0xFFFF, 0xFFFF), with the
-master of column 3 settled about 0.5 ns before sae; the run was stopped there. So the loss came from steps that
-stepped over the capture edge, not from the circuit. The fix keeps the steps within 1 ns through the writes before
-the hold and the reads after it, as the march does, with a pulse source whose edges are breakpoints, and lets them
-grow to 100 ns in the hold alone. With it the leakage bench at ff_hot read every word back (0 bits, 5.557 nA a bit,
-606 s; ``signoff sim signoff/sram16x16.toml leakage --corner ff_hot``, commit b8e123e with the new bench). The
-retention bench has the same bound. With the changes of the next note as well, the bench at fs, 1.95 V, 105 C read
-every word back (0 bits, 13.3 nA a bit; ``signoff sim signoff/sram16x16.toml leakage --corner fs_cold``).
+master of column 3 settled about 0.5 ns before sae; the run was stopped there. So the loss came from the
+integration, not from the circuit. The fix keeps the steps within 1 ns through the writes before the hold and the
+reads after it, as the march does, with a pulse source whose edges are breakpoints, and lets them grow to 100 ns in
+the hold alone. With it the leakage bench at ff_hot read every word back (0 bits, 5.557 nA a bit, 606 s; ``signoff
+sim signoff/sram16x16.toml leakage --corner ff_hot``, commit b8e123e with the new bench). The retention bench has
+the same bound. With the changes of the next note as well, the bench at fs, 1.95 V, 105 C read every word back (0
+bits, 13.3 nA a bit; ``signoff sim signoff/sram16x16.toml leakage --corner fs_cold``).
+
+The bound did not hold. In the CI run of commit 9228043 on a clean clone, with the changes of the next note in, the
+leakage bench at ff_hot read word 3 (0x0000) back as 0xFFFF (16 bits). Its deck, run again in plain ngspice with
+signoff's start-up file and its waveforms saved, shows why: about 1 ns before the clock rose for word 3, with the
+clock low and no input moving, the control's done state fell, lat_open rose and blb_clr fell at the same time point.
+Two separate latches of kit gates flipped together, which no input of the circuit called for, so rwl_en rose and a
+second read of word 2 ran into the read of word 3. The same deck with a breakpoint every 0.25 ns through the
+read-back lost words 2 and 9 in the same way, and with a breakpoint every 50 ps through its first 100 ns it read
+every word back. The march at ff_hot, which steps within 1 ns with no extra breakpoints, reads every word. No
+setting that holds at ff_hot within the run time of CI has been found yet, so the row hold_errors_ff_hot stands in
+signoff/pending. The fs row (1.95 V, 105 C) read every word back in the same CI run.
 
 A weak cell read wrong at ss_cold with mismatch
 -----------------------------------------------

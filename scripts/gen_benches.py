@@ -90,8 +90,7 @@ def save_line(nodes):
 def quiet_hold(times, hold):
     """Steps of up to 100 ns in the hold alone, and of at most 1 ns through the writes before it and the reads after it."""
     return ["* The hold is quiet, so the steps may grow to 100 ns there. Through the accesses the steps stay within 1 ns,",
-            "* as in the march: at ff_hot a read-back with steps of up to 10 ns and more lost the first word of 1s after",
-            "* words of 0s in its output capture.",
+            "* as in the march, because at ff_hot a read-back with steps of up to 10 ns and more lost words.",
             *step_bound("tick_writes", 0.0, times.rises[hold] + 20e-9),
             *step_bound("tick_reads", times.rises[hold + 1] - 2e-9, times.end)]
 

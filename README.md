@@ -11,8 +11,8 @@ This release is the second cut on transistors. The column (16 cells, write drive
 capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
 simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
 schematics, and the top level is generated from a script. Thick-oxide pull-ups hold the cell's data at every
-process, supply and temperature of the hold bench. Two rows are still open (see Results): the read energy, and the
-first passing code of the trim search. This cut is not signed off.
+process, supply and temperature of the hold bench. Three rows are still open (see Results): the read energy, the
+first passing code of the trim search, and the read-back after the long hold at ff_hot. This cut is not signed off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -85,7 +85,7 @@ benches/column_read.sp) at the five corners, and a planted layout fault.
 
 ## Results
 
-Every figure below comes from the CI run of commit 3741871 on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
+Every figure below comes from the CI run of commit 121f2b8 on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
 prints every row at every corner. In every whole-macro bench the column is the netlist extracted from its layout
 (Magic, wiring capacitance) and the row decoder, sense timing and control are their schematics; signoff's table calls
 such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics.
@@ -95,40 +95,40 @@ search returned code 1 at every corner.
 | Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.605 | 3.501 | 2.507 | 2.558 | 1.234 |
-| BLB difference at sae (VDD) | at least 0.3 | 0.872 | 0.974 | 0.869 | 0.984 | 0.788 |
+| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.881 | 3.943 | 2.912 | 2.831 | 1.458 |
+| BLB difference at sae (VDD) | at least 0.3 | 0.958 | 1.000 | 0.967 | 1.003 | 0.904 |
 | dout bits moving in a repeated read (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.520 | 1.256 | 0.791 | 1.225 | 0.446 |
+| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.513 | 1.253 | 0.788 | 1.222 | 0.442 |
 | First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
 | Power-up with a read access stuck on, bit errors (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Figure | Specification | Result | Where |
 |---|---|---|---|
-| Read access with mismatch, 10 samples | at most 4.5 ns | 3.445 ns to 3.669 ns in 8 samples; samples 3 and 6 read one bit of the word before the target wrong, so they give no figure (open) | ss_cold |
-| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.901 VDD to 0.967 VDD in 8 samples; no figure from samples 3 and 6 (open) | ss_cold |
-| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 664 mV | ss_cold (cell schematic) |
-| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 5.56 nA a bit | ff_hot |
-| Hold errors after 20 us with the clock stopped (project rows) | 0 | 29 bits at ff_hot, 16 bits at fs, 1.95 V, 105 C (open) | ff_hot; fs_cold moved to 1.95 V, 105 C |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 3.893 ns to 4.131 ns | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.968 VDD to 0.998 VDD | ss_cold |
+| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 757 mV | ss_cold (cell schematic) |
+| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 8.01 nA a bit (stretch missed) | ff_hot |
+| Hold errors after 20 us with the clock stopped (project rows) | 0 | 16 bits at ff_hot (open), 0 bits at fs, 1.95 V, 105 C | ff_hot; fs_cold moved to 1.95 V, 105 C |
 | Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.7 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
 | QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.1 mV at worst | fs, 1.95 V, 27 C; the same points |
 | The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.1 mV, QB 85.2 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
-| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 10.27 pJ (open) | tt |
+| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 10.56 pJ (open) | tt |
 | Read errors of the energy bench (project row) | 0 | 0 bits | tt |
-| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.101 ns to 0.119 ns | tt |
+| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.102 ns to 0.119 ns | tt |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
 | Column area, bounding box (reported) | | 1032.9 um2 | drawn column |
 | RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.47 ns to 0.90 ns (fs_cold) | extracted column, five corners |
 
 In that run the planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too
-long by trim_step_max, and the precharge gate without its inversion by the energy bench's read errors. The run
-ended in SIGNOFF FAIL, because the four rows of the mismatch read and the read-back after the hold that it missed
-were not yet in signoff/pending; they are listed there now, and no clean-clone run has been made since. After that
-run the trim bench's sae loads were changed to the control's lat NOR of size 8; at tt the trim steps then came out
-at 0.100 ns to 0.119 ns (`signoff sim signoff/sram16x16.toml trim --corner tt`).
+long by trim_step_max, and the precharge gate without its inversion by the energy bench's read errors. The hold
+leakage rose from 5.56 nA a bit (CI run of commit 3741871) to 8.01 nA a bit with the wider pass gate of the output
+capture and the replica bitline of three columns; the two changes have not been simulated apart.
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
-the parts that are not built yet. doc/crossings.rst holds the shortest bench of each block at the crossings of the
-supply and temperature ranges.
+the parts that are not built yet. In the read-back after the hold at ff_hot, two latches of the control flip together
+at a time point where no input moves, and the word lost changes with the step bound, which points to the integration
+rather than the circuit (doc/design_notes.rst). The read energy is over its limit after three attempts at cutting it.
+doc/crossings.rst holds the shortest bench of each block at the crossings of the supply and temperature ranges.
 
 ## Running it
 
@@ -164,28 +164,33 @@ its deck, header, netlist, kit cells and controller, and a later run with the sa
 run of its own. A mismatch sample's header holds its seed, so every sample runs its own search, and `make clean`
 empties the store.
 
-The CI run of commit 3741871 on a clean clone took 3655 s (61 minutes) on 8 cores with 7 jobs: 3312 s for the
-specification rows of the macro, 331 s for its two planted circuit faults, which run after them, and 6 s for the
-drawn column's DRC, LVS, row and layout fault. Each job's time below runs from the start to the end of its
-simulation log in that run, on one core beside six others.
+The CI run of commit 121f2b8 on a clean clone took 4390 s (73 minutes) on 8 cores with 7 jobs, over the 60 minutes
+that CI is allowed: 4066 s for the specification rows of the macro, 312 s for its two planted circuit faults, which
+run after them, and 7 s for the drawn column. It ended in SIGNOFF OPEN, with only rows of signoff/pending failing.
+The CI run of commit 9228043, with the same circuits and benches but without the shared search and with the hold
+rows in their first place, took 3739 s (3482 s for the rows, 246 s for the faults). In the later run the hold rows
+came last, so the long leakage, retention and power-up runs overlapped each other instead of the short hold runs, and
+each of them took about twice as long (leakage 1147 s against 588 s at ff_hot); the hold rows are back in their first
+place. Each job's time below runs from the start to the end of its simulation in the run of commit 121f2b8, on one
+core beside six others.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| march (search, then 64 cycles) | 5 | 140.4 | 32.2 |
-| read (search, then three reads), with 10 mismatch samples | 15 | 128.0 | 8.8 |
-| retention | 2 | 21.4 | 11.3 |
-| leakage | 2 | 20.5 | 10.5 |
-| write | 5 | 20.4 | 4.3 |
-| powerup | 5 | 20.0 | 6.1 |
-| hold (cells and decoder) | 110 | 10.8 | 0.7 |
-| energy | 1 | 5.7 | 5.7 |
-| trim | 1 | 2.1 | 2.1 |
-| write_margin (one cell) | 40 | 0.6 | 0.0 |
-| fault reruns (energy at tt, trim at tt) | 4 | 15.1 | 5.5 |
+| march (search, then 64 cycles) | 5 | 164.4 | 36.2 |
+| read (search, then three reads), with 10 mismatch samples | 15 | 128.5 | 10.6 |
+| powerup | 5 | 47.6 | 15.9 |
+| retention | 2 | 41.7 | 20.9 |
+| leakage | 2 | 39.7 | 20.6 |
+| hold (cells and decoder) | 110 | 15.0 | 0.6 |
+| write | 5 | 13.7 | 3.1 |
+| energy | 1 | 6.2 | 6.2 |
+| trim | 1 | 3.2 | 3.2 |
+| fault reruns (energy at tt, trim at tt) | 4 | | 5.2 |
 
-The largest run, a whole-macro simulation, held 2.82 GB at its peak, and the seven simulations at once held 19.3 GB
-together (the machine's used memory peaked at 19.8 GB of 23), sampled every 5 s during that run. `.ci/run`
-therefore gives each job 3 GB and starts at most 7.
+In that run three of the five nominal read runs took the search of the march at their corner; the other two started
+beside the marches and ran their own. The largest run, a whole-macro simulation, held 2.88 GB at its peak, and the
+machine's used memory peaked at 20.8 GB of 23 with seven simulations at once, sampled every 5 s during that run.
+`.ci/run` therefore gives each job 3 GB and starts at most 7.
 
 ## Files
 
