@@ -3,6 +3,9 @@
 SIGNOFF_CONFIG := signoff/sram16x16.toml
 CORNER ?= tt
 
+# Huge pages for ngspice's heap of per-device model cards, as in CI
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 .PHONY: all deps rtl netlists layout plot test march crossings signoff clean
 
 all: rtl netlists layout

@@ -141,8 +141,8 @@ With the fix the march read every word back at sf_cold and at tt (0 bit errors),
 sf_cold and 3.50 ns at ss_cold, and the power-up bench lost no bit at sf_cold (``signoff sim`` runs of each,
 extracted column).
 
-Read-back after the hold lost at ff_hot, a fault of the integration (open)
---------------------------------------------------------------------------
+Read-back after the hold lost at ff_hot: the bench's edges printed as steps
+---------------------------------------------------------------------------
 
 In the CI run of commit 3741871 on a clean clone (extracted column), the leakage bench read back every word after
 its 20 us hold at ff_hot except word 11 (0xFFF8) and word 14 (0xFFFF), which came back as 0x0000 (29 bits), and the
@@ -171,6 +171,46 @@ every word back. The march at ff_hot, which steps within 1 ns with no extra brea
 setting that holds at ff_hot within the run time of CI has been found yet, so the row hold_errors_ff_hot stands in
 signoff/pending. The fs row (1.95 V, 105 C) read every word back in the same CI run.
 
+The cause was in the bench, not in the integration. The stimulus script printed every PWL time to five significant
+digits, which after a 20 us hold is 1 ns, so each 0.1 ns edge of the read-back (clock, cs, address) became two
+points at the same time, a step that ngspice warns of as "non-increasing PWL time points" (65 such warnings in each
+leakage and retention log of the CI run of commit 121f2b8; none in the march, read, write, energy or power-up logs,
+whose times stay under 10 us). A step in a source is outside what the breakpoints and the step control are built
+for, and where it fell among the time points decided which word was lost, which is why each step bound moved the
+loss from word to word. The script now prints times in nanoseconds to 0.1 ps, and a test holds every PWL's times
+strictly increasing after a 20 us hold. With it the leakage bench at ff_hot read every word back (0 bits, 8.01 nA a
+bit, 662 s; ``signoff sim signoff/sram16x16.toml leakage --corner ff_hot`` on commit 9337ce9 with the new time
+format, extracted column).
+
+CI over its 60 minutes
+----------------------
+
+With the column extracted, the clean-clone CI runs of commits 9228043 and 121f2b8 took 3739 s and 4390 s against
+60 minutes. A profile of the read bench at tt (``rusage all`` in plain ngspice with signoff's start-up file) put 73 s
+of its 97 s in the model evaluation of the devices, at 1166 time points and 3.8 iterations each for 25986
+equations, and the first 340 ns of the march at tt spent 354 s of 445 s there, at 3634 time points of which 776
+were rejected. The steps follow the edges of the write timing chain and the reads, so the time went into each
+evaluation rather than into too many points. ngspice's device bypass, which reuses a device's last evaluation while
+its voltages move less than the tolerances, cut the read bench to 79 s with its edges moved by 2.5 ps at most, and
+the march's first 340 ns to 302 s with dout's edges moved by 17 ps at most. It is on in the search, march, read,
+leakage, retention and power-up benches, and the search now runs in each bench that needs it, with no results
+taken from another bench. A clean-clone CI run with device bypass and without huge pages took 3014 s, with every
+march reading every word at all five corners (0 bit errors), and its figures within 0.0025 VDD of BLB difference
+and 1.5 ps of access time of the run of commit 121f2b8. (This run and the two below were made on 2026-12-26 on
+commits of an earlier session that were lost before they landed; their trees are this change's, less the parts
+that each paragraph names.)
+
+The margin did not hold from run to run. A second clean-clone CI run of the same benches and circuits took 3540 s
+with the same figures to the last digit: the marches took 127 core-minutes against 124, but
+the read, leakage, retention, write and energy benches took 25% to 75% longer, and the last 7 minutes ran one to
+three jobs (the power-up runs, which are the last rows, and the two fault reruns). The model cards of a run, one for
+each device instance, take about 2.7 GB and are read at every time point, so `.ci/run` now has glibc back ngspice's
+heap with transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1): the read deck at tt took 70 s of analysis
+against 84 s beside it without, with every measure the same to the last digit, and ``signoff sim
+signoff/sram16x16.toml write --corner tt`` gave the same write_ns, 0.512502 ns.
+A clean-clone CI run with huge pages took 2787 s (marches 108 core-minutes against 124 and 127, reads 98 against
+105 and 132), with every figure the same to the last digit.
+
 A weak cell read wrong at ss_cold with mismatch
 -----------------------------------------------
 
@@ -196,7 +236,7 @@ guard of one step can't hold a weak cell of the array at ss_cold, so margin agai
 replica.
 
 Read energy over its limit (open)
---------------------------------
+---------------------------------
 
 The energy bench at tt gives 10.56 pJ a read on the extracted column (``signoff sim signoff/sram16x16.toml energy
 --corner tt``, commit 9dabada), against the 6 pJ of the specification. A copy of the energy deck of commit b8e123e

@@ -73,8 +73,10 @@ def read_checks(cycles, times, name):
 def logic_transient(end, step="1n"):
     """A run judged on logic levels, integrated with Gear."""
     return ["* Gear integration: with the trapezoidal rule at steps of 0.5 ns and more, the write timing chain",
-            "* collapsed at 1.5 V and -40 C and a written 1 was lost.",
-            ".options method=gear", f".tran {step} {end:.4e}"]
+            "* collapsed at 1.5 V and -40 C and a written 1 was lost. Device bypass skips the model evaluation of a",
+            "* device whose voltages moved less than the tolerances since its last one; on the first 340 ns of the",
+            "* march at tt it cut the run by a third and moved dout's edges by 17 ps at most.",
+            ".options method=gear bypass=1", f".tran {step} {end:.4e}"]
 
 
 def step_bound(name, start, end):
@@ -90,7 +92,7 @@ def save_line(nodes):
 def quiet_hold(times, hold):
     """Steps of up to 100 ns in the hold alone, and of at most 1 ns through the writes before it and the reads after it."""
     return ["* The hold is quiet, so the steps may grow to 100 ns there. Through the accesses the steps stay within 1 ns,",
-            "* as in the march, because at ff_hot a read-back with steps of up to 10 ns and more lost words.",
+            "* as in the march.",
             *step_bound("tick_writes", 0.0, times.rises[hold] + 20e-9),
             *step_bound("tick_reads", times.rises[hold + 1] - 2e-9, times.end)]
 

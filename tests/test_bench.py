@@ -47,36 +47,18 @@ def recorded_searches(monkeypatch):
     return runs
 
 
-def test_search_runs_once_and_a_second_bench_takes_its_waveforms(tmp_path, monkeypatch):
+def test_each_bench_runs_its_own_search(tmp_path, monkeypatch):
     runs = recorded_searches(monkeypatch)
-    cache = tmp_path / "cache"
-    first = bench.search(search_setting(tmp_path / "march", "* cells\n"), 1, cache)
-    second = bench.search(search_setting(tmp_path / "read", "* cells\n"), 1, cache)
-    assert len(runs) == 1 and first == second
-    assert (tmp_path / "read" / "search.txt").read_text() == (CASES / "search_pass.txt").read_text()
+    first = bench.search(search_setting(tmp_path / "march", "* cells\n"), 1)
+    second = bench.search(search_setting(tmp_path / "read", "* cells\n"), 1)
+    assert runs == [tmp_path / "march" / "search.sp", tmp_path / "read" / "search.sp"] and first == second
 
 
-def test_search_is_shared_by_netlists_that_differ_in_their_titles(tmp_path, monkeypatch):
-    runs = recorded_searches(monkeypatch)
-    cache = tmp_path / "cache"
-    bench.search(search_setting(tmp_path / "march", "* The cells of bench march\nr1 a b 1k\n"), 1, cache)
-    bench.search(search_setting(tmp_path / "read", "* The cells of bench read\nr1 a b 1k\n"), 1, cache)
-    assert len(runs) == 1
+def test_search_refuses_a_garbled_table(tmp_path, monkeypatch):
+    def garbled(deck, minutes):
+        (deck.parent / "search.txt").write_text("1e-9 0.0 done\n")
+        return "Doing analysis at TEMP = 27.000000"
 
-
-def test_search_runs_again_on_another_netlist(tmp_path, monkeypatch):
-    runs = recorded_searches(monkeypatch)
-    cache = tmp_path / "cache"
-    bench.search(search_setting(tmp_path / "march", "r1 a b 1k\n"), 1, cache)
-    bench.search(search_setting(tmp_path / "patched", "r1 a b 2k\n"), 1, cache)
-    assert len(runs) == 2 and len(list(cache.glob("*.txt"))) == 2
-
-
-def test_search_refuses_a_garbled_stored_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", lambda deck, minutes: pytest.fail("the stored table was not used"))
-    cache = tmp_path / "cache"
-    setting = search_setting(tmp_path / "read", "* cells\n")
-    cache.mkdir()
-    (cache / f"{bench.search_key(setting, bench.search_deck(setting))}.txt").write_text("1e-9 0.0 done\n")
+    monkeypatch.setattr(ngspice, "run", garbled)
     with pytest.raises(measure.MeasureError, match="not a row of numbers"):
-        bench.search(setting, 1, cache)
+        bench.search(search_setting(tmp_path / "read", "* cells\n"), 1)

@@ -10,6 +10,11 @@ def test_errors_finds_fatal_lines_and_keeps_measures():
     assert len(found) == 2 and "Timestep" in found[1]
 
 
+def test_a_source_with_a_step_in_its_pwl_is_a_simulation_error():
+    text = "Warning : voltage source v_clk has non-increasing PWL time points.\nall fine"
+    assert ngspice.errors(text) == ["Warning : voltage source v_clk has non-increasing PWL time points."]
+
+
 def test_a_measure_out_of_its_interval_is_not_a_simulation_error():
     text = "Error: measure  t_dout0  when(WHEN) : out of interval\n ERROR: fatal error in ngspice, exit(1)"
     assert ngspice.errors(text) == ["ERROR: fatal error in ngspice, exit(1)"]

@@ -42,7 +42,7 @@ def test_inputs_change_after_the_previous_fall_and_before_the_rise():
     cycles = [Cycle("write", 5, 0x0001), Cycle("read", 5)]
     sources, times = stimulus.waveforms(cycles, 1.8, 3)
     change = times.falls[0] + stimulus.INPUT_DELAY
-    assert f"{change:.4e} 1.8 {change + stimulus.EDGE:.4e} 0" in sources["we"]
+    assert f"{stimulus.spice_time(change)} 1.8 {stimulus.spice_time(change + stimulus.EDGE)} 0" in sources["we"]
     assert change < times.rises[1]
     assert sources["a0"] == "pwl(0 1.8)" and sources["a1"] == "pwl(0 0)"
     assert sources["trim0"] == "pwl(0 1.8)" and sources["trim2"] == "pwl(0 0)"
@@ -83,3 +83,21 @@ def test_a_short_high_phase_moves_the_fall_and_the_sample():
     times = stimulus.timeline([Cycle("read", 1, high=5e-9), Cycle("read", 2)])
     assert times.falls[0] - times.rises[0] == pytest.approx(5e-9)
     assert times.rises[1] - times.rises[0] == pytest.approx(15e-9)
+
+
+def _pwl_times(text):
+    words = text[len("pwl("):-1].split()
+    return [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in words[::2]]
+
+
+def test_edges_after_a_20_us_hold_keep_their_width():
+    # Times printed to five digits collapsed every edge after a 20 us hold into a step
+    # at one time point, which ngspice warns of as non-increasing PWL time points.
+    cycles = [Cycle("write", 3, 0x00FF), Cycle("idle", low=20e-6), Cycle("read", 3, high=5e-9), Cycle("read", 4)]
+    sources, times = stimulus.waveforms(cycles, "vdd", 7)
+    for name, text in sources.items():
+        points = _pwl_times(text)
+        assert all(later > earlier for earlier, later in zip(points, points[1:])), name
+    clock = _pwl_times(sources["clk"])
+    assert clock[-1] - clock[-2] == pytest.approx(stimulus.EDGE, rel=1e-6)
+    assert clock[-2] == pytest.approx(times.falls[-1], abs=1e-15)

@@ -1,10 +1,8 @@
 """Whole-macro decks of the march and read benches, and the trim search that both start with."""
 
 import dataclasses
-import hashlib
 import os
 import re
-import shutil
 from pathlib import Path
 
 from . import ngspice, stimulus
@@ -65,7 +63,9 @@ def frame(setting, vdd, temp, title):
         f'.include "{setting.header}"',
         f".param vdd={vdd}",
         f".temp {temp}",
-        ".options klu",
+        # Device bypass skips the model evaluation of a device whose voltages moved less than the tolerances since
+        # its last one. On the read bench at tt it cut the run from 97 s to 79 s and moved its edges by 2.5 ps at most.
+        ".options klu bypass=1",
         f'.include "{setting.netlist}"',
         f'.include "{ROOT / "control" / "kit_cells.sp"}"',
         ".include sram16x16_top.sp",
@@ -137,39 +137,13 @@ def search_deck(setting):
     return "\n".join(lines) + "\n"
 
 
-def search_key(setting, deck_text):
-    """A digest of everything the search run reads: its deck, header, netlist, kit cells, top level and controller.
-
-    The march and the read bench at one corner run the same search, so the second one can take the first one's
-    waveforms. A mismatch sample's header holds its seed, so no two samples share a key.
-    """
-    digest = hashlib.sha256(deck_text.replace(str(setting.folder), "$SIGNOFF_DIR").encode())
-    # signoff titles each bench's netlist with the bench's name, so comment lines are left out of the digest
-    for path in (setting.header, setting.netlist, ROOT / "control" / "kit_cells.sp", setting.folder / "sram16x16_top.sp"):
-        digest.update("\n".join(line for line in path.read_text().splitlines() if not line.startswith("*")).encode())
-    digest.update((ROOT / "build" / "trim_search").read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def search(setting, minutes, cache=ROOT / "build" / "search_cache"):
-    """Run the search at the corner's process, 1.8 V and 27 C, or take the waveforms of the same run; return its result."""
+def search(setting, minutes):
+    """Run the search at the corner's process, 1.8 V and 27 C, in this bench's folder; return its result."""
     deck = setting.folder / "search.sp"
-    deck_text = search_deck(setting)
-    deck.write_text(deck_text)
+    deck.write_text(search_deck(setting))
+    text = ngspice.run(deck, minutes)
+    ngspice.check_temperature(text, SEARCH_TEMP, deck.name)
     waveforms = setting.folder / "search.txt"
-    stored = cache / f"{search_key(setting, deck_text)}.txt"
-    if stored.exists():
-        shutil.copyfile(stored, waveforms)
-        print(f"search waveforms taken from {stored.relative_to(ROOT) if stored.is_relative_to(ROOT) else stored}, "
-              "written by the same search deck on the same netlist", flush=True)
-    else:
-        text = ngspice.run(deck, minutes)
-        ngspice.check_temperature(text, SEARCH_TEMP, deck.name)
-        # Store through a temporary name, so that a bench running beside this one never reads half a file
-        cache.mkdir(parents=True, exist_ok=True)
-        partial = cache / f"{stored.stem}.{os.getpid()}.partial"
-        shutil.copyfile(waveforms, partial)
-        os.replace(partial, stored)
     table = ngspice.read_table(waveforms, 8)
     result = search_result([[row[0], *row[1:9]] for row in table], SEARCH_VDD)
     print(f"search at {setting.corner} process, {SEARCH_VDD} V, {SEARCH_TEMP} C: tried {result['tried']}, "

@@ -7,9 +7,11 @@ from pathlib import Path
 
 from .measure import MeasureError
 
+# A source whose PWL times do not increase has a step where its edge should be, so its run has no figures either.
 ERROR = re.compile(r"^\s*(?!error:\s+measure)(error\b|fatal)|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|no such command|^undefined parameter|is not a valid .* line|"
-                   r"too (few|many) parameters for subcircuit|could not find a valid modelname", re.I)
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname|"
+                   r"non-increasing PWL time points", re.I)
 
 
 class SimulationError(Exception):

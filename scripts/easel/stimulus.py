@@ -60,6 +60,11 @@ def timeline(cycles):
     return Timeline(rises, falls, time, samples)
 
 
+def spice_time(seconds):
+    """A time in nanoseconds to 0.1 ps, so that an edge of EDGE stays an edge after a hold of any length."""
+    return f"{seconds * 1e9:.4f}n"
+
+
 def _pwl(points, vdd):
     """PWL text for a list of (time, level 0 or 1), with edges of EDGE; vdd is volts or a parameter's name."""
 
@@ -71,7 +76,7 @@ def _pwl(points, vdd):
     words, last = [f"0 {volts(points[0][1])}"], points[0][1]
     for time, level in points[1:]:
         if level != last:
-            words.append(f"{time:.4e} {volts(last)} {time + EDGE:.4e} {volts(level)}")
+            words.append(f"{spice_time(time)} {volts(last)} {spice_time(time + EDGE)} {volts(level)}")
             last = level
     return "pwl(" + " ".join(words) + ")"
 
