@@ -11,8 +11,8 @@ This release is the second cut on transistors. The column (16 cells, write drive
 capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
 simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
 schematics, and the top level is generated from a script. Thick-oxide pull-ups hold the cell's data at every
-process, supply and temperature of the hold bench. Three rows are still open (see Results): the read energy, the
-first passing code of the trim search, and the read-back after the long hold at ff_hot. This cut is not signed off.
+process, supply and temperature of the hold bench. Two rows are still open (see Results): the read energy and the
+first passing code of the trim search. This cut is not signed off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -85,7 +85,7 @@ benches/column_read.sp) at the five corners, and a planted layout fault.
 
 ## Results
 
-Every figure below comes from the CI run of commit 121f2b8 on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
+Every figure below comes from the CI run of commit 324a36b on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
 prints every row at every corner. In every whole-macro bench the column is the netlist extracted from its layout
 (Magic, wiring capacitance) and the row decoder, sense timing and control are their schematics; signoff's table calls
 such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics.
@@ -95,8 +95,8 @@ search returned code 1 at every corner.
 | Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.881 | 3.943 | 2.912 | 2.831 | 1.458 |
-| BLB difference at sae (VDD) | at least 0.3 | 0.958 | 1.000 | 0.967 | 1.003 | 0.904 |
+| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.880 | 3.944 | 2.913 | 2.832 | 1.458 |
+| BLB difference at sae (VDD) | at least 0.3 | 0.957 | 0.998 | 0.968 | 1.000 | 0.904 |
 | dout bits moving in a repeated read (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.513 | 1.253 | 0.788 | 1.222 | 0.442 |
 | First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
@@ -104,11 +104,11 @@ search returned code 1 at every corner.
 
 | Figure | Specification | Result | Where |
 |---|---|---|---|
-| Read access with mismatch, 10 samples | at most 4.5 ns | 3.893 ns to 4.131 ns | ss_cold |
-| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.968 VDD to 0.998 VDD | ss_cold |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 3.892 ns to 4.132 ns | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.965 VDD to 0.995 VDD | ss_cold |
 | Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 757 mV | ss_cold (cell schematic) |
 | Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 8.01 nA a bit (stretch missed) | ff_hot |
-| Hold errors after 20 us with the clock stopped (project rows) | 0 | 16 bits at ff_hot (open), 0 bits at fs, 1.95 V, 105 C | ff_hot; fs_cold moved to 1.95 V, 105 C |
+| Hold errors after 20 us with the clock stopped (project rows) | 0 | 0 bits at ff_hot, 0 bits at fs, 1.95 V, 105 C | ff_hot; fs_cold moved to 1.95 V, 105 C |
 | Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.7 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
 | QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.1 mV at worst | fs, 1.95 V, 27 C; the same points |
 | The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.1 mV, QB 85.2 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
@@ -125,9 +125,8 @@ leakage rose from 5.56 nA a bit (CI run of commit 3741871) to 8.01 nA a bit with
 capture and the replica bitline of three columns; the two changes have not been simulated apart.
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
-the parts that are not built yet. In the read-back after the hold at ff_hot, two latches of the control flip together
-at a time point where no input moves, and the word lost changes with the step bound, which points to the integration
-rather than the circuit (doc/design_notes.rst). The read energy is over its limit after three attempts at cutting it.
+the parts that are not built yet. The read energy is over its limit after three attempts at cutting it
+(doc/design_notes.rst).
 doc/crossings.rst holds the shortest bench of each block at the crossings of the supply and temperature ranges.
 
 ## Running it
@@ -158,38 +157,43 @@ The benches that are judged on logic levels integrate with Gear at steps of up t
 benches that time an edge use the trapezoidal rule at steps of up to 50 ps. Reads that need no 20 ns precharge (the
 read, energy, power-up, leakage and retention benches) hold clk high for 5 ns.
 The read bench starts its transient from the idle operating point with the array preloaded, because a DC solution
-that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold. The march and the read bench at one corner run the
-same trim search. The first of them to finish stores the search's waveforms in build/search_cache under a digest of
-its deck, header, netlist, kit cells and controller, and a later run with the same digest takes them in place of a
-run of its own. A mismatch sample's header holds its seed, so every sample runs its own search, and `make clean`
-empties the store.
+that holds 512 cell nodes by .ic took up to 14 minutes at sf_cold. Each march and read run, mismatch samples too,
+runs its own trim search, and no bench takes another's results. The long transients (the search, march, read,
+leakage, retention and power-up benches) run with ngspice's device bypass, which skips the model evaluation of a
+device whose voltages moved less than the tolerances since its last one: on the read bench at tt it took the search
+from 6.7 to 4.8 minutes and the read from 1.7 to 1.5 minutes, and moved access_ns from 1.8811 to 1.8796 ns, and on
+the leakage bench at ff_hot it moved leak_na_per_bit from 8.0105 to 8.0098 nA (`signoff sim`, extracted column).
+`.ci/run` and the Makefile set `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, so that glibc backs ngspice's heap, about
+2.7 GB of model cards for a whole-macro run, with transparent huge pages: on the read deck at tt that took the
+analysis from 84 s to 70 s with every measure the same to the last digit (plain ngspice with signoff's start-up
+file, two runs side by side).
 
-The CI run of commit 121f2b8 on a clean clone took 4390 s (73 minutes) on 8 cores with 7 jobs, over the 60 minutes
-that CI is allowed: 4066 s for the specification rows of the macro, 312 s for its two planted circuit faults, which
-run after them, and 7 s for the drawn column. It ended in SIGNOFF OPEN, with only rows of signoff/pending failing.
-The CI run of commit 9228043, with the same circuits and benches but without the shared search and with the hold
-rows in their first place, took 3739 s (3482 s for the rows, 246 s for the faults). In the later run the hold rows
-came last, so the long leakage, retention and power-up runs overlapped each other instead of the short hold runs, and
-each of them took about twice as long (leakage 1147 s against 588 s at ff_hot); the hold rows are back in their first
-place. Each job's time below runs from the start to the end of its simulation in the run of commit 121f2b8, on one
-core beside six others.
+The CI run of commit 324a36b on a clean clone took 3328 s (55 minutes) on 8 cores with 7 jobs, within the 60
+minutes that CI is allowed: 3311 s for the macro's sign-off, of which 3028 s for its specification rows and 283 s
+for its two planted circuit faults, which run after them, and 8 s for the drawn column; the install, the build and
+the tests took the other few seconds. It ended in SIGNOFF OPEN for the macro, with only rows of signoff/pending
+failing, and SIGNOFF PASS for the column. Each job's time below runs from the start to the end of its simulation in
+that run, on one core beside six others.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| march (search, then 64 cycles) | 5 | 164.4 | 36.2 |
-| read (search, then three reads), with 10 mismatch samples | 15 | 128.5 | 10.6 |
-| powerup | 5 | 47.6 | 15.9 |
-| retention | 2 | 41.7 | 20.9 |
-| leakage | 2 | 39.7 | 20.6 |
-| hold (cells and decoder) | 110 | 15.0 | 0.6 |
-| write | 5 | 13.7 | 3.1 |
-| energy | 1 | 6.2 | 6.2 |
-| trim | 1 | 3.2 | 3.2 |
-| fault reruns (energy at tt, trim at tt) | 4 | | 5.2 |
+| march (search, then 64 cycles) | 5 | 123.0 | 26.7 |
+| read (search, then three reads), with 10 mismatch samples | 15 | 118.2 | 8.5 |
+| leakage | 2 | 20.2 | 10.2 |
+| retention | 2 | 20.0 | 10.0 |
+| powerup | 5 | 18.7 | 5.1 |
+| hold (cells and decoder) | 110 | 15.5 | 1.3 |
+| write | 5 | 13.7 | 3.0 |
+| energy | 1 | 5.4 | 5.4 |
+| trim | 1 | 3.7 | 3.7 |
+| write margin (cell) | 40 | 0.3 | 0.0 |
+| fault reruns (energy at tt, trim at tt) | 3 | 7.8 | 4.7 |
 
-In that run three of the five nominal read runs took the search of the march at their corner; the other two started
-beside the marches and ran their own. The largest run, a whole-macro simulation, held 2.88 GB at its peak, and the
-machine's used memory peaked at 20.8 GB of 23 with seven simulations at once, sampled every 5 s during that run.
+The time of a run varies with the machine: clean-clone runs of this commit's tree made earlier on 2026-12-26, on
+commits of an earlier session that were lost before they landed, took 2787 s and 2721 s with huge pages, and 3014 s
+and 3540 s without them, every one with the same figures to the last digit. Earlier runs, before device bypass,
+took 3739 s (commit 9228043) and 4390 s (commit 121f2b8). The machine's used memory peaked at 20.3 GB of 23 with
+seven whole-macro simulations at once, about 2.9 GB each, sampled every 5 s during the run of commit 324a36b.
 `.ci/run` therefore gives each job 3 GB and starts at most 7.
 
 ## Files
