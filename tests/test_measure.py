@@ -170,3 +170,19 @@ def test_blb_difference_needs_both_kinds_of_column():
         measure.blb_difference([1.0] * 16, 0xFFFF, 1.8)
     with pytest.raises(measure.MeasureError, match="16 BLB"):
         measure.blb_difference([1.0] * 15, 0xAAAA, 1.8)
+
+
+def test_clock_to_output_is_the_slowest_dout_edge_after_the_clock_fall():
+    assert measure.clock_to_output(0.6e-9, {0: 3.0e-9, 1: 3.4e-9}, 2.5e-9) == pytest.approx(2.8e-9)
+    assert measure.clock_to_output(0.6e-9, {0: 3.4e-9, 1: 3.0e-9}, 2.5e-9) == pytest.approx(2.8e-9)
+
+
+def test_clock_to_output_refuses_a_missing_clock_or_dout_edge():
+    with pytest.raises(measure.MeasureError, match="clk edge"):
+        measure.clock_to_output(None, {0: 3.0e-9}, 2.5e-9)
+    with pytest.raises(measure.MeasureError, match="clk edge"):
+        measure.clock_to_output(math.nan, {0: 3.0e-9}, 2.5e-9)
+    with pytest.raises(measure.MeasureError, match="dout3 edge"):
+        measure.clock_to_output(0.6e-9, {0: 3.0e-9, 3: math.nan}, 2.5e-9)
+    with pytest.raises(measure.MeasureError, match="before clk fell"):
+        measure.clock_to_output(2.6e-9, {0: 3.0e-9}, 2.5e-9)

@@ -88,20 +88,30 @@ def search_result(table, vdd):
     return {"tried": tried, "first_code": first, "trim_code": code, "search_fail": int(failed)}
 
 
-def access_time(rwl_rise, dout_edges, capture):
-    """RWL at 50% to latched data: the slowest dout edge, which must follow the capture edge at sae."""
+def latched_after(start, start_name, start_event, dout_edges, capture):
+    """The slowest dout edge less start; every dout edge must follow the capture edge, and that must follow start."""
     if not dout_edges:
         raise MeasureError("no dout edge was measured")
-    named = [("rwl", rwl_rise), ("capture", capture), *((f"dout{bit}", edge) for bit, edge in dout_edges.items())]
+    named = [(start_name, start), ("capture", capture), *((f"dout{bit}", edge) for bit, edge in dout_edges.items())]
     for name, time in named:
         if time is None or not math.isfinite(time):
             raise MeasureError(f"the {name} edge was not found")
-    if capture <= rwl_rise:
-        raise MeasureError("the capture edge came before RWL rose")
+    if capture <= start:
+        raise MeasureError(f"the capture edge came before {start_event}")
     early = sorted(bit for bit, time in dout_edges.items() if time < capture)
     if early:
         raise MeasureError(f"dout{early[0]} moved before the capture edge")
-    return max(dout_edges.values()) - rwl_rise
+    return max(dout_edges.values()) - start
+
+
+def access_time(rwl_rise, dout_edges, capture):
+    """RWL at 50% to latched data: the slowest dout edge, which must follow the capture edge at sae."""
+    return latched_after(rwl_rise, "rwl", "RWL rose", dout_edges, capture)
+
+
+def clock_to_output(clock_fall, dout_edges, capture):
+    """Falling clk pin at 50% to latched data, over the same dout edges as access_time."""
+    return latched_after(clock_fall, "clk", "clk fell", dout_edges, capture)
 
 
 def glitch(highest, lowest, held, vdd):
