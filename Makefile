@@ -6,7 +6,7 @@ CORNER ?= tt
 # Huge pages for ngspice's heap of per-device model cards, as in CI
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
-.PHONY: all deps rtl netlists layout plot test march crossings signoff clean
+.PHONY: all deps rtl netlists layout plot plots results test march crossings signoff clean
 
 all: rtl netlists layout
 
@@ -27,6 +27,16 @@ plot: doc/sram_column.png
 
 doc/sram_column.png: build/gds/sram_column.gds doc/sram_column_plot.py
 	$${PYTHON_EXE:-python3} doc/sram_column_plot.py build/gds/sram_column.gds $@
+
+# Datasheet plots and tables; RUN names the run that made their input
+plots:
+	test -n "$(RUN)" || { echo 'give the run of doc/model_sweep.csv, e.g. make plots RUN="make model-sweep, commit abc1234"' >&2; exit 1; }
+	python3 -m pip install -q -r requirements-plots.txt
+	python3 doc/plots.py doc/model_sweep.csv --run "$(RUN)"
+
+results:
+	test -n "$(VALUES)" -a -n "$(RUN)" || { echo 'give VALUES=.../spec/values.csv and RUN="CI run of commit abc1234 on a clean clone"' >&2; exit 1; }
+	python3 scripts/datasheet_tables.py $(VALUES) --run "$(RUN)"
 
 netlists: macro/sram16x16.sp
 	python3 scripts/gen_kit_cells.py
