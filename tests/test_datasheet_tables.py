@@ -103,3 +103,12 @@ def test_unknown_row_corner_or_netlist_fails(tmp_path):
 def test_main_exits_with_the_error(tmp_path):
     with pytest.raises(SystemExit, match="datasheet_tables: .*no column"):
         tables.main([str(write(tmp_path, "row,value\nx,1\n")), "--run", "a run", "--output", str(tmp_path / "o")])
+
+
+def test_figures_of_two_runs_are_joined(tmp_path):
+    extra = write(tmp_path, "row,where,value,unit,netlist\nread_access,ss_cold,4.1,ns,configured\n")
+    output = tmp_path / "results.rst"
+    tables.main([str(EXCERPT), str(extra), "--run", "two runs", "--output", str(output)])
+    text = output.read_text()
+    assert f"tests/cases/values_excerpt.csv and {extra}" in text.splitlines()[0]
+    assert "     - 4.1 ns at ss_cold" in text and "     - 4.1 (worst of 2 figures)" in text
