@@ -108,7 +108,8 @@ def bench_blocks(bench, library_cells):
 
 
 def sources(config):
-    """{bench name: (source on the configured netlists, source on the schematics)}."""
+    """{bench name: (drawn blocks it simulates, its other library blocks)}, or the source text of a bench that
+    simulates no circuit."""
     library_cells = config["library"].get("cells", [])
     drawn = {cell["name"] for cell in config["cell"] if "layout" in cell}
     if "layout" in config["library"]:
@@ -117,27 +118,35 @@ def sources(config):
     for bench in config["bench"]:
         name = bench["name"]
         if name in NON_CIRCUIT:
-            found[name] = (NON_CIRCUIT[name], NON_CIRCUIT[name])
+            found[name] = NON_CIRCUIT[name]
             continue
-        extracted = sorted(bench_blocks(bench, library_cells) & drawn)
-        configured = " and ".join(f"extracted {BLOCK_WORDS.get(cell, cell)}" for cell in extracted) or "schematic"
-        found[name] = (configured, "schematic")
+        blocks = bench_blocks(bench, library_cells)
+        found[name] = (sorted(blocks & drawn), sorted(blocks - drawn))
     return found
 
 
-def source_of(spec, netlist, bench_sources):
+def source_of(spec, netlist, bench_sources, all_schematic=False):
+    """Model, schematic or extracted layout, from signoff's netlist column and the blocks of the row's bench.
+
+    signoff writes layout when every block of the run came from its layout, and schematic when any block was a
+    schematic, which a run with the column extracted and the other blocks as schematics is too; only a run made with
+    --schematic (all_schematic) had the column as a schematic as well.
+    """
     bench = spec["figure"].split(".")[0]
     if spec["figure"].endswith((".area_um2", ".width_um", ".height_um")):
         return f"drawn {BLOCK_WORDS.get(bench, bench)}"
     if bench not in bench_sources:
         raise TableError(f"row {spec['name']}: no bench {bench} in the configuration")
-    configured, schematic = bench_sources[bench]
-    if netlist == "configured":
-        return configured
-    if netlist == "schematic":
-        return schematic
-    if netlist == "extracted":
-        return configured if configured != "schematic" else "extracted layout"
+    if isinstance(bench_sources[bench], str):
+        return bench_sources[bench]
+    drawn, others = bench_sources[bench]
+    extracted = " and ".join(f"extracted {BLOCK_WORDS.get(cell, cell)}" for cell in drawn)
+    if netlist == "layout":
+        return extracted or "extracted layout"
+    if netlist in ("schematic", "configured"):
+        if all_schematic or not drawn:
+            return "schematic"
+        return f"{extracted} (other blocks schematic)" if others else extracted
     raise TableError(f"row {spec['name']}: unknown netlist {netlist!r}")
 
 
@@ -187,7 +196,7 @@ def corner_of(where, corners):
     return head, rest.strip()
 
 
-def results(values, config, open_patterns):
+def results(values, config, open_patterns, all_schematic=False):
     """One entry per row, in the configuration's order: limit, worst at each corner, worst, source."""
     specs = {spec["name"]: spec for spec in config["spec"]}
     corners = [corner["name"] for corner in config["corner"]]
@@ -204,8 +213,8 @@ def results(values, config, open_patterns):
             corner, detail = corner_of(record["where"], corners)
         except TableError as error:
             raise TableError(f"{record['line']}: {error}") from None
-        by_row.setdefault(spec["name"], []).append({**record, "corner": corner, "detail": detail,
-                                                     "source": source_of(spec, record["netlist"], bench_sources)})
+        source = source_of(spec, record["netlist"], bench_sources, all_schematic)
+        by_row.setdefault(spec["name"], []).append({**record, "corner": corner, "detail": detail, "source": source})
     table = []
     for name, spec in specs.items():
         if name not in by_row:
@@ -281,6 +290,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sram16x16.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--output", default="doc/datasheet_results.rst")
+    parser.add_argument("--schematic", action="store_true", help="the run was made with signoff's --schematic")
     args = parser.parse_args(argv)
 
     try:
@@ -296,7 +306,7 @@ def main(argv=None):
                                      config_path.stem)
 
         # Write the tables
-        table, corners = results(values, config, open_patterns)
+        table, corners = results(values, config, open_patterns, args.schematic)
         names = []
         for path in args.values:
             path = Path(path).resolve()

@@ -6,7 +6,8 @@ import datasheet_tables as tables
 from conftest import CASES, ROOT
 
 # values_excerpt.csv is hand-written in signoff's values.csv format, with the figures of the README's CI run
-# of commit 324a36b and the two write_margin figures of a signoff sim run at ss_cold.
+# of commit 324a36b and the two write_margin figures of a signoff sim run at ss_cold. signoff writes schematic
+# in the netlist column of a macro run whose column is extracted, and configured for a bench of the cell alone.
 EXCERPT = CASES / "values_excerpt.csv"
 
 
@@ -22,7 +23,8 @@ def test_known_answer_from_the_excerpt():
     assert corners == ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_cold"]
     access = table["read_access"]
     assert access["limit"] == "at most 4.5 ns" and access["worst"] == "3.944 ns at ss_cold"
-    assert access["cells"]["tt"] == "1.88" and access["source"] == "extracted column" and not access["open"]
+    assert access["cells"]["tt"] == "1.88" and not access["open"]
+    assert access["source"] == "extracted column (other blocks schematic)"
     assert table["blb_margin"]["worst"] == "0.904 x VDD at ff_hot"
     margin = table["write_margin"]
     assert margin["worst"] == "663.9 mV at ss_cold, 3sigma of 40 samples" and margin["source"] == "schematic"
@@ -112,3 +114,18 @@ def test_figures_of_two_runs_are_joined(tmp_path):
     text = output.read_text()
     assert f"tests/cases/values_excerpt.csv and {extra}" in text.splitlines()[0]
     assert "     - 4.1 ns at ss_cold" in text and "     - 4.1 (worst of 2 figures)" in text
+
+
+def test_source_follows_the_netlist_and_the_bench():
+    config = tables.load_config(ROOT / "signoff" / "sram16x16.toml")
+    benches = tables.sources(config)
+    read = {"name": "read_access", "figure": "read.access_ns"}
+    assert tables.source_of(read, "layout", benches) == "extracted column"
+    assert tables.source_of(read, "schematic", benches) == "extracted column (other blocks schematic)"
+    assert tables.source_of(read, "schematic", benches, all_schematic=True) == "schematic"
+    hold = {"name": "hold_q0", "figure": "hold.q0_mv"}
+    assert tables.source_of(hold, "schematic", benches) == "schematic"
+    write = {"name": "write_time", "figure": "write.write_ns"}
+    assert tables.source_of(write, "schematic", benches) == "extracted column (other blocks schematic)"
+    area = {"name": "column_area", "figure": "sram_column.area_um2"}
+    assert tables.source_of(area, "layout", benches) == "drawn column"
