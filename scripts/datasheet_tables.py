@@ -189,8 +189,7 @@ def limit_text(spec):
 
 def corner_of(where, corners):
     """The corner that a where field starts with, and the rest of it."""
-    head, _, rest = where.partition(",")
-    head = head.strip()
+    head, rest = (re.split(r"[,\s]+", where.strip(), maxsplit=1) + [""])[:2]
     if head not in corners:
         raise TableError(f"where {where!r} does not start with a corner of the configuration ({', '.join(corners)})")
     return head, rest.strip()

@@ -6,7 +6,8 @@ import datasheet_tables as tables
 from conftest import CASES, ROOT
 
 # values_excerpt.csv is hand-written in signoff's values.csv format, with the figures of the README's CI run
-# of commit 324a36b and the two write_margin figures of a signoff sim run at ss_cold. signoff writes schematic
+# of commit 324a36b, the two write_margin figures of a signoff sim run at ss_cold and four hold figures of one at
+# tt, which name their supply and temperature after the corner. signoff writes schematic
 # in the netlist column of a macro run whose column is extracted, and configured for a bench of the cell alone.
 EXCERPT = CASES / "values_excerpt.csv"
 
@@ -30,6 +31,9 @@ def test_known_answer_from_the_excerpt():
     assert margin["worst"] == "663.9 mV at ss_cold, 3sigma of 40 samples" and margin["source"] == "schematic"
     assert table["first_code"]["limit"] == "1 to 5 code" and table["first_code"]["open"]
     assert table["trim_step_min"]["source"] == "schematic"
+    hold = table["hold_q0"]
+    assert hold["cells"]["tt"] == "0.6094 (worst of 2 figures)" and hold["worst"] == "0.6094 mV at tt temp=105 vdd=1.95"
+    assert table["hold_qb1"]["worst"] == "0.1518 mV at tt temp=-40 vdd=1.95" and hold["source"] == "schematic"
 
 
 def test_worst_of_a_max_row_in_both_orders():
