@@ -49,29 +49,30 @@ def read_values(path):
     return rows
 
 
-def load_config(path):
-    """The configuration with its included files merged: spec rows, corners, benches and cells."""
+def load_config(path, seen=None):
+    """The configuration with its included files merged, included rows first: spec rows, corners, benches and
+    cells."""
     path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise TableError(f"{path} includes itself")
+    seen.add(path)
     if not path.is_file():
         raise TableError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
     merged = {"spec": [], "corner": [], "bench": [], "cell": [], "library": {}}
-    pending = [path]
-    seen = set()
-    while pending:
-        current = pending.pop(0)
-        if current in seen:
-            continue
-        seen.add(current)
-        try:
-            data = tomllib.loads(current.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"{current}: {error}") from None
+    include = data.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        part = load_config(ROOT / name, seen)
         for key in ("spec", "corner", "bench", "cell"):
-            merged[key] += data.get(key, [])
-        merged["library"].update(data.get("library", {}))
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            pending.append(ROOT / name)
+            merged[key] += part[key]
+        merged["library"].update(part["library"])
+    for key in ("spec", "corner", "bench", "cell"):
+        merged[key] += data.get(key, [])
+    merged["library"].update(data.get("library", {}))
     return merged
 
 
@@ -170,18 +171,18 @@ def figure_text(value):
         return "no figure"
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.4g}"
+    return f"{value:#.4g}"
 
 
 def limit_text(spec):
     unit = spec.get("unit", "")
     lower, upper = spec.get("min"), spec.get("max")
     if lower is not None and upper is not None:
-        text = f"{figure_text(lower)} to {figure_text(upper)} {unit}"
+        text = f"{lower:g} to {upper:g} {unit}"
     elif upper is not None:
-        text = f"at most {figure_text(upper)} {unit}"
+        text = f"at most {upper:g} {unit}"
     elif lower is not None:
-        text = f"at least {figure_text(lower)} {unit}"
+        text = f"at least {lower:g} {unit}"
     else:
         text = "reported"
     return text.strip() + (" (stretch)" if spec.get("stretch") else "")

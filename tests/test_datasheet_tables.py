@@ -24,9 +24,9 @@ def test_known_answer_from_the_excerpt():
     assert corners == ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_cold"]
     access = table["read_access"]
     assert access["limit"] == "at most 4.5 ns" and access["worst"] == "3.944 ns at ss_cold"
-    assert access["cells"]["tt"] == "1.88" and not access["open"]
+    assert access["cells"]["tt"] == "1.880" and not access["open"]
     assert access["source"] == "extracted column (other blocks schematic)"
-    assert table["blb_margin"]["worst"] == "0.904 x VDD at ff_hot"
+    assert table["blb_margin"]["worst"] == "0.9040 x VDD at ff_hot"
     margin = table["write_margin"]
     assert margin["worst"] == "663.9 mV at ss_cold, 3sigma of 40 samples" and margin["source"] == "schematic"
     assert table["first_code"]["limit"] == "1 to 5 code" and table["first_code"]["open"]
@@ -117,7 +117,7 @@ def test_figures_of_two_runs_are_joined(tmp_path):
     tables.main([str(EXCERPT), str(extra), "--run", "two runs", "--output", str(output)])
     text = output.read_text()
     assert f"tests/cases/values_excerpt.csv and {extra}" in text.splitlines()[0]
-    assert "     - 4.1 ns at ss_cold" in text and "     - 4.1 (worst of 2 figures)" in text
+    assert "     - 4.100 ns at ss_cold" in text and "     - 4.100 (worst of 2 figures)" in text
 
 
 def test_source_follows_the_netlist_and_the_bench():

@@ -1,0 +1,344 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 256-bit single-port SRAM hard macro for the SKY130 process (sky130A), organized as 16 words of 16
+bits. It is meant for the packet-header and configuration store of a sub-GHz radio SoC and runs from an unregulated
+rail. Each bit is the dual-threshold 7T cell of Ansari et al. ("A near-threshold 7T SRAM cell with high write and
+read margins and low write time for sub-20 nm FinFET technologies", Section 3), which writes through both bitlines
+and reads single-ended on BLB. A read is self-timed by a replica bitline, and the delay to the sense-enable has a
+3-bit trim that you search once on each part and then hold.
+
+This datasheet describes the second cut of the macro on transistors, which is not signed off. Each figure names the
+run that made it and whether it comes from the model, the schematic or the extracted column. In every whole-macro
+run the column (16 cells, write driver, precharge, sense and output capture) is the netlist extracted from its
+layout, and the row decoder, sense timing and control are their schematics. Where a figure is not available yet,
+this datasheet says so.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - The rising edge captures cs, we, addr and din. The falling edge starts the access.
+   * - cs
+     - input
+     - Access enable, active high. A cycle with cs low moves no bitline.
+   * - we
+     - input
+     - 1 writes din, 0 reads.
+   * - addr[3:0]
+     - input
+     - Word address (a3 to a0 in the netlist).
+   * - din[15:0]
+     - input
+     - Write data.
+   * - dout[15:0]
+     - output
+     - Read data. dout changes only when the new word is captured at the sense-enable and then holds it through
+       writes and idle cycles until the next read.
+   * - trim[2:0]
+     - input
+     - Sense-enable delay code, 0 the shortest. It must be held static.
+   * - vdd, vss
+     - supply
+     - 1.5 V to 1.95 V.
+
+The macro has no reset pin, because a high clock ends any access.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply (vdd)
+     - 1.5 V to 1.95 V
+   * - Junction temperature
+     - -40 C to 105 C
+   * - Trim search
+     - 1.8 V and 27 C, once on each part
+
+The macro is simulated at five corners: tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot
+(1.95 V, 105 C). In this kit fs has slow NMOS and fast PMOS, and sf the reverse. The shortest bench of each block
+has also been run once at the other crossings of the supply and temperature ranges (the project's page "Crossings
+of the ranges").
+
+Operation
+---------
+
+In a read cycle every BLB is precharged to VDD while clk is high. When clk falls, the selected read wordline (RWL)
+and the replica row rise together. The replica bitline, delayed by the trim code, raises the sense-enable (sae),
+which captures the sensed word, passes it to dout and ends the wordline. The bitlines are then clamped low again.
+A read of the word already on dout leaves dout still.
+
+A write is a self-timed window that opens when clk falls. The write data pass through latches that are closed for
+the whole window, the drivers set BL and BLB, and the wordlines rise after them. Outside a precharge and a write
+window both bitlines of every column are held low, so you can stop the clock low for any time.
+
+The diagram below shows a read. The write cycle has the same clock, and its window opens at the falling edge.
+
+.. code-block:: text
+
+                        high phase                 low phase
+                    <- at most 20 ns ->|<------------------------------>|
+                     __________________                                  ____
+      clk     ______|                  |________________________________|
+                    ^                  ^
+                    cs, we, addr and   access starts
+                    din are captured
+                     __________________
+      BLB     ______|    precharged    |\___________________________________
+                                         a column reading 1 falls, and every
+                                         BLB is clamped low after the access
+                                          _______
+      RWL     ___________________________|       |__________________________
+                                                 _
+      sae     __________________________________| |_________________________
+
+      dout    ===== last word read ==================X===== new word =========
+                                       |<----------->|
+                                          clk_to_dout
+
+Clock phases
+------------
+
+Hold clk high for at most 20 ns in a read cycle, because the precharged BLB works against the leakage that holds
+the unselected cells. The march holds exactly that limit in each of its reads. The low phase must cover the read
+access, from the falling clock to dout, or the write window, whichever is longer. A rising clock ends any access
+that is still running, so the access must be over before clk rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Phase
+     - Limit
+     - Figure and run
+   * - High, read
+     - at most 20 ns
+     - The march read every word with a 20 ns high phase, and the read and power-up benches with 5 ns, at all
+       five corners (CI run of commit 324a36b on a clean clone, extracted column). A minimum high phase was not
+       measured.
+   * - High, write
+     - not set
+     - Every bench writes with a 5 ns high phase. A minimum was not measured.
+   * - Low, read
+     - at least the clock-to-output time
+     - 3.044 ns from the falling clk pin to dout at tt (see below). At the other corners the clock-to-output time
+       was not measured yet. At ss_cold the read access alone, from RWL to dout, is 3.944 ns, so the low phase
+       there must be longer than that.
+   * - Low, write
+     - at least the write window
+     - The window is planned at about 2.5 ns at tt. Its length was not measured at any corner.
+
+No minimum low phase has been measured. Every bench at the five corners holds clk low for 10 ns in each read and
+write, and with it the march wrote and read back every word at each corner (CI run of commit 324a36b on a clean
+clone, extracted column). The trim search ran with a 5 ns low phase at 1.8 V and 27 C. Until the minimum is given
+here, run the macro with a low phase of at least 10 ns.
+
+In every bench the inputs change 1 ns after the previous falling clock edge and then hold until 1 ns after the
+falling edge of their own cycle, with 0.1 ns edges. Setup and hold times were not measured.
+
+Clock to output
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Other corners
+   * - clk falling at 50% to the slowest dout edge at 50% (clk_to_dout_ns)
+     - 3.044 ns
+     - not measured yet
+   * - RWL rising at 50% to the same dout edge (access_ns)
+     - 1.880 ns
+     - see Results
+
+The figures at tt come from ``signoff sim -j 1 signoff/sram16x16.toml read --corner tt --samples 0`` at commit
+baa7708 (extracted column, the other blocks as schematics), with the trim code 1 returned by the search. In that
+run the falling clk pin led RWL by 1.164 ns.
+
+The read bench reads word 15 after word 14, which holds the inverse word, so that every dout bit toggles, and
+clk_to_dout_ns is measured on that read. The bench drives each input pin through a kit buffer
+(sky130_fd_sc_hd__buf_2) supplied at VDD, which is fed by a piecewise-linear source with 0.1 ns edges. The clock is
+taken at the macro's clk pin, the buffer's output, and not at the source. Each dout bit drives the input of a kit
+buffer (sky130_fd_sc_hd__buf_1). The dout edges are the same edges that the read access uses, each taken after the
+capture edge, and the figure is the slowest of the 16 less the clock edge.
+
+Holding data
+------------
+
+Both pull-ups of the cell are the kit's thick-oxide PMOS (pfet_g5v0d10v5, W = 0.84 um, L = 0.8 um), whose
+gate-induced drain leakage is far below that of a thin-oxide device. A stored 0 holds Q low through the wide access
+device into BL, and a stored 1 holds QB low through the two access devices into BLB, with both bitlines held low.
+The hold needs no bias network, and it holds at every process, at both ends of the supply range and at -40 C, 27 C
+and 105 C. The figures below come from the CI run of commit 324a36b on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 25 20
+
+   * - Figure
+     - Limit
+     - Result
+     - Source
+   * - Q of a stored 0 in a settled hold, worst point
+     - at most 100 mV
+     - 11.7 mV (fs, 1.95 V, 105 C)
+     - schematic of cell and decoder
+   * - QB of a stored 1 in a settled hold, worst point
+     - at most 100 mV
+     - 8.1 mV (fs, 1.95 V, 27 C)
+     - schematic of cell and decoder
+   * - The same with mismatch, 40 samples at fs, 1.95 V, -40 C and 105 C
+     - at most 100 mV
+     - Q 30.1 mV, QB 85.2 mV
+     - schematic of cell and decoder
+   * - Bit errors after 20 us with the clock stopped low
+     - 0
+     - 0 at ff_hot, 0 at fs, 1.95 V, 105 C
+     - extracted column
+   * - Hold leakage at ff_hot, 70% of cells storing 0
+     - at most 20 nA a bit
+     - 8.01 nA a bit (the stretch goal of 5 nA is missed)
+     - extracted column
+   * - Bit errors with the supply at 1.2 V, ss, 0 C and 70 C (stretch)
+     - 0
+     - 0
+     - extracted column
+
+No wake time is needed after power-up. The power-up bench starts the supply at 60% of VDD with a read access stuck
+on and the replica bitline low, ramps it to VDD in 8 ns, and clocks the macro from 10 ns. The macro ends the stray
+access by itself, takes the writes from the first clock, and reads every word back (0 bit errors at all five
+corners, CI run of commit 324a36b on a clean clone, extracted column). Note that the bench does not start from 0 V.
+
+Trim procedure
+--------------
+
+The replica bitline tracks a real column over process, supply and temperature, and the trim code adds a delay
+to the sense-enable in eight equal steps, from code 0 (the shortest) to code 7. You search the code once on each part at 1.8 V and 27 C and
+then hold it on trim[2:0] over the whole supply and temperature range. rtl/trim_search.sv is the production search.
+
+1. Hold rst_n low, then release it and raise start. Clock trim_search on the inverse of the macro's clk, so that
+   its outputs change at the falling edge of clk and are steady at the next rising edge. In the read and march
+   benches the search runs with a 10 ns clock period and a 5 ns high phase.
+2. The search writes 0x5555 to the 15 words other than word 15, the word farthest from the sense.
+3. For each code from 0 upward it writes 0xAAAA to word 15 and reads it, then writes 0x5555 to word 15 and reads it.
+   A code passes only when both words read back, so every column reads both a 1 and a 0.
+4. The result on code[2:0] is the first passing code plus one step of guard, clamped at 7, and done is raised.
+   trim[2:0] of the search carries the code under test while it runs and the result once done is raised, so it can
+   drive the macro's trim pins directly.
+
+When no code passes, fail is raised, the search ends with done, and code[2:0] and trim[2:0] are left at 7. That
+code is not a trimmed code, so treat the part as failed.
+
+Hold the code on trim[2:0] for as long as the part is powered. The starved delay line scales with gate delay, so
+the step in nanoseconds grows where the gates are slow. The steps, from the trim bench on the schematic of
+sense_timing, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Smallest step
+     - Largest step
+     - Run
+   * - tt, 1.8 V, 27 C (the specification's 0.08 ns to 0.16 ns)
+     - 0.102 ns
+     - 0.119 ns
+     - CI run of commit 324a36b on a clean clone
+   * - ss, 1.5 V, 105 C, the slowest crossing
+     - 0.215 ns
+     - 0.242 ns
+     - ``make crossings`` at commit 9dabada
+
+With the code searched at each process, every read row of the five corners is met (see Results). In this cut the
+search passes at code 0 at every process and returns code 1, so the project row that asks code 0 to fail and the
+first passing code to lie between 1 and 5 is not met (see Open items).
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+The table above holds only the runs that it names. Until it is generated from the final CI run, the figures of
+every row at all five corners are those of the project README, section Results, from the CI run of commit 324a36b
+on a clean clone.
+
+Model curves
+------------
+
+The real-number model gives read access, BLB difference and hold leakage against supply, temperature and code.
+``make plots RUN="..."`` draws the plots below from the model sweep (doc/model_sweep.csv, written by
+``make model-sweep``). The model is not built yet, so these plots are not drawn yet.
+
+.. figure:: plot_access_vs_supply.png
+
+   Read access from RWL to dout against supply at each corner's own temperature, with the searched code (model).
+
+.. figure:: plot_blb_vs_code.png
+
+   BLB difference at sae against the trim code at each corner's own supply and temperature (model).
+
+.. figure:: plot_leakage_vs_temp.png
+
+   Hold leakage against temperature at each corner's own supply, with the searched code (model).
+
+Layout
+------
+
+Only the column is drawn. It is placed 16 times across the macro, and the top level is generated from a script and
+has no layout yet, so no area of the macro is given. The cell pitch is 7.30 um across the column by 5.10 um along
+it (37.2 um2 a bit). The column is 7.30 um by 141.50 um over its bounding box (1032.9 um2), of which the 16 cells
+take 81.6 um and the periphery the rest. It passes the kit's DRC and LVS (CI run of commit 324a36b on a clean
+clone).
+
+.. figure:: sram_column.png
+
+   sram_column as drawn in Magic, turned on its side with the array on the left (drawn from build/gds/sram_column.gds
+   by ``make plot``).
+
+Open items
+----------
+
+The following rows are not met or not built in this cut. They are listed in signoff/pending, and no release is cut
+while one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - State
+   * - Read energy
+     - 10.56 pJ for a 16-bit read at tt against the 6 pJ of the specification (energy bench, extracted column, CI
+       run of commit 324a36b on a clean clone). Three attempts at cutting it are recorded, and the row needs another
+       sense and capture scheme or a lower BLB capacitance.
+   * - First passing code of the search
+     - Code 0 passes at 1.8 V and 27 C at every process, so the search returns code 1. The replica leads the
+       selected row by too little for code 0 to fail.
+   * - Real-number model and its agreement with transistors
+     - Not built yet, so the model curves above are not drawn.
+   * - Self-checking bench, reset test and stock OpenROAD flow of trim_search
+     - Not built yet.
+   * - Hold leakage stretch goal
+     - 8.01 nA a bit at ff_hot against the 5 nA stretch goal, which gates nothing.
+   * - Sense inverter trip at sf, 1.5 V, -40 C
+     - A DC sweep of the inverter alone put its trip at 0.492 VDD, under the 0.5 VDD to 0.6 VDD that the design
+       plan sets. No bench checks the trip yet, and the BLB difference rows are met.
+   * - Write timing chain
+     - The delay cells of the write window have slow internal edges at -40 C. A chain with sharper edges is due in
+       the next revision of the control.
+   * - Datasheet
+     - The clock-to-output time at the corners other than tt, the minimum low and high phases, the write window
+       and the setup and hold times are not measured yet.
