@@ -219,19 +219,22 @@ and 105 C. The figures below come from the CI run of commit 324a36b on a clean c
 
 No wake time is needed after power-up. The power-up bench starts the supply at 60% of VDD with a read access stuck
 on and the replica bitline low, ramps it to VDD in 8 ns, and clocks the macro from 10 ns. The macro ends the stray
-access by itself, takes the writes from the first clock, and reads every word back (0 bit errors at all five
-corners, CI run of commit 324a36b on a clean clone, extracted column). Note that the bench does not start from 0 V.
+access by itself, takes a write at the first clock, and reads the four words that it wrote back (0 bit errors at
+all five corners, CI run of commit 324a36b on a clean clone, extracted column). Note that the bench does not start
+the supply from 0 V.
 
 Trim procedure
 --------------
 
-The replica bitline tracks a real column over process, supply and temperature, and the trim code adds a delay
-to the sense-enable in eight equal steps, from code 0 (the shortest) to code 7. You search the code once on each part at 1.8 V and 27 C and
-then hold it on trim[2:0] over the whole supply and temperature range. rtl/trim_search.sv is the production search.
+The replica bitline tracks a real column over process, supply and temperature, and the trim code adds a delay to
+the sense-enable in equal steps, from code 0 (the shortest) to code 7. You search the code once on each part at
+1.8 V and 27 C and then hold it on trim[2:0] over the whole supply and temperature range. rtl/trim_search.sv is the
+production search.
 
 1. Hold rst_n low, then release it and raise start. Clock trim_search on the inverse of the macro's clk, so that
    its outputs change at the falling edge of clk and are steady at the next rising edge. In the read and march
-   benches the search runs with a 10 ns clock period and a 5 ns high phase.
+   benches the search runs with a 10 ns clock period and a 5 ns high phase. A search runs once for each rise of
+   start, so lower start after done before you start another.
 2. The search writes 0x5555 to the 15 words other than word 15, the word farthest from the sense.
 3. For each code from 0 upward it writes 0xAAAA to word 15 and reads it, then writes 0x5555 to word 15 and reads it.
    A code passes only when both words read back, so every column reads both a 1 and a 0.
@@ -242,8 +245,9 @@ then hold it on trim[2:0] over the whole supply and temperature range. rtl/trim_
 When no code passes, fail is raised, the search ends with done, and code[2:0] and trim[2:0] are left at 7. That
 code is not a trimmed code, so treat the part as failed.
 
-Hold the code on trim[2:0] for as long as the part is powered. The starved delay line scales with gate delay, so
-the step in nanoseconds grows where the gates are slow. The steps, from the trim bench on the schematic of
+trim_search keeps its result in its flops only until rst_n falls or the supply is lost. If you search at
+production test, store the code and drive it on trim[2:0] from power-up on, at every supply and temperature of the
+range. The starved delay line scales with gate delay, so the step in nanoseconds grows where the gates are slow. The steps, from the trim bench on the schematic of
 sense_timing, are listed below.
 
 .. list-table::
@@ -262,7 +266,8 @@ sense_timing, are listed below.
      - 0.242 ns
      - ``make crossings`` at commit 9dabada
 
-With the code searched at each process, every read row of the five corners is met (see Results). In this cut the
+With the code searched at each process, every read row of the five corners is met (CI run of commit 324a36b on a
+clean clone, extracted column). In this cut the
 search passes at code 0 at every process and returns code 1, so the project row that asks code 0 to fail and the
 first passing code to lie between 1 and 5 is not met (see Open items).
 
@@ -280,7 +285,8 @@ Model curves
 
 The real-number model gives read access, BLB difference and hold leakage against supply, temperature and code.
 ``make plots RUN="..."`` draws the plots below from the model sweep (doc/model_sweep.csv, written by
-``make model-sweep``). The model is not built yet, so these plots are not drawn yet.
+``make model-sweep``), and each plot's title names the run that made the sweep. The model is not built yet, so
+these plots are not drawn yet.
 
 .. figure:: plot_access_vs_supply.png
 
