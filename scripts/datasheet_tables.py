@@ -43,7 +43,8 @@ def read_values(path):
                 raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not a number") from None
             if math.isinf(value):
                 raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not finite")
-            rows.append({**{name: record[name].strip() for name in COLUMNS}, "value": value, "line": f"{path}, line {line}"})
+            fields = {name: record[name].strip() for name in COLUMNS}
+            rows.append({**fields, "value": value, "line": f"{path}, line {line}"})
     if not rows:
         raise TableError(f"{path}: no figures")
     return rows
@@ -101,11 +102,27 @@ def bench_blocks(bench, library_cells):
         deck = ROOT / bench["deck"]
         if not deck.is_file():
             raise TableError(f"bench {bench['name']}: no deck {bench['deck']}")
-        words = set(re.findall(r"\w+", deck.read_text().lower()))
-        if "sram16x16" in words:
+        used = deck_instances(deck.read_text())
+        if "sram16x16" in used:
             return set(library_cells)
-        return {cell for cell in library_cells if cell.lower() in words}
+        return {cell for cell in library_cells if cell.lower() in used}
     return set()
+
+
+def deck_instances(text):
+    """Subcircuit names of the deck's x lines, in lower case, with continuation lines joined."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    names = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("x") and len(words) > 1:
+            names.add(words[-1])
+    return names
 
 
 def sources(config):

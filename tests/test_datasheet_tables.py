@@ -133,3 +133,8 @@ def test_source_follows_the_netlist_and_the_bench():
     assert tables.source_of(write, "schematic", benches) == "extracted column (other blocks schematic)"
     area = {"name": "column_area", "figure": "sram_column.area_um2"}
     assert tables.source_of(area, "layout", benches) == "drawn column"
+
+
+def test_deck_instances_join_continuations_and_skip_comments():
+    text = "* a sram16x16 bench\nxdecoder a0 a1\n+ wl_far vdd vss row_decoder\nxc bl blb sram7t_cell w=1\n"
+    assert tables.deck_instances(text) == {"row_decoder", "sram7t_cell"}
