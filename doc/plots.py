@@ -76,8 +76,8 @@ def corner_curves(rows, corners):
         if sorted(own) != list(range(8)):
             raise SweepError(f"corner {name}: at {vdd} V and {temp} C the sweep holds codes {sorted(own)}, "
                              "not every code 0 to 7")
-        curves[name] = {"searched": searched, "grid": grid, "own": own[searched], "codes": [own[code] for code in range(8)],
-                        "vdd": vdd, "temp": temp}
+        curves[name] = {"searched": searched, "grid": grid, "own": own[searched],
+                        "codes": [own[code] for code in range(8)], "vdd": vdd, "temp": temp}
     unknown = sorted({row["corner"] for row in rows} - {corner["name"] for corner in corners})
     if unknown:
         raise SweepError(f"corner {unknown[0]} is not in the configuration")

@@ -40,7 +40,8 @@ def read_values(path):
             try:
                 value = float(text)
             except ValueError:
-                raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not a number") from None
+                message = f"{path}, line {line}: value {text!r} of row {record['row']} is not a number"
+                raise TableError(message) from None
             if math.isinf(value):
                 raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not finite")
             fields = {name: record[name].strip() for name in COLUMNS}
