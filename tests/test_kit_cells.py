@@ -49,3 +49,14 @@ def test_bench_drivers_are_renamed_and_keep_their_devices():
     assert ".subckt bench_buf_2 A VGND VNB VPB VPWR X" in text
     assert ".subckt sky130_fd_sc_hd__buf_6 A VGND VNB VPB VPWR X" in text
     assert ".subckt sky130_fd_sc_hd__buf_1 " not in text
+
+
+def test_copy_keeps_the_kit_license_notice():
+    head = gen_kit_cells.netlist().splitlines()[:30]
+    assert any("Licensed under the Apache License, Version 2.0" in line for line in head)
+    assert head[0].startswith("* sky130_fd_sc_hd cells")
+
+
+def test_a_kit_netlist_without_its_notice_is_refused():
+    with pytest.raises(SystemExit, match="license notice"):
+        gen_kit_cells.kit_notice(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n")
