@@ -105,14 +105,20 @@ def write_bench():
     # The column is simulated as extracted, where Magic names the cell's node xcell15_q.
     q = f"xdut.xcol{WORST_COLUMN}.xcell{WORST_ROW}_q"
     wwl = f"xdut.wwl{WORST_ROW}"
-    lines += ["", save_line([q, wwl]), f".tran 50p {times.end:.4e}",
+    # The clamp's return ends the write, so the clock's low phase must last from its fall to there.
+    lines += ["", save_line([q, wwl, "clk", "xdut.blb_clr"]), f".tran 50p {times.end:.4e}",
               f".meas tran t_wwl0 when v({wwl})='vdd/2' rise=1 td={times.falls[1]:.5e}",
               f".meas tran t_q0 when v({q})='0.1*vdd' fall=1 td={times.falls[1]:.5e}",
               f".meas tran t_wwl1 when v({wwl})='vdd/2' rise=1 td={times.falls[2]:.5e}",
               f".meas tran t_q1 when v({q})='0.9*vdd' rise=1 td={times.falls[2]:.5e}",
               ".meas tran write0_ns param='(t_q0 - t_wwl0)*1e9'",
               ".meas tran write1_ns param='(t_q1 - t_wwl1)*1e9'",
-              ".meas tran write_ns param='max(write0_ns, write1_ns)'", ".end"]
+              ".meas tran write_ns param='max(write0_ns, write1_ns)'",
+              f".meas tran t_clk0 when v(clk)='vdd/2' fall=1 td={times.rises[1]:.5e}",
+              f".meas tran t_clamp0 when v(xdut.blb_clr)='vdd/2' rise=1 td={times.falls[1]:.5e}",
+              f".meas tran t_clk1 when v(clk)='vdd/2' fall=1 td={times.rises[2]:.5e}",
+              f".meas tran t_clamp1 when v(xdut.blb_clr)='vdd/2' rise=1 td={times.falls[2]:.5e}",
+              ".meas tran cycle_ns param='max(t_clamp0 - t_clk0, t_clamp1 - t_clk1)*1e9'", ".end"]
     return lines
 
 

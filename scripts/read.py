@@ -44,8 +44,10 @@ def edge_measures(times, vdd):
 
 
 def clock_measures(times, vdd):
-    """The macro's clk pin, behind its bench buffer, falling at the start of the read that toggles every bit."""
-    return [f"meas tran t_clk when v(clk)={vdd / 2} fall=1 td={times.rises[1]:.5e}"]
+    """The macro's clk pin, behind its bench buffer, falling at the start of the read that toggles every bit, and the
+    clamp's return at the end of that read."""
+    return [f"meas tran t_clk when v(clk)={vdd / 2} fall=1 td={times.rises[1]:.5e}",
+            f"meas tran t_clamp when v(xdut.blb_clr)={vdd / 2} rise=1 td={times.falls[1]:.5e}"]
 
 
 def main():
@@ -61,7 +63,7 @@ def main():
     # Start from the idle operating point with the array preloaded
     start = bench.preloaded_start(setting, lines, stimulus.preload_levels(preload(), setting.vdd), minutes=10)
     lines += ["", "* idle operating point with the array preloaded, so the run starts at the reads", *start]
-    saves = ["v(clk)", f"v(xdut.rwl{TARGET})", "v(xdut.sae)", "v(xdut.lat)",
+    saves = ["v(clk)", "v(xdut.blb_clr)", f"v(xdut.rwl{TARGET})", "v(xdut.sae)", "v(xdut.lat)",
              *(f"v(xdut.blb{bit})" for bit in range(16))]
     measures = bench.sample_measures(times) + edge_measures(times, setting.vdd) + clock_measures(times, setting.vdd)
     lines += bench.transient(sequence, times, saves, measures, bench.EDGE_STEP, start="uic")
@@ -73,7 +75,7 @@ def main():
 
     reads = bench.sampled_reads(found, times)
     errors = measure.bit_errors(reads, stimulus.expected_reads(sequence, preload()), setting.vdd)
-    access = clock_to_dout = blb = glitch = glitch_bits = math.nan
+    access = clock_to_dout = cycle = blb = glitch = glitch_bits = math.nan
     if errors == 0 and not failed:
         edges = {bit: measure.need(found, f"t_dout{bit}") for bit in range(16)}
         try:
@@ -84,6 +86,7 @@ def main():
             clock_to_dout = measure.clock_to_output(measure.need(found, "t_clk"), edges, measure.need(found, "t_lat"))
         except measure.MeasureError as error:
             print(f"no clock-to-output time stands: {error}")
+        cycle = measure.cycle_time(measure.need(found, "t_clk"), measure.need(found, "t_clamp"))
         levels = [measure.need(found, f"blb{bit}") for bit in range(16)]
         blb = measure.blb_difference(levels, PATTERN, setting.vdd)
         highest = [measure.need(found, f"high{bit}") for bit in range(16)]
@@ -94,6 +97,7 @@ def main():
 
     print(f"access_ns = {access * 1e9:.4f}" if math.isfinite(access) else "access_ns = nan")
     print(f"clk_to_dout_ns = {clock_to_dout * 1e9:.4f}" if math.isfinite(clock_to_dout) else "clk_to_dout_ns = nan")
+    print(f"cycle_ns = {cycle * 1e9:.4f}" if math.isfinite(cycle) else "cycle_ns = nan")
     print(f"blb_diff_frac = {blb:.4f}" if math.isfinite(blb) else "blb_diff_frac = nan")
     print(f"dout_glitch_frac = {glitch:.4f}" if math.isfinite(glitch) else "dout_glitch_frac = nan")
     print(f"dout_glitch_bits = {glitch_bits}" if math.isfinite(glitch_bits) else "dout_glitch_bits = nan")

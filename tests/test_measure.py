@@ -186,3 +186,19 @@ def test_clock_to_output_refuses_a_missing_clock_or_dout_edge():
         measure.clock_to_output(0.6e-9, {0: 3.0e-9, 3: math.nan}, 2.5e-9)
     with pytest.raises(measure.MeasureError, match="before clk fell"):
         measure.clock_to_output(2.6e-9, {0: 3.0e-9}, 2.5e-9)
+
+
+def test_cycle_time_known_answer():
+    assert measure.cycle_time(30.2e-9, 33.7e-9) == pytest.approx(3.5e-9)
+
+
+def test_cycle_time_refuses_a_clamp_before_the_clock():
+    with pytest.raises(measure.MeasureError, match="before clk fell"):
+        measure.cycle_time(33.7e-9, 30.2e-9)
+
+
+def test_cycle_time_needs_both_edges():
+    with pytest.raises(measure.MeasureError, match="clamp edge"):
+        measure.cycle_time(30.2e-9, math.nan)
+    with pytest.raises(measure.MeasureError, match="clk edge"):
+        measure.cycle_time(None, 30.2e-9)

@@ -114,6 +114,16 @@ def clock_to_output(clock_fall, dout_edges, capture):
     return latched_after(clock_fall, "clk", "clk fell", dout_edges, capture)
 
 
+def cycle_time(clock_fall, clamp_rise):
+    """Falling clk pin to the return of the bitline clamp, which ends an access: the shortest low phase of the clock."""
+    for name, time in (("clk", clock_fall), ("clamp", clamp_rise)):
+        if time is None or not math.isfinite(time):
+            raise MeasureError(f"the {name} edge was not found")
+    if clamp_rise <= clock_fall:
+        raise MeasureError("the clamp returned before clk fell")
+    return clamp_rise - clock_fall
+
+
 def glitch(highest, lowest, held, vdd):
     """Largest move of any dout bit away from its held level, as a fraction of VDD, and the bits that moved
     more than a tenth of VDD.
