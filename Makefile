@@ -6,7 +6,7 @@ CORNER ?= tt
 # Huge pages for ngspice's heap of per-device model cards, as in CI
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
-.PHONY: all deps rtl netlists layout plot test march crossings signoff clean
+.PHONY: all deps rtl netlists layout plot test march logic flow crossings signoff clean
 
 all: rtl netlists layout
 
@@ -43,6 +43,12 @@ test: deps all
 
 march: all
 	signoff sim $(SIGNOFF_CONFIG) march --corner $(CORNER)
+
+logic:
+	signoff sim $(SIGNOFF_CONFIG) logic
+
+flow:
+	signoff sim $(SIGNOFF_CONFIG) flow
 
 crossings: all
 	python3 scripts/crossings.py

@@ -1,0 +1,32 @@
+# trim_search constraints
+
+current_design trim_search
+
+# Clock
+# 10 ns is the shortest cycle that the macro allows, because its low phase must cover a read access of up to 4.5 ns
+# and its high phase the precharge. The controller is clocked with the macro's clock inverted, so no SoC clocks it
+# faster, and the transistor benches run it at this period.
+set period 10.0
+create_clock -name clk -period $period [get_ports clk]
+
+# Ports
+# cs, we, addr, din and trim are captured by the macro's rising clk, half a period after the controller's edge, and
+# dout settles within the macro's low phase, which that edge starts. Each port therefore gets half a period.
+set half [expr {$period / 2.0}]
+set inputs [all_inputs -no_clocks]
+set_input_delay -clock clk -max $half $inputs
+set_input_delay -clock clk -min 0 $inputs
+set_output_delay -clock clk -max $half [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.02 [all_outputs]
+
+# Read data
+# dout changes only in the cycle after a read's access starts (WaitA, WaitB), and only CheckA and CheckB use it, a
+# cycle later. Its paths therefore get two cycles, and hold stays at the launch edge.
+set_multicycle_path -setup 2 -from [get_ports dout*]
+set_multicycle_path -hold 1 -from [get_ports dout*]
+
+# Derates
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
