@@ -3,21 +3,25 @@
 current_design trim_search
 
 # Clock
-# 10 ns is the shortest cycle that the macro allows, because its low phase must cover a read access of up to 4.5 ns
-# and its high phase the precharge. The controller is clocked with the macro's clock inverted, so no SoC clocks it
-# faster, and the transistor benches run it at this period.
+# 10 ns (100 MHz) is the period at which the transistor benches run the search on the macro, and its 5 ns low phase
+# covers a read access of up to 4.5 ns. A sub-GHz radio SoC runs the search from its system clock, typically 24 MHz to
+# 48 MHz, so this period leaves it margin.
 set period 10.0
 create_clock -name clk -period $period [get_ports clk]
 
 # Ports
 # cs, we, addr, din and trim are captured by the macro's rising clk, half a period after the controller's edge, and
-# dout settles within the macro's low phase, which that edge starts. Each port therefore gets half a period.
+# dout settles within the macro's low phase, which that edge starts. Each port therefore gets half a period, and start
+# and rst_n, from the SoC's logic, get the same.
 set half [expr {$period / 2.0}]
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max $half $inputs
 set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max $half [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# Drivers and loads
+# 20 fF stands for a macro pin and its wire; the macro's pin capacitance is not extracted yet.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 [all_outputs]
 
