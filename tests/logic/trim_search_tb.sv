@@ -18,7 +18,6 @@ module trim_search_tb;
   localparam int  BisectionSteps = 60;
   localparam real ScaleLow = 1.0e-3;
   localparam real ScaleHigh = 1.0e3;
-
   localparam int  MaxAccesses = 128;
 
   // Macro clock; the controller runs on its opposite phase
