@@ -13,11 +13,11 @@ export SDC_FILE = $(FLOW_CONFIG_DIR)/trim_search.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
-# The search runs only at 1.8 V and 27 C, and the code it finds is then held static. The slow library, 1.60 V at
-# -40 C, lies beyond that point by 0.2 V and 67 C; the fast one sits at the 1.95 V end of the rail at -40 C, where the
-# kit's cells are fastest.
+# The controller sits on the SoC's unregulated rail of 1.5 V to 1.95 V from -40 C to 105 C. The kit's slow library
+# nearest under that rail, 1.44 V at -40 C, bounds its slowest point, and the fast one sits at the 1.95 V end at
+# -40 C, where the kit's cells are fastest.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -3,10 +3,9 @@
 current_design trim_search
 
 # Clock
-# 10 ns (100 MHz) is the period at which the transistor benches run the search on the macro, and its 5 ns low phase
-# covers a read access of up to 4.5 ns. A sub-GHz radio SoC runs the search from its system clock, typically 24 MHz to
-# 48 MHz, so this period leaves it margin.
-set period 10.0
+# The controller runs on the SoC's system clock, and 48 MHz (20.8 ns) is the fastest one that the datasheet allows
+# for it. The transistor benches run the search on the macro at 10 ns, which leaves the macro less time than this.
+set period 20.8
 create_clock -name clk -period $period [get_ports clk]
 
 # Ports
