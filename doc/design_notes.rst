@@ -258,3 +258,20 @@ the 0.5 to 0.6 VDD that the plan sets, so it is not counted. None of the attempt
 pJ of the 4.56 pJ that the row needs. The precharge of 16 bitlines that must return low after every read takes 2.78
 pJ alone, and the capture clocks that run over every column take most of the rest, so the row needs a different
 sense and capture scheme or a lower BLB capacitance, and it stays open in signoff/pending with its best figure.
+
+Trim controller's flow: read data and the slow library
+------------------------------------------------------
+
+The first run of the stock flow on trim_search (sky130hd, slow and fast libraries, 5% derate, 10 ns clock, every
+port given half a period) missed setup at the slow corner by 5.06 ns. The compare of CheckA drives cs
+combinationally from dout, and half a period in plus half a period out left the logic no time. dout is sampled only
+in CheckA and CheckB, a cycle after the read's wait state, so its paths now have two cycles for setup with hold at
+the launch edge. With that, the library ss_n40C_1v44 still missed setup by 1.09 ns at 10 ns: cs arrived at 6.09 ns
+against 5.00 ns, after 0.83 ns of clock tree and 1.47 ns from clock to output. A library at 1.60 V would have met
+it, but it does not cover the rail's 1.5 V, so the slow corner stays at 1.44 V and the clock is the SoC's at its
+fastest, 48 MHz (20.8 ns). The flow then met every row: no route violation, setup and hold slack of 1.809 ns and
+1.084 ns at the slow corner and 8.791 ns and 0.214 ns at the fast one (``signoff sim signoff/sram16x16.toml flow``,
+commit 877da50).
+
+The hook that writes each corner's slack first called ``report_units`` into a file, which OpenSTA refused here
+(STA-0564) and which stopped the final report, so the hook writes the unit with ``sta::unit_scale_abbrev_suffix``.
