@@ -1,0 +1,538 @@
+"""Block runs of the model bench: the sense timing, a column pair behind the row decoder, and the idle currents."""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+from .measure import MeasureError, need
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Supply and temperature of the block runs: the search condition and the four ends of the ranges
+POINTS = [(1.8, 27.0), (1.5, -40.0), (1.5, 105.0), (1.95, -40.0), (1.95, 105.0)]
+CODES = range(8)
+KNEE_FRACTION = 0.3
+CROSSINGS = (0.9, 0.7, 0.5, 0.3, 0.1)
+
+# Column pair stimulus (seconds): a read of word 14, then word 15 with lat falling at a chosen time
+CLAMP_OFF = [0.5e-9, 11.0e-9]
+PRECHARGE_END = [4.5e-9, 15.0e-9]
+LAT_OPEN = [4.6e-9, 11.0e-9]
+RWL_ON = [5.0e-9, 15.5e-9]
+FIRST_CLOSE = 4.0e-9
+NOMINAL_CLOSE = 5.0e-9
+DROOP_SAMPLES = (0.5e-9, 4.0e-9)
+SETTLE = 2.0e-9
+CAPTURE_STEPS = 5
+CAPTURE_MARGIN = 0.5e-9
+PROBE_END = RWL_ON[1] + NOMINAL_CLOSE + SETTLE
+STEP = "20p"
+
+# Idle currents: the state is set by one clock pulse, then held. At -40 C the currents of a short hold are those of
+# its settling, which has time constants of seconds, so the idle run is made at 27 C and 105 C only.
+IDLE_END = 0.1e-6
+IDLE_FROM = 0.08e-6
+IDLE_POINTS = [point for point in POINTS if point[1] > 0]
+
+
+def analysis_temperatures(text):
+    return [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+
+
+def check_steps(text, temperatures, deck):
+    """Every analysis of a stepped deck ran, in order, at the temperature that it asked for."""
+    used = analysis_temperatures(text)
+    if len(used) != len(temperatures) or any(not math.isclose(a, b) for a, b in zip(used, temperatures)):
+        raise MeasureError(f"{deck} ran {len(used)} analyses at {sorted(set(used))} C, not {len(temperatures)} "
+                           f"at {sorted(set(temperatures))} C in order")
+
+
+def timing_temperatures(own):
+    return [temp for index, (_, temp) in enumerate(POINTS) for _ in (CODES if index == own else (0, 7))]
+
+
+def column_temperatures(points):
+    return [temp for _, temp in points]
+
+
+def capture_temperatures(points):
+    return [temp for _, temp in points for _ in range(1 + CAPTURE_STEPS)]
+
+
+def idle_temperatures(points):
+    return [temp for _, temp in points]
+
+
+def point_label(index):
+    return f"p{index}"
+
+
+def own_point(vdd, temp):
+    """Index of the corner's own supply and temperature among POINTS."""
+    for index, (point_vdd, point_temp) in enumerate(POINTS):
+        if math.isclose(point_vdd, vdd) and math.isclose(point_temp, temp):
+            return index
+    raise MeasureError(f"{vdd} V, {temp} C is not one of the block-run points")
+
+
+def net_capacitance(netlist_text, cell, net):
+    """Sum of the extracted capacitors on one net of a cell in the netlist, in farads."""
+    found = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b", netlist_text)
+    if not found:
+        raise MeasureError(f"the netlist has no .subckt {cell}")
+    total, count = 0.0, 0
+    for line in found[0].splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC" and net in (words[1], words[2]):
+            try:
+                total += float(words[3])
+            except ValueError:
+                raise MeasureError(f"capacitor {words[0]} of {cell} has no plain value") from None
+            count += 1
+    if not count:
+        raise MeasureError(f"{cell} has no extracted capacitor on {net}")
+    return total
+
+
+def lat_load(wire):
+    """The lat input of one column: its wire and the gates that blb_sense hangs on lat (schematic sizes)."""
+    return [
+        "* lat input of one column: extracted wire and the gates of the output capture",
+        ".subckt column_lat_load lat vdd vss",
+        f"cw lat vss {wire:.5g}",
+        "xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        "xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+        "cw_latb lat_b vss 14.6f",
+        "xm_spass_p vdd lat slave vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        "xm_skeep_n2 slave lat skeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        "xm_skeep_n1 skeep_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        ".ends",
+    ]
+
+
+def header(setting, title):
+    return [
+        f"* {title}",
+        f'.include "{setting.header}"',
+        ".options klu bypass=1",
+        f'.include "{setting.netlist}"',
+        f'.include "{ROOT / "control" / "kit_cells.sp"}"',
+    ]
+
+
+def step_point(vdd, temp):
+    """Control lines that move the next analysis to a supply and temperature."""
+    return [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
+
+
+def edge(time, start, end):
+    """A 0.1 ns edge from start to end at time, as PWL points."""
+    return [(time, start), (time + 0.1e-9, end)]
+
+
+# Sense timing
+
+def timing_deck(setting, lat_wire, own):
+    """sense_timing driven like the macro drives it: every code at the corner's point, codes 0 and 7 elsewhere."""
+    lines = header(setting, "sense timing block run")
+    lines += lat_load(lat_wire)
+    lines += [
+        "",
+        "* supplies",
+        "vtim vtim 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        ".param c0=0 c1=0 c2=0",
+        "",
+        "* rwl_en and the static trim code through kit buffers",
+        "vrwl rwl_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "xdrv_rwl rwl_src 0 0 vbench vbench rwl_en bench_buf_2",
+        "vtrim0 trim0_src 0 {c0*vdd}",
+        "vtrim1 trim1_src 0 {c1*vdd}",
+        "vtrim2 trim2_src 0 {c2*vdd}",
+        "xdrv_trim0 trim0_src 0 0 vbench vbench trim0 bench_buf_2",
+        "xdrv_trim1 trim1_src 0 0 vbench vbench trim1 bench_buf_2",
+        "xdrv_trim2 trim2_src 0 0 vbench vbench trim2 bench_buf_2",
+        "xtim rwl_en trim0 trim1 trim2 sae vtim 0 sense_timing",
+        "",
+        "* sae loads of the control, the done gate and the lat NOR, and lat loaded like 16 columns",
+        "xdone sae 0 0 0 0 vtim vtim done bench_o21a_1",
+        "xlat sae 0 0 0 vtim vtim lat bench_nor2_8",
+        *(f"xlat_load{column} lat vtim 0 column_lat_load" for column in range(16)),
+        "",
+        ".control",
+        "save v(rwl_en) v(sae) v(lat)",
+    ]
+    for index, (vdd, temp) in enumerate(POINTS):
+        codes = CODES if index == own else (0, 7)
+        for code in codes:
+            name = f"{point_label(index)}c{code}"
+            lines += [f"alterparam c0={code & 1}", f"alterparam c1={code >> 1 & 1}", f"alterparam c2={code >> 2 & 1}"]
+            lines += step_point(vdd, temp)
+            lines += [
+                "tran 50p 10n",
+                f"meas tran en_{name} when v(rwl_en)={vdd / 2} rise=1",
+                f"meas tran sae_{name} when v(sae)={vdd / 2} rise=1",
+                f"meas tran lat_{name} when v(lat)={vdd / 2} fall=1",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclasses.dataclass
+class TimingPoint:
+    sae: dict  # code: rwl_en at 50% to sae at 50% (s)
+    lat: float  # sae at 50% to lat at 50%, the mean over the codes run (s)
+
+
+def timing_results(found, own):
+    results = []
+    for index, _ in enumerate(POINTS):
+        codes = CODES if index == own else (0, 7)
+        sae, lat = {}, []
+        for code in codes:
+            name = f"{point_label(index)}c{code}"
+            enable = need(found, f"en_{name}")
+            sae[code] = need(found, f"sae_{name}") - enable
+            lat.append(need(found, f"lat_{name}") - need(found, f"sae_{name}"))
+            if sae[code] <= 0 or lat[-1] <= 0:
+                raise MeasureError(f"sae or lat of code {code} came before its cause at point {index}")
+        results.append(TimingPoint(sae, sum(lat) / len(lat)))
+    return results
+
+
+# Column pair behind the row decoder
+
+def column_stimulus():
+    """PWL sources of the column pair run; the lat fall of the second read is the parameter tclose."""
+    first, second = RWL_ON
+    clamp = [(0, "{vdd}"), *edge(CLAMP_OFF[0], "{vdd}", 0), *edge(first + FIRST_CLOSE + 1e-9, 0, "{vdd}"),
+             *edge(CLAMP_OFF[1], "{vdd}", 0)]
+    precharge = [(0, "{vdd}")]
+    for start, end in zip(CLAMP_OFF, PRECHARGE_END):
+        precharge += [*edge(start, "{vdd}", 0), *edge(end, 0, "{vdd}")]
+    enable = [(0, 0), *edge(first, 0, "{vdd}"), *edge(first + FIRST_CLOSE + 0.5e-9, "{vdd}", 0),
+              *edge(second, 0, "{vdd}")]
+    address0 = [(0, 0), *edge(first + FIRST_CLOSE + 1e-9, 0, "{vdd}")]
+    # sae_in high holds lat low; lat opens before each read and closes at sae_in
+    sense = [(0, "{vdd}"), *edge(LAT_OPEN[0], "{vdd}", 0), *edge(first + FIRST_CLOSE, 0, "{vdd}"),
+             *edge(LAT_OPEN[1], "{vdd}", 0)]
+    lines = [
+        f"vclr clr_src 0 {pwl(clamp)}",
+        f"vpre pre_src 0 {pwl(precharge)}",
+        f"ven en_src 0 {pwl(enable)}",
+        f"va0 a0_src 0 {pwl(address0)}",
+        f"vsae sae_src 0 pwl({' '.join(f'{t * 1e9:.4f}n {v}' for t, v in sense)} "
+        f"{{{second:.4e}+tclose}} 0 {{{second:.4e}+tclose+1e-10}} {{vdd}})",
+    ]
+    return lines
+
+
+def column_common(lat_wire, columns):
+    """Supplies, stimulus and lat of the column runs; lat is loaded like 16 columns, the given ones included."""
+    return [
+        *lat_load(lat_wire),
+        "",
+        "* supplies, each column on its own",
+        "vcol_one vdd_one 0 {vdd}",
+        "vcol_zero vdd_zero 0 {vdd}",
+        "vperiph vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        f".param tclose={NOMINAL_CLOSE:.4e}",
+        "",
+        "* stimulus through kit buffers",
+        *column_stimulus(),
+        "xdrv_clr clr_src 0 0 vbench vbench blb_clr bench_buf_2",
+        "xdrv_pre pre_src 0 0 vbench vbench pre_b bench_buf_2",
+        "xdrv_en en_src 0 0 vbench vbench rwl_en bench_buf_2",
+        "xdrv_a0 a0_src 0 0 vbench vbench a0 bench_buf_2",
+        "xtie_a vbench 0 0 vbench vbench a_hi bench_buf_2",
+        "xdrv_sae sae_src 0 0 vbench vbench sae bench_buf_2",
+        "",
+        "* lat from the control's NOR",
+        "xlat sae 0 0 0 vdd vdd lat bench_nor2_8",
+        *(f"xlat_load{column} lat vdd 0 column_lat_load" for column in range(16 - columns)),
+        "",
+        f"* the other {16 - columns} columns on RWL15: the cell's wordline gates and 2.62 fF of wire each",
+        *(f"xrwl_load{column} 0 rwl15 vdd 0 sram7t_replica" for column in range(16 - columns)),
+        *(f"cw_rwl{column} rwl15 0 2.62f" for column in range(16 - columns)),
+    ]
+
+
+def column_cells(names):
+    """.ic lines: the column reading 1 holds 1 in row 15 and 0 elsewhere, the column reading 0 the inverse."""
+    lines = []
+    for row in range(16):
+        one = 1 if row == 15 else 0
+        for column, bit in (("one", one), ("zero", 1 - one)):
+            if column in names:
+                lines += [f".ic v(x{column}.xcell{row}_q)={{{bit}*vdd}}",
+                          f".ic v(x{column}.xcell{row}_qb)={{{1 - bit}*vdd}}"]
+    return lines
+
+
+ROWS = " ".join(f"wwl{row}" for row in range(16)) + " " + " ".join(f"rwl{row}" for row in range(16))
+
+
+def column_deck(setting, lat_wire, points):
+    """Two extracted columns on word 15 of the row decoder, one reading 1 and one reading 0, with their BLBs
+    precharged and then floating and dout into kit buffers. Word 14 is read first, so every dout toggles."""
+    lines = header(setting, "column pair block run")
+    second = RWL_ON[1]
+    lines += column_common(lat_wire, 2)
+    lines += [
+        "",
+        "* row decoder on word 14, then word 15",
+        "xdec a0 a_hi a_hi a_hi rwl_en 0 " + " ".join(f"rwl{row}" for row in range(16)) + " "
+        + " ".join(f"wwl{row}" for row in range(16)) + " wl_far vdd 0 row_decoder",
+        "",
+        "* columns",
+        f"xone bl_one blb_one {ROWS} pre_b blb_clr lat 0 0 dout_one vdd_one 0 sram_column",
+        f"xzero bl_zero blb_zero {ROWS} pre_b blb_clr lat 0 0 dout_zero vdd_zero 0 sram_column",
+        "xload_one dout_one 0 0 vbench vbench dout_load_one bench_buf_1",
+        "xload_zero dout_zero 0 0 vbench vbench dout_load_zero bench_buf_1",
+        *column_cells(("one", "zero")),
+    ]
+    lines += ["", ".control", "save v(rwl_en) v(rwl15) v(lat) v(blb_one) v(blb_zero) v(dout_one) v(dout_zero)"
+              " i(vcol_one) i(vcol_zero)"]
+    end = second + NOMINAL_CLOSE + SETTLE
+    for vdd, temp in points:
+        name = point_label(POINTS.index((vdd, temp)))
+        half = vdd / 2
+        lines += [*step_point(vdd, temp), f"tran {STEP} {end * 1e9:.4f}n"]
+        lines += [
+            f"meas tran qone_{name} integ i(vcol_one) from={CLAMP_OFF[0]:.4e} to={PRECHARGE_END[0]:.4e}",
+            f"meas tran qzero_{name} integ i(vcol_zero) from={CLAMP_OFF[0]:.4e} to={PRECHARGE_END[0]:.4e}",
+            f"meas tran first_one_{name} find v(dout_one) at={second - 1e-9:.4e}",
+            f"meas tran first_zero_{name} find v(dout_zero) at={second - 1e-9:.4e}",
+            f"meas tran en_{name} when v(rwl_en)={half} rise=1 td={second - 1e-9:.4e}",
+            f"meas tran rwl_{name} when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
+            f"meas tran lat_{name} when v(lat)={half} fall=1 td={second:.4e}",
+            f"meas tran dout_one_{name} when v(dout_one)={half} rise=1 td={second:.4e}",
+            f"meas tran dout_zero_{name} when v(dout_zero)={half} fall=1 td={second:.4e}",
+            f"meas tran last_one_{name} find v(dout_one) at={end - 0.1e-9:.4e}",
+            f"meas tran last_zero_{name} find v(dout_zero) at={end - 0.1e-9:.4e}",
+        ]
+        lines += [f"meas tran blb{round(fraction * 100)}_{name} when v(blb_one)={fraction * vdd:.5g} fall=1 "
+                  f"td={second:.4e}" for fraction in CROSSINGS]
+        lines += [f"meas tran droop{sample}_{name} find v(blb_zero) at={second + delay:.4e}"
+                  for sample, delay in enumerate(DROOP_SAMPLES)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capture_deck(setting, lat_wire, points):
+    """The column reading 1 alone, its rows 14 and 15 driven by wordline drivers of the row decoder, and the
+    earliest lat fall that still captures its 1 bisected between RWL at 50% and BLB at 10% plus CAPTURE_MARGIN."""
+    lines = header(setting, "output capture block run")
+    second = RWL_ON[1]
+    lines += column_common(lat_wire, 1)
+    lines += [
+        "",
+        "* wordline drivers of rows 14 and 15, enabled in turn",
+        "ven14 en14_src 0 pwl(0 0 {first:.4e} 0 {first_up:.4e} {{vdd}} {first_end:.4e} {{vdd}} {first_down:.4e} 0)"
+        .format(first=RWL_ON[0] - 0.3e-9, first_up=RWL_ON[0] - 0.2e-9, first_end=RWL_ON[0] + FIRST_CLOSE + 0.5e-9,
+                first_down=RWL_ON[0] + FIRST_CLOSE + 0.6e-9),
+        "xdrv_en14 en14_src 0 0 vbench vbench en14 bench_buf_2",
+        "xdrv_en15 a0 rwl_en 0 0 vbench vbench en15 sky130_fd_sc_hd__and2_1",
+        "xwl14 a_hi a_hi en14 rwl14 vdd 0 row_decoder_wl_drv",
+        "xwl15 a_hi a_hi en15 rwl15 vdd 0 row_decoder_wl_drv",
+        "",
+        "* column",
+        "xone bl_one blb_one " + " ".join(f"0" for _ in range(16)) + " "
+        + " ".join(f"rwl{row}" if row >= 14 else "0" for row in range(16))
+        + " pre_b blb_clr lat 0 0 dout_one vdd_one 0 sram_column",
+        "xload_one dout_one 0 0 vbench vbench dout_load_one bench_buf_1",
+        *column_cells(("one",)),
+    ]
+    lines += ["", ".control", "save v(rwl15) v(lat) v(blb_one) v(dout_one)"]
+    for vdd, temp in points:
+        name = point_label(POINTS.index((vdd, temp)))
+        half = vdd / 2
+        lines += [f"alterparam tclose={NOMINAL_CLOSE:.4e}", *step_point(vdd, temp),
+                  f"tran {STEP} {(second + NOMINAL_CLOSE + SETTLE) * 1e9:.4f}n",
+                  f"meas tran bracket_rwl_{name} when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
+                  f"meas tran bracket_blb_{name} when v(blb_one)={0.1 * vdd:.5g} fall=1 td={second:.4e}",
+                  f"meas tran bracket_dout_{name} find v(dout_one) at={second + NOMINAL_CLOSE + SETTLE - 0.1e-9:.4e}"]
+
+        # Bisect the sae edge of the second read, in absolute time
+        lines += [
+            f'set lo = "$&bracket_rwl_{name}"',
+            f"let hi_start = bracket_blb_{name} + {CAPTURE_MARGIN:.4e}",
+            'set hi = "$&hi_start"',
+            f"repeat {CAPTURE_STEPS}",
+            "  let mid = ($lo + $hi) / 2",
+            '  set mid_at = "$&mid"',
+            f"  let close = mid - {second:.4e}",
+            '  set close_at = "$&close"',
+            "  alterparam tclose=$close_at",
+            *("  " + line for line in step_point(vdd, temp)),
+            f"  tran {STEP} {PROBE_END * 1e9:.4f}n",
+            f"  meas tran probe_rwl when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
+            f"  meas tran probe_lat when v(lat)={half} fall=1 td={second:.4e}",
+            f"  meas tran probe_dout find v(dout_one) at={PROBE_END - 0.1e-9:.4e}",
+            "  let probe_at = probe_lat - probe_rwl",
+            f"  if probe_dout > {0.7 * vdd:.4g}",
+            f'    echo "capture_{name} pass $&probe_at"',
+            '    set hi = "$mid_at"',
+            "  else",
+            f'    echo "capture_{name} fail $&probe_at"',
+            '    set lo = "$mid_at"',
+            "  end",
+            "end",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CAPTURE = re.compile(r"^capture_(p\d+) (pass|fail) (\S+)\s*$", re.M)
+
+
+def capture_probes(text):
+    """{point label: [(lat fall after RWL in s, captured)]} from the bisection's echo lines."""
+    probes = {}
+    for label, verdict, value in CAPTURE.findall(text):
+        try:
+            probes.setdefault(label, []).append((float(value), verdict == "pass"))
+        except ValueError:
+            raise MeasureError(f"capture probe of {label} has no number: {value}") from None
+    return probes
+
+
+def earliest_capture(probes):
+    """The earliest passing lat fall, which must follow every failing one."""
+    passing = [at for at, captured in probes if captured]
+    failing = [at for at, captured in probes if not captured]
+    if not passing:
+        raise MeasureError("no lat fall of the bisection captured the 1")
+    if not failing:
+        raise MeasureError("every lat fall of the bisection captured the 1, so the bracket holds no edge")
+    earliest = min(passing)
+    if max(failing) >= earliest:
+        raise MeasureError(f"a lat fall at {max(failing) * 1e9:.3f} ns failed after one at {earliest * 1e9:.3f} ns "
+                           "passed, so capture is not monotonic")
+    return earliest
+
+
+@dataclasses.dataclass
+class ColumnPoint:
+    rwl: float  # rwl_en at 50% to RWL15 at 50% (s)
+    dout: float  # lat at 50% to the later dout at 50% (s)
+    crossings: dict  # fraction of VDD: BLB of the column reading 1 after RWL at 50% (s)
+    c_blb: float  # precharge charge over VDD (F)
+    droop: tuple  # (time after RWL, BLB of the column reading 0 in V), two samples
+    capture: float = None  # earliest lat fall after RWL at 50% that captures a 1 (s), from the capture run
+
+
+def column_results(found, vdd_of_point):
+    results = {}
+    for index, vdd in vdd_of_point.items():
+        name = point_label(index)
+        for column, first, last in (("one", 0, 1), ("zero", 1, 0)):
+            levels = (need(found, f"first_{column}_{name}"), need(found, f"last_{column}_{name}"))
+            for level, bit, when in ((levels[0], first, "after word 14"), (levels[1], last, "after word 15")):
+                if (level > 0.7 * vdd) != bool(bit) or 0.3 * vdd <= level <= 0.7 * vdd:
+                    raise MeasureError(f"dout of the column reading {column} stood at {level:.3f} V {when} "
+                                       f"at point {index}")
+        rwl_at = need(found, f"rwl_{name}")
+        rwl = rwl_at - need(found, f"en_{name}")
+        lat = need(found, f"lat_{name}")
+        dout = max(need(found, f"dout_one_{name}"), need(found, f"dout_zero_{name}")) - lat
+        crossings = {fraction: need(found, f"blb{round(fraction * 100)}_{name}") - rwl_at for fraction in CROSSINGS}
+        charge = -(need(found, f"qone_{name}") + need(found, f"qzero_{name}")) / 2
+        droop = tuple((RWL_ON[1] + delay - rwl_at, need(found, f"droop{sample}_{name}"))
+                      for sample, delay in enumerate(DROOP_SAMPLES))
+        if rwl <= 0 or dout <= 0 or charge <= 0:
+            raise MeasureError(f"RWL, dout or the precharge charge is not positive at point {index}")
+        results[index] = ColumnPoint(rwl, dout, crossings, charge / vdd, droop)
+    return results
+
+
+def capture_results(found, text, vdd_of_point):
+    """{point: earliest lat fall after RWL at 50% that captures a 1 (s)}."""
+    probes = capture_probes(text)
+    results = {}
+    for index, vdd in vdd_of_point.items():
+        name = point_label(index)
+        if need(found, f"bracket_dout_{name}") < 0.7 * vdd:
+            raise MeasureError(f"the late lat fall of the capture run did not capture the 1 at point {index}")
+        if name not in probes:
+            raise MeasureError(f"the capture bisection printed nothing at point {index}")
+        results[index] = earliest_capture(probes[name])
+    return results
+
+
+# Idle currents
+
+IDLE_SUPPLIES = ("vperiph", "vtim0", "vtim7", "vcol0", "vcol1")
+
+
+def idle_deck(setting, points):
+    """The control, row decoder and sense timing idle, and two extracted columns in hold, one storing 0 and one
+    storing 1, each on its own supply. One clock pulse sets the control's state; the currents are averaged once
+    it has settled."""
+    lines = header(setting, "idle current block run")
+    lines += [
+        ".option gmin=1e-18",
+        "",
+        "* supplies",
+        "vperiph vdd 0 {vdd}",
+        "vtim0 vdd_tim0 0 {vdd}",
+        "vtim7 vdd_tim7 0 {vdd}",
+        "vcol0 vdd_col0 0 {vdd}",
+        "vcol1 vdd_col1 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "",
+        "* inputs through kit buffers: one idle clock pulse, then the clock stopped low",
+        "vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)",
+        "xdrv_clk clk_src 0 0 vbench vbench clk bench_buf_2",
+        "xtie_lo 0 0 0 vbench vbench lo bench_buf_2",
+        "xtie_hi vbench 0 0 vbench vbench hi bench_buf_2",
+        "",
+        "* periphery as in the macro, the timing at code 0 on the control and a copy at code 7",
+        "xctl clk lo lo lo lo lo lo " + " ".join(["lo"] * 16) + " sae wl_far a_q0 a_q1 a_q2 a_q3 "
+        + " ".join(f"wdata{bit}" for bit in range(16)) + " rwl_en wwl_en pre_b blb_clr lat wen vdd 0 sram_control",
+        "xdec a_q0 a_q1 a_q2 a_q3 rwl_en wwl_en " + " ".join(f"rwl{row}" for row in range(16)) + " "
+        + " ".join(f"wwl{row}" for row in range(16)) + " wl_far vdd 0 row_decoder",
+        "xtim0 rwl_en lo lo lo sae vdd_tim0 0 sense_timing",
+        "xtim7 rwl_en hi hi hi sae7 vdd_tim7 0 sense_timing",
+        "",
+        "* columns in hold",
+    ]
+    rows = " ".join(f"wwl{row}" for row in range(16)) + " " + " ".join(f"rwl{row}" for row in range(16))
+    lines += [
+        f"xcol0 bl0 blb0 {rows} pre_b blb_clr lat wen wdata0 dout0 vdd_col0 0 sram_column",
+        f"xcol1 bl1 blb1 {rows} pre_b blb_clr lat wen wdata1 dout1 vdd_col1 0 sram_column",
+    ]
+    for row in range(16):
+        lines += [f".ic v(xcol0.xcell{row}_q)=0", f".ic v(xcol0.xcell{row}_qb)={{vdd}}",
+                  f".ic v(xcol1.xcell{row}_q)={{vdd}}", f".ic v(xcol1.xcell{row}_qb)=0"]
+    lines += ["", ".options method=gear", ".control", "save " + " ".join(f"i({name})" for name in IDLE_SUPPLIES)
+              + " v(xcol0.xcell0_q) v(xcol1.xcell0_q)"]
+    for index, (vdd, temp) in enumerate(points):
+        name = point_label(POINTS.index((vdd, temp)))
+        lines += [*step_point(vdd, temp), f"tran 1n {IDLE_END:.4e}"]
+        lines += [f"meas tran {supply}_{name} avg i({supply}) from={IDLE_FROM:.4e} to={IDLE_END:.4e}"
+                  for supply in IDLE_SUPPLIES]
+        lines += [f"meas tran q0_{name} find v(xcol0.xcell0_q) at={IDLE_END:.4e}",
+                  f"meas tran q1_{name} find v(xcol1.xcell0_q) at={IDLE_END:.4e}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def idle_results(found, vdd_of_point):
+    """{point: {supply: current drawn in A}}, after checking that both columns kept their data."""
+    results = {}
+    for index, vdd in vdd_of_point.items():
+        name = point_label(index)
+        if need(found, f"q0_{name}") > 0.3 * vdd or need(found, f"q1_{name}") < 0.7 * vdd:
+            raise MeasureError(f"a column in hold lost its data at point {index}")
+        currents = {supply: -need(found, f"{supply}_{name}") for supply in IDLE_SUPPLIES}
+        if any(current <= 0 for current in currents.values()):
+            raise MeasureError(f"an idle current is not drawn from its supply at point {index}: {currents}")
+        results[index] = currents
+    return results
