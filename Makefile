@@ -6,7 +6,7 @@ CORNER ?= tt
 # Huge pages for ngspice's heap of per-device model cards, as in CI
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
-.PHONY: all deps rtl netlists layout plot test march crossings signoff clean
+.PHONY: all deps rtl netlists layout plot test march crossings model-sweep signoff clean
 
 all: rtl netlists layout
 
@@ -46,6 +46,9 @@ march: all
 
 crossings: all
 	python3 scripts/crossings.py
+
+model-sweep: all
+	python3 scripts/model_sweep.py
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)

@@ -25,7 +25,6 @@ CROSSINGS = [
 BENCHES = [
     ("sram_column", "write"),
     ("row_decoder", "hold"),
-    ("sense_timing", "trim"),
     ("sram_control", "powerup"),
 ]
 
@@ -71,9 +70,8 @@ def document(results, commit):
              "This page holds the shortest bench of each block run at the other pairings, once, outside CI, "
              f"at commit {commit}, with the column as extracted from its layout and the other blocks as schematics. "
              "A run that failed is listed with its last line of output.",
-             "", "Rows whose specification names one corner only (the trim steps, set at tt, 1.8 V and 27 C) are "
-             "printed here against the same limits, so a miss there is outside the row's own corner and is listed "
-             "in signoff/pending as a finding, not as a missed row.",
+             "", "The sense timing has no bench of its own here: the model bench runs it at every corner's process at "
+             "both ends of both ranges and prints the trim step at each.",
              "", "You can repeat it with ``make crossings``. Each run is "
              "``signoff sim signoff/sram16x16.toml BENCH --corner CORNER --at vdd=V --at temp=T --samples 0``.",
              "", ".. list-table::", "   :header-rows: 1", "",

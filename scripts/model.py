@@ -17,7 +17,8 @@ from easel import bench, blocks, fit, measure, ngspice, stimulus  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "sram16x16_model.sv",
                  ROOT / "model" / "model_bench.sv"]
-BLOCK_JOBS = 4
+# Block runs at once; the idle run is near a whole macro in memory, the other three are small
+BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
 MODEL_FIGURES = ["trim_code", "first_code", "search_fail", "march_bit_errors", "access_ns", "blb_diff_frac",
                  "leak_na_per_bit", "grid_read_failures", "worst_access_ns", "worst_blb_diff_frac"]
 
@@ -60,6 +61,9 @@ def print_fit(own, timing, values, residuals):
     first, step, departure = fit.code_line(timing[own].sae)
     print(f"trim line at the corner's point: {first * 1e9:.4f} ns at code 0, {step * 1e9:.4f} ns a code, "
           f"largest departure of a code {departure * 1e12:.1f} ps")
+    for index, (vdd, temp) in enumerate(blocks.POINTS):
+        _, mean_step, _ = fit.code_line(timing[index].sae)
+        print(f"mean trim step at {vdd} V, {temp:.0f} C: {mean_step * 1e9:.4f} ns (codes 0 and 7)")
     for quantity, residual in residuals.items():
         unit = fit.LOG_QUANTITIES.get(quantity) or fit.LINEAR_QUANTITIES[quantity]
         shown = " ".join(f"{value:.4g}" for value in values[quantity])

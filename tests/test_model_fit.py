@@ -35,7 +35,7 @@ def test_the_fit_follows_a_doubled_value_and_shows_its_residual():
 def test_the_supply_term_keeps_its_sign():
     slower_at_low_supply = [1.0 / vdd for vdd, _ in blocks.POINTS]
     coefficients, _ = fit.bilinear(blocks.POINTS, slower_at_low_supply, log=True)
-    assert coefficients[1] < 0
+    assert coefficients[1] > 0
 
 
 def test_the_fit_refuses_a_value_that_is_not_positive():
@@ -101,12 +101,12 @@ def test_a_missing_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("t_step_dt 0x1", "not a number"),
-    ("t_step_dt", "not a name and a value"),
-    ("t_slope_dt 0", "unknown parameter"),
+    ("t_step_temp 0x1", "not a number"),
+    ("t_step_temp", "not a name and a value"),
+    ("t_slope_temp 0", "unknown parameter"),
 ])
 def test_a_garbled_parameter_file_fails(tmp_path, line, message):
-    text = (CASES / "model_parameters_known.txt").read_text().replace("t_step_dt 0\n", line + "\n")
+    text = (CASES / "model_parameters_known.txt").read_text().replace("t_step_temp 0\n", line + "\n")
     path = tmp_path / "garbled.txt"
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
@@ -114,8 +114,8 @@ def test_a_garbled_parameter_file_fails(tmp_path, line, message):
 
 
 def test_a_parameter_file_missing_a_name_fails(tmp_path):
-    text = (CASES / "model_parameters_known.txt").read_text().replace("t_step_dt 0\n", "")
+    text = (CASES / "model_parameters_known.txt").read_text().replace("t_step_temp 0\n", "")
     path = tmp_path / "short.txt"
     path.write_text(text)
-    with pytest.raises(MeasureError, match="no value for t_step_dt"):
+    with pytest.raises(MeasureError, match="no value for t_step_temp"):
         fit.read_parameters(path)

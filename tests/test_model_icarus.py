@@ -91,9 +91,9 @@ def test_a_read_returns_the_word_after_its_delay(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("t_step_dt 0\n", "t_step_dt 0x1\n"), "garbled line"),
-    (("t_step_dt 0\n", "t_slope_dt 0\n"), "unknown parameter t_slope_dt"),
-    (("t_step_dt 0\n", ""), "no value for t_step_dt"),
+    (("t_step_temp 0\n", "t_step_temp 0x1\n"), "garbled line"),
+    (("t_step_temp 0\n", "t_slope_temp 0\n"), "unknown parameter t_slope_temp"),
+    (("t_step_temp 0\n", ""), "no value for t_step_temp"),
 ])
 def test_the_model_stops_on_a_bad_parameter_file(tmp_path, change, message):
     path = tmp_path / "bad.txt"

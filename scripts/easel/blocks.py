@@ -26,8 +26,8 @@ DROOP_SAMPLES = (0.5e-9, 4.0e-9)
 SETTLE = 2.0e-9
 CAPTURE_STEPS = 5
 CAPTURE_MARGIN = 0.5e-9
-PROBE_END = RWL_ON[1] + NOMINAL_CLOSE + SETTLE
-STEP = "20p"
+PROBE_END = RWL_ON[1] + 4.0e-9 + SETTLE
+STEP = "50p"
 
 # Idle currents: the state is set by one clock pulse, then held. At -40 C the currents of a short hold are those of
 # its settling, which has time constants of seconds, so the idle run is made at 27 C and 105 C only.

@@ -21,8 +21,8 @@ LOG_QUANTITIES = {
 LINEAR_QUANTITIES = {"i_droop": "nA"}
 # Idle currents are fitted at IDLE_POINTS, exponential in temperature with no cross term
 IDLE_QUANTITIES = ("i_col0", "i_col1", "i_periph", "i_tim0", "i_tim7")
-LOG_TERMS = ("ln0", "dv", "dt", "dvdt")
-LINEAR_TERMS = ("at0", "dv", "dt", "dvdt")
+LOG_TERMS = ("ln0", "inv_v", "temp", "inv_v_temp")
+LINEAR_TERMS = ("at0", "inv_v", "temp", "inv_v_temp")
 BLOCK_RUN = {
     "t_sae0": "sense timing", "t_step": "sense timing", "t_lat": "sense timing",
     "t_rwl": "column pair", "t_dout": "column pair", "t_half": "column pair", "i_read": "column pair",
@@ -37,17 +37,24 @@ def parameter_names():
     return names + [f"{quantity}_{term}" for quantity in LINEAR_QUANTITIES for term in LINEAR_TERMS]
 
 
+def offsets(vdd, temp):
+    """The fit's variables: inverse supply, in which the logarithm of a gate delay is nearly linear, and
+    temperature, both from the search condition."""
+    return 1.0 / vdd - 1.0 / REFERENCE_VDD, temp - REFERENCE_TEMP
+
+
 def design_matrix(points):
     rows = []
     for vdd, temp in points:
-        dv, dt = vdd - REFERENCE_VDD, temp - REFERENCE_TEMP
-        rows.append([1.0, dv, dt, dv * dt])
+        supply, heat = offsets(vdd, temp)
+        rows.append([1.0, supply, heat, supply * heat])
     return numpy.array(rows)
 
 
 def bilinear(points, values, log, terms=4):
-    """Least-squares coefficients of value (or its logarithm) = c0 + c1 dV + c2 dT + c3 dV dT, and the residual
-    at each point (relative for a logarithmic fit, absolute otherwise). With terms=3 the cross term c3 is 0."""
+    """Least-squares coefficients of value (or its logarithm) = c0 + c1 u + c2 dT + c3 u dT, with u = 1/V - 1/1.8 V
+    and dT = T - 27 C, and the residual at each point (relative for a logarithmic fit, absolute otherwise). With
+    terms=3 the cross term c3 is 0."""
     values = numpy.asarray(values, dtype=float)
     if len(values) != len(points) or len(points) < terms:
         raise MeasureError(f"a fit of {terms} terms needs {terms} or more points, one value each, not {len(values)}")
@@ -68,8 +75,8 @@ def bilinear(points, values, log, terms=4):
 
 
 def evaluate(coefficients, vdd, temp, log):
-    dv, dt = vdd - REFERENCE_VDD, temp - REFERENCE_TEMP
-    value = coefficients[0] + coefficients[1] * dv + coefficients[2] * dt + coefficients[3] * dv * dt
+    supply, heat = offsets(vdd, temp)
+    value = coefficients[0] + coefficients[1] * supply + coefficients[2] * heat + coefficients[3] * supply * heat
     return math.exp(value) if log else value
 
 
@@ -167,7 +174,7 @@ def write_parameters(path, parameters, title):
     for quantity in [*LOG_QUANTITIES, *LINEAR_QUANTITIES]:
         unit = LOG_QUANTITIES.get(quantity) or LINEAR_QUANTITIES[quantity]
         form = "ln" if quantity in LOG_QUANTITIES else "value"
-        shape = "linear in V and T at 27 C and 105 C" if quantity in IDLE_QUANTITIES else "bilinear in V and T"
+        shape = "linear in 1/V and T at 27 C and 105 C" if quantity in IDLE_QUANTITIES else "bilinear in 1/V and T"
         lines.append(f"# {quantity} ({unit}), {form} {shape}, {BLOCK_RUN[quantity]} block run")
         for name in names:
             if name.startswith(quantity + "_") and name[len(quantity) + 1:] in (*LOG_TERMS, *LINEAR_TERMS):
