@@ -19,6 +19,7 @@ MODEL_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "sram16x16_mo
                  ROOT / "model" / "model_bench.sv"]
 # Block runs at once; the idle run is near a whole macro in memory, the other three are small
 BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
+INTEGER_FIGURES = {"trim_code", "first_code", "search_fail", "march_bit_errors", "grid_read_failures"}
 MODEL_FIGURES = ["trim_code", "first_code", "search_fail", "march_bit_errors", "access_ns", "blb_diff_frac",
                  "leak_na_per_bit", "grid_read_failures", "worst_access_ns", "worst_blb_diff_frac"]
 
@@ -167,7 +168,12 @@ def main():
     print(f"step_max_ns = {step_max * 1e9:.4f}")
     for name in MODEL_FIGURES:
         value = figures[name]
-        print(f"{name} = {value:.4f}" if math.isfinite(value) else f"{name} = nan")
+        if not math.isfinite(value):
+            print(f"{name} = nan")
+        elif name in INTEGER_FIGURES:
+            print(f"{name} = {value:.0f}")
+        else:
+            print(f"{name} = {value:.4f}")
     print(f"transistor_access_ns = {transistor * 1e9:.4f}")
     print(f"access_error_pct = {error:.3f}")
     print(f"model bench took {time.monotonic() - started:.0f} s")

@@ -174,7 +174,7 @@ def timing_deck(setting, lat_wire, own):
             lines += [f"alterparam c0={code & 1}", f"alterparam c1={code >> 1 & 1}", f"alterparam c2={code >> 2 & 1}"]
             lines += step_point(vdd, temp)
             lines += [
-                "tran 50p 10n",
+                "tran 20p 10n",
                 f"meas tran en_{name} when v(rwl_en)={vdd / 2} rise=1",
                 f"meas tran sae_{name} when v(sae)={vdd / 2} rise=1",
                 f"meas tran lat_{name} when v(lat)={vdd / 2} fall=1",
