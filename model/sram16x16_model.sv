@@ -18,7 +18,7 @@ module sram16x16_model (
   localparam real KneeFraction  = 0.3;
   localparam real TripFraction  = 0.5;
   localparam real StoredZeros   = 0.7;
-  localparam int  ParameterCount = 64;
+  localparam int  ParameterCount = 60;
 
   // Parameters, named as in the parameter file
   // Each quantity q is exp(q_ln0 + q_inv_v u + q_temp dT + q_inv_v_temp u dT), or the bracket itself
@@ -36,9 +36,8 @@ module sram16x16_model (
   real i_col0_ln0, i_col0_inv_v, i_col0_temp, i_col0_inv_v_temp;
   real i_col1_ln0, i_col1_inv_v, i_col1_temp, i_col1_inv_v_temp;
   real i_periph_ln0, i_periph_inv_v, i_periph_temp, i_periph_inv_v_temp;
-  real i_tim0_ln0, i_tim0_inv_v, i_tim0_temp, i_tim0_inv_v_temp;
-  real i_tim7_ln0, i_tim7_inv_v, i_tim7_temp, i_tim7_inv_v_temp;
   real i_droop_at0, i_droop_inv_v, i_droop_temp, i_droop_inv_v_temp;
+  real i_code7_at0, i_code7_inv_v, i_code7_temp, i_code7_inv_v_temp;
 
   function automatic string parameter_name(input int index);
     case (index)
@@ -94,18 +93,14 @@ module sram16x16_model (
       49: return "i_periph_inv_v";
       50: return "i_periph_temp";
       51: return "i_periph_inv_v_temp";
-      52: return "i_tim0_ln0";
-      53: return "i_tim0_inv_v";
-      54: return "i_tim0_temp";
-      55: return "i_tim0_inv_v_temp";
-      56: return "i_tim7_ln0";
-      57: return "i_tim7_inv_v";
-      58: return "i_tim7_temp";
-      59: return "i_tim7_inv_v_temp";
-      60: return "i_droop_at0";
-      61: return "i_droop_inv_v";
-      62: return "i_droop_temp";
-      63: return "i_droop_inv_v_temp";
+      52: return "i_droop_at0";
+      53: return "i_droop_inv_v";
+      54: return "i_droop_temp";
+      55: return "i_droop_inv_v_temp";
+      56: return "i_code7_at0";
+      57: return "i_code7_inv_v";
+      58: return "i_code7_temp";
+      59: return "i_code7_inv_v_temp";
       default: return "";
     endcase
   endfunction
@@ -181,18 +176,14 @@ module sram16x16_model (
       else if (name == "i_periph_inv_v") begin i_periph_inv_v = value; seen[49] = 1'b1; end
       else if (name == "i_periph_temp") begin i_periph_temp = value; seen[50] = 1'b1; end
       else if (name == "i_periph_inv_v_temp") begin i_periph_inv_v_temp = value; seen[51] = 1'b1; end
-      else if (name == "i_tim0_ln0") begin i_tim0_ln0 = value; seen[52] = 1'b1; end
-      else if (name == "i_tim0_inv_v") begin i_tim0_inv_v = value; seen[53] = 1'b1; end
-      else if (name == "i_tim0_temp") begin i_tim0_temp = value; seen[54] = 1'b1; end
-      else if (name == "i_tim0_inv_v_temp") begin i_tim0_inv_v_temp = value; seen[55] = 1'b1; end
-      else if (name == "i_tim7_ln0") begin i_tim7_ln0 = value; seen[56] = 1'b1; end
-      else if (name == "i_tim7_inv_v") begin i_tim7_inv_v = value; seen[57] = 1'b1; end
-      else if (name == "i_tim7_temp") begin i_tim7_temp = value; seen[58] = 1'b1; end
-      else if (name == "i_tim7_inv_v_temp") begin i_tim7_inv_v_temp = value; seen[59] = 1'b1; end
-      else if (name == "i_droop_at0") begin i_droop_at0 = value; seen[60] = 1'b1; end
-      else if (name == "i_droop_inv_v") begin i_droop_inv_v = value; seen[61] = 1'b1; end
-      else if (name == "i_droop_temp") begin i_droop_temp = value; seen[62] = 1'b1; end
-      else if (name == "i_droop_inv_v_temp") begin i_droop_inv_v_temp = value; seen[63] = 1'b1; end
+      else if (name == "i_droop_at0") begin i_droop_at0 = value; seen[52] = 1'b1; end
+      else if (name == "i_droop_inv_v") begin i_droop_inv_v = value; seen[53] = 1'b1; end
+      else if (name == "i_droop_temp") begin i_droop_temp = value; seen[54] = 1'b1; end
+      else if (name == "i_droop_inv_v_temp") begin i_droop_inv_v_temp = value; seen[55] = 1'b1; end
+      else if (name == "i_code7_at0") begin i_code7_at0 = value; seen[56] = 1'b1; end
+      else if (name == "i_code7_inv_v") begin i_code7_inv_v = value; seen[57] = 1'b1; end
+      else if (name == "i_code7_temp") begin i_code7_temp = value; seen[58] = 1'b1; end
+      else if (name == "i_code7_inv_v_temp") begin i_code7_inv_v_temp = value; seen[59] = 1'b1; end
       else $fatal(1, "sram16x16_model: %s: unknown parameter %s", path, name);
     end
     $fclose(fd);
@@ -300,17 +291,17 @@ module sram16x16_model (
   endfunction
 
   // Hold leakage a bit (idle current block run)
-  // Each current is exponential in temperature, fitted at 27 C and 105 C (a short hold at -40 C
-  // shows only its settling). The sense timing's share is linear in the code between codes 0 and 7.
+  // The currents are fitted at 27 C and 105 C, the positive ones exponential in temperature (a short
+  // hold at -40 C shows only its settling). The periphery includes the sense timing at code 0, and
+  // i_code7 is the change of its current at code 7, taken linear in the code.
   function real leak_na_per_bit(input int code);
-    real timing, columns;
+    real periphery, columns;
     check_loaded();
-    timing = scaled(i_tim0_ln0, i_tim0_inv_v, i_tim0_temp, i_tim0_inv_v_temp)
-           + (scaled(i_tim7_ln0, i_tim7_inv_v, i_tim7_temp, i_tim7_inv_v_temp)
-              - scaled(i_tim0_ln0, i_tim0_inv_v, i_tim0_temp, i_tim0_inv_v_temp)) * code / 7.0;
+    periphery = scaled(i_periph_ln0, i_periph_inv_v, i_periph_temp, i_periph_inv_v_temp)
+              + bracket(i_code7_at0, i_code7_inv_v, i_code7_temp, i_code7_inv_v_temp) * code / 7.0;
     columns = 16 * (StoredZeros * scaled(i_col0_ln0, i_col0_inv_v, i_col0_temp, i_col0_inv_v_temp)
                     + (1.0 - StoredZeros) * scaled(i_col1_ln0, i_col1_inv_v, i_col1_temp, i_col1_inv_v_temp));
-    return (scaled(i_periph_ln0, i_periph_inv_v, i_periph_temp, i_periph_inv_v_temp) + timing + columns) / 256.0;
+    return (periphery + columns) / 256.0;
   endfunction
 
   // Array and access

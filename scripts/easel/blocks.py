@@ -532,7 +532,8 @@ def idle_results(found, vdd_of_point):
         if need(found, f"q0_{name}") > 0.3 * vdd or need(found, f"q1_{name}") < 0.7 * vdd:
             raise MeasureError(f"a column in hold lost its data at point {index}")
         currents = {supply: -need(found, f"{supply}_{name}") for supply in IDLE_SUPPLIES}
-        if any(current <= 0 for current in currents.values()):
+        drawn = (currents["vcol0"], currents["vcol1"], currents["vperiph"] + currents["vtim0"])
+        if any(current <= 0 for current in drawn):
             raise MeasureError(f"an idle current is not drawn from its supply at point {index}: {currents}")
         results[index] = currents
     return results

@@ -16,19 +16,19 @@ REFERENCE_TEMP = 27.0
 LOG_QUANTITIES = {
     "t_sae0": "ns", "t_step": "ns", "t_rwl": "ns", "t_lat": "ns", "t_dout": "ns", "t_half": "ns",
     "i_read": "uA", "c_blb": "fF", "tau_tail": "ns", "t_capture": "ns",
-    "i_col0": "nA", "i_col1": "nA", "i_periph": "nA", "i_tim0": "nA", "i_tim7": "nA",
+    "i_col0": "nA", "i_col1": "nA", "i_periph": "nA",
 }
-LINEAR_QUANTITIES = {"i_droop": "nA"}
-# Idle currents are fitted at IDLE_POINTS, exponential in temperature with no cross term
-IDLE_QUANTITIES = ("i_col0", "i_col1", "i_periph", "i_tim0", "i_tim7")
+# The droop current and the change of the idle current from code 0 to code 7 can take either sign
+LINEAR_QUANTITIES = {"i_droop": "nA", "i_code7": "nA"}
+# Idle currents are fitted at IDLE_POINTS with no cross term, the positive ones exponential in temperature
+IDLE_QUANTITIES = ("i_col0", "i_col1", "i_periph", "i_code7")
 LOG_TERMS = ("ln0", "inv_v", "temp", "inv_v_temp")
 LINEAR_TERMS = ("at0", "inv_v", "temp", "inv_v_temp")
 BLOCK_RUN = {
     "t_sae0": "sense timing", "t_step": "sense timing", "t_lat": "sense timing",
     "t_rwl": "column pair", "t_dout": "column pair", "t_half": "column pair", "i_read": "column pair",
     "c_blb": "column pair", "tau_tail": "column pair", "t_capture": "column pair", "i_droop": "column pair",
-    "i_col0": "idle currents", "i_col1": "idle currents", "i_periph": "idle currents", "i_tim0": "idle currents",
-    "i_tim7": "idle currents",
+    "i_col0": "idle currents", "i_col1": "idle currents", "i_periph": "idle currents", "i_code7": "idle currents",
 }
 
 
@@ -144,10 +144,14 @@ def point_values(timing, columns, idle):
             ("t_capture", column.capture * 1e9), ("i_droop", droop_rate * c_blb * 1e9),
         ):
             values[quantity].append(value)
+    # The sense timing's supply also carries current that its inputs bring from the control's, so it is taken
+    # with the control and decoder; the copy at code 7 gives the change with the code.
     for point in IDLE_POINTS:
         currents = idle[POINTS.index(point)]
-        for quantity, supply in zip(IDLE_QUANTITIES, ("vcol0", "vcol1", "vperiph", "vtim0", "vtim7")):
-            values[quantity].append(currents[supply] * 1e9)
+        values["i_col0"].append(currents["vcol0"] * 1e9)
+        values["i_col1"].append(currents["vcol1"] * 1e9)
+        values["i_periph"].append((currents["vperiph"] + currents["vtim0"]) * 1e9)
+        values["i_code7"].append((currents["vtim7"] - currents["vtim0"]) * 1e9)
     return values
 
 
