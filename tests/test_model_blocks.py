@@ -92,3 +92,19 @@ def test_idle_currents_are_drawn_and_the_data_kept():
     found["q0_p0"] = 1.2
     with pytest.raises(MeasureError, match="lost its data"):
         blocks.idle_results(found, {0: 1.8})
+
+
+def test_a_capture_log_without_its_bisection_fails():
+    found, _ = values("bracket_dout_p0 = 1.8\n")
+    with pytest.raises(MeasureError, match="bisection printed nothing"):
+        blocks.capture_results(found, "bracket_dout_p0 = 1.8\n", {0: 1.8})
+
+
+def test_a_capture_probe_without_a_number_fails():
+    with pytest.raises(MeasureError, match="no number"):
+        blocks.capture_probes("capture_p0 pass 1.2.3E-9\n")
+
+
+def test_an_empty_column_log_fails():
+    with pytest.raises(MeasureError, match="first_one_p0"):
+        blocks.column_results({}, {0: 1.8})
