@@ -117,10 +117,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/model", help="folder of the model bench runs, one a corner")
     parser.add_argument("--cases", default="tests/cases/model_parameters_tt.txt", help="copy of the tt parameters")
+    parser.add_argument("--made-at", help="commit of the model bench runs, when it is not the checked-out one")
     arguments = parser.parse_args()
     out = (ROOT / arguments.out).resolve()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.strip()
+    commit = arguments.made_at or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                                 capture_output=True, text=True, check=True).stdout.strip()
 
     # Build the model bench once
     build = out / "model_sweep_bench"

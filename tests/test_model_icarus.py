@@ -121,3 +121,15 @@ def test_the_model_bench_searches_and_marches_on_known_parameters(tmp_path):
     assert found["march_bit_errors"] == 0 and found["grid_read_failures"] == 3
     assert "grid 1.95 V, 105 C: the read fails" in done.stdout and "worst_access_ns = nan" in done.stdout
     assert found["access_ns"] == pytest.approx(2.1, abs=1e-4)
+
+
+def test_the_tt_parameters_of_the_model_bench_load_and_search(tmp_path):
+    print("model bench on the generated tt parameters")
+    build = tmp_path / "model_bench"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "rtl" / "trim_search.sv"), str(MODEL),
+                    str(ROOT / "model" / "model_bench.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(build), f"+parameters={CASES / 'model_parameters_tt.txt'}",
+                           "+vdd_mv=1800", "+temp_c=27"], capture_output=True, text=True, timeout=120)
+    found = figures(done.stdout)
+    assert found["trim_code"] == 1 and found["march_bit_errors"] == 0 and found["grid_read_failures"] == 0
+    assert 1.5 < found["access_ns"] < 2.5
