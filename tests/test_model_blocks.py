@@ -95,9 +95,10 @@ def test_idle_currents_are_drawn_and_the_data_kept():
 
 
 def test_a_capture_log_without_its_bisection_fails():
-    found, _ = values("bracket_dout_p0 = 1.8\n")
+    text = "bracket_dout_p0 = 1.8\nbracket_first_p0 = 0.01\n"
+    found, _ = values(text)
     with pytest.raises(MeasureError, match="bisection printed nothing"):
-        blocks.capture_results(found, "bracket_dout_p0 = 1.8\n", {0: 1.8})
+        blocks.capture_results(found, text, {0: 1.8})
 
 
 def test_a_capture_probe_without_a_number_fails():

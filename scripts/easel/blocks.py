@@ -26,7 +26,14 @@ DROOP_SAMPLES = (0.5e-9, 4.0e-9)
 SETTLE = 2.0e-9
 CAPTURE_STEPS = 5
 CAPTURE_MARGIN = 0.5e-9
-PROBE_END = RWL_ON[1] + 4.0e-9 + SETTLE
+
+# Capture run (seconds): BLB starts precharged, and the first read only sets dout to 0, so neither read needs the
+# clamp or a full precharge
+CAPTURE_PRECHARGE = [(0.0, 1.0e-9), (5.5e-9, 6.5e-9)]
+CAPTURE_LAT_OPEN = [0.5e-9, 5.5e-9]
+CAPTURE_RWL_ON = [2.0e-9, 7.5e-9]
+CAPTURE_FIRST_CLOSE = 3.0e-9
+PROBE_END = CAPTURE_RWL_ON[1] + 4.0e-9 + SETTLE
 STEP = "50p"
 
 # Idle currents: the state is set by one clock pulse, then held. At -40 C the currents of a short hold are those of
@@ -103,7 +110,7 @@ def lat_load(wire):
         f"cw lat vss {wire:.5g}",
         "xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
-        "cw_latb lat_b vss 14.6f",
+        "cw_latb lat_b vss 14.6f $ lat_b wire of the drawn column (Magic, capacitance only)",
         "xm_spass_p vdd lat slave vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "xm_skeep_n2 slave lat skeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
         "xm_skeep_n1 skeep_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
@@ -138,7 +145,10 @@ def edge(time, start, end):
 # Sense timing
 
 def timing_deck(setting, lat_wire, own):
-    """sense_timing driven like the macro drives it: every code at the corner's point, codes 0 and 7 elsewhere."""
+    """sense_timing driven like the macro drives it: every code at the corner's point, codes 0 and 7 elsewhere.
+
+    The corner's point, where the steps are measured, runs at 20 ps steps; at 50 ps the steps came out 5 ps long.
+    """
     lines = header(setting, "sense timing block run")
     lines += lat_load(lat_wire)
     lines += [
@@ -149,7 +159,7 @@ def timing_deck(setting, lat_wire, own):
         ".param c0=0 c1=0 c2=0",
         "",
         "* rwl_en and the static trim code through kit buffers",
-        "vrwl rwl_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "vrwl rwl_src 0 pwl(0 0 1n 0 1.1n {vdd})",
         "xdrv_rwl rwl_src 0 0 vbench vbench rwl_en bench_buf_2",
         "vtrim0 trim0_src 0 {c0*vdd}",
         "vtrim1 trim1_src 0 {c1*vdd}",
@@ -174,7 +184,7 @@ def timing_deck(setting, lat_wire, own):
             lines += [f"alterparam c0={code & 1}", f"alterparam c1={code >> 1 & 1}", f"alterparam c2={code >> 2 & 1}"]
             lines += step_point(vdd, temp)
             lines += [
-                "tran 20p 10n",
+                f"tran {'20p' if index == own else STEP} 8n",
                 f"meas tran en_{name} when v(rwl_en)={vdd / 2} rise=1",
                 f"meas tran sae_{name} when v(sae)={vdd / 2} rise=1",
                 f"meas tran lat_{name} when v(lat)={vdd / 2} fall=1",
@@ -232,7 +242,7 @@ def column_stimulus():
     return lines
 
 
-def column_common(lat_wire, columns):
+def column_common(lat_wire, columns, stimulus):
     """Supplies, stimulus and lat of the column runs; lat is loaded like 16 columns, the given ones included."""
     return [
         *lat_load(lat_wire),
@@ -245,7 +255,7 @@ def column_common(lat_wire, columns):
         f".param tclose={NOMINAL_CLOSE:.4e}",
         "",
         "* stimulus through kit buffers",
-        *column_stimulus(),
+        *stimulus,
         "xdrv_clr clr_src 0 0 vbench vbench blb_clr bench_buf_2",
         "xdrv_pre pre_src 0 0 vbench vbench pre_b bench_buf_2",
         "xdrv_en en_src 0 0 vbench vbench rwl_en bench_buf_2",
@@ -283,7 +293,7 @@ def column_deck(setting, lat_wire, points):
     precharged and then floating and dout into kit buffers. Word 14 is read first, so every dout toggles."""
     lines = header(setting, "column pair block run")
     second = RWL_ON[1]
-    lines += column_common(lat_wire, 2)
+    lines += column_common(lat_wire, 2, column_stimulus())
     lines += [
         "",
         "* row decoder on word 14, then word 15",
@@ -325,29 +335,43 @@ def column_deck(setting, lat_wire, points):
     return "\n".join(lines) + "\n"
 
 
+def capture_stimulus():
+    """PWL sources of the capture run; rwl_en holds word 14's wordline, a0 word 15's, and sae_in the lat fall."""
+    first, second = CAPTURE_RWL_ON
+    precharge = [(0, 0)]
+    for index, (start, end) in enumerate(CAPTURE_PRECHARGE):
+        precharge += ([] if index == 0 else edge(start, "{vdd}", 0)) + edge(end, 0, "{vdd}")
+    sense = [(0, "{vdd}"), *edge(CAPTURE_LAT_OPEN[0], "{vdd}", 0), *edge(first + CAPTURE_FIRST_CLOSE, 0, "{vdd}"),
+             *edge(CAPTURE_LAT_OPEN[1], "{vdd}", 0)]
+    return [
+        "vclr clr_src 0 0",
+        f"vpre pre_src 0 {pwl(precharge)}",
+        f"ven en_src 0 {pwl([(0, 0), *edge(first, 0, '{vdd}'), *edge(first + CAPTURE_FIRST_CLOSE + 0.5e-9, '{vdd}', 0)])}",
+        f"va0 a0_src 0 {pwl([(0, 0), *edge(second, 0, '{vdd}')])}",
+        f"vsae sae_src 0 pwl({' '.join(f'{t * 1e9:.4f}n {v}' for t, v in sense)} "
+        f"{{{second:.4e}+tclose}} 0 {{{second:.4e}+tclose+1e-10}} {{vdd}})",
+    ]
+
+
 def capture_deck(setting, lat_wire, points):
     """The column reading 1 alone, its rows 14 and 15 driven by wordline drivers of the row decoder, and the
     earliest lat fall that still captures its 1 bisected between RWL at 50% and BLB at 10% plus CAPTURE_MARGIN."""
     lines = header(setting, "output capture block run")
-    second = RWL_ON[1]
-    lines += column_common(lat_wire, 1)
+    second = CAPTURE_RWL_ON[1]
+    lines += column_common(lat_wire, 1, capture_stimulus())
     lines += [
         "",
         "* wordline drivers of rows 14 and 15, enabled in turn",
-        "ven14 en14_src 0 pwl(0 0 {first:.4e} 0 {first_up:.4e} {{vdd}} {first_end:.4e} {{vdd}} {first_down:.4e} 0)"
-        .format(first=RWL_ON[0] - 0.3e-9, first_up=RWL_ON[0] - 0.2e-9, first_end=RWL_ON[0] + FIRST_CLOSE + 0.5e-9,
-                first_down=RWL_ON[0] + FIRST_CLOSE + 0.6e-9),
-        "xdrv_en14 en14_src 0 0 vbench vbench en14 bench_buf_2",
-        "xdrv_en15 a0 rwl_en 0 0 vbench vbench en15 sky130_fd_sc_hd__and2_1",
-        "xwl14 a_hi a_hi en14 rwl14 vdd 0 row_decoder_wl_drv",
-        "xwl15 a_hi a_hi en15 rwl15 vdd 0 row_decoder_wl_drv",
+        "xwl14 a_hi a_hi rwl_en rwl14 vdd 0 row_decoder_wl_drv",
+        "xwl15 a_hi a_hi a0 rwl15 vdd 0 row_decoder_wl_drv",
         "",
-        "* column",
-        "xone bl_one blb_one " + " ".join(f"0" for _ in range(16)) + " "
+        "* column, its BLB precharged at the start",
+        "xone bl_one blb_one " + " ".join("0" for _ in range(16)) + " "
         + " ".join(f"rwl{row}" if row >= 14 else "0" for row in range(16))
         + " pre_b blb_clr lat 0 0 dout_one vdd_one 0 sram_column",
         "xload_one dout_one 0 0 vbench vbench dout_load_one bench_buf_1",
         *column_cells(("one",)),
+        ".ic v(blb_one)={vdd}",
     ]
     lines += ["", ".control", "save v(rwl15) v(lat) v(blb_one) v(dout_one)"]
     for vdd, temp in points:
@@ -357,7 +381,8 @@ def capture_deck(setting, lat_wire, points):
                   f"tran {STEP} {(second + NOMINAL_CLOSE + SETTLE) * 1e9:.4f}n",
                   f"meas tran bracket_rwl_{name} when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
                   f"meas tran bracket_blb_{name} when v(blb_one)={0.1 * vdd:.5g} fall=1 td={second:.4e}",
-                  f"meas tran bracket_dout_{name} find v(dout_one) at={second + NOMINAL_CLOSE + SETTLE - 0.1e-9:.4e}"]
+                  f"meas tran bracket_dout_{name} find v(dout_one) at={second + NOMINAL_CLOSE + SETTLE - 0.1e-9:.4e}",
+                  f"meas tran bracket_first_{name} find v(dout_one) at={second - 0.5e-9:.4e}"]
 
         # Bisect the sae edge of the second read, in absolute time
         lines += [
@@ -458,6 +483,8 @@ def capture_results(found, text, vdd_of_point):
     results = {}
     for index, vdd in vdd_of_point.items():
         name = point_label(index)
+        if need(found, f"bracket_first_{name}") > 0.3 * vdd:
+            raise MeasureError(f"the first read of the capture run left dout high at point {index}")
         if need(found, f"bracket_dout_{name}") < 0.7 * vdd:
             raise MeasureError(f"the late lat fall of the capture run did not capture the 1 at point {index}")
         if name not in probes:
