@@ -99,7 +99,10 @@ def run_model(setting, parameters):
     for line in text.splitlines():
         if " = " in line:
             name, _, value = line.partition(" = ")
-            found[name.strip()] = float(value)
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                raise measure.MeasureError(f"the model bench printed {line.strip()!r}, not a number") from None
         elif line.strip():
             print(f"model: {line.strip()}")
     missing = [name for name in MODEL_FIGURES if name not in found]

@@ -28,10 +28,11 @@ CAPTURE_STEPS = 5
 CAPTURE_MARGIN = 0.5e-9
 
 # Capture run (seconds): BLB starts precharged, and the first read only sets dout to 0, so neither read needs the
-# clamp or a full precharge
-CAPTURE_PRECHARGE = [(0.0, 1.0e-9), (5.5e-9, 6.5e-9)]
-CAPTURE_LAT_OPEN = [0.5e-9, 5.5e-9]
-CAPTURE_RWL_ON = [2.0e-9, 7.5e-9]
+# clamp or a full precharge. lat stays low for 2 ns between the reads and opens 4 ns ahead of the second, because
+# with 16 columns on it it moves at about 0.3 V/ns at ss, 1.5 V, -40 C.
+CAPTURE_PRECHARGE = [(0.0, 1.0e-9), (7.0e-9, 8.0e-9)]
+CAPTURE_LAT_OPEN = [0.5e-9, 7.0e-9]
+CAPTURE_RWL_ON = [2.0e-9, 11.0e-9]
 CAPTURE_FIRST_CLOSE = 3.0e-9
 PROBE_END = CAPTURE_RWL_ON[1] + 4.0e-9 + SETTLE
 STEP = "50p"
