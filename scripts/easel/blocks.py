@@ -148,7 +148,7 @@ def edge(time, start, end):
 def timing_deck(setting, lat_wire, own):
     """sense_timing driven like the macro drives it: every code at the corner's point, codes 0 and 7 elsewhere.
 
-    The corner's point, where the steps are measured, runs at 20 ps steps; at 50 ps the steps came out 5 ps long.
+    It runs at 20 ps steps, because at 50 ps the trim steps came out 4% long.
     """
     lines = header(setting, "sense timing block run")
     lines += lat_load(lat_wire)
@@ -185,7 +185,7 @@ def timing_deck(setting, lat_wire, own):
             lines += [f"alterparam c0={code & 1}", f"alterparam c1={code >> 1 & 1}", f"alterparam c2={code >> 2 & 1}"]
             lines += step_point(vdd, temp)
             lines += [
-                f"tran {'20p' if index == own else STEP} 8n",
+                "tran 20p 8n",
                 f"meas tran en_{name} when v(rwl_en)={vdd / 2} rise=1",
                 f"meas tran sae_{name} when v(sae)={vdd / 2} rise=1",
                 f"meas tran lat_{name} when v(lat)={vdd / 2} fall=1",
