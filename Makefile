@@ -6,7 +6,7 @@ CORNER ?= tt
 # Huge pages for ngspice's heap of per-device model cards, as in CI
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
-.PHONY: all deps rtl netlists layout plot plots results test march logic flow crossings signoff clean
+.PHONY: all deps rtl netlists layout plot plots results test march logic flow crossings model-sweep signoff clean
 
 all: rtl netlists layout
 
@@ -62,6 +62,9 @@ flow:
 
 crossings: all
 	python3 scripts/crossings.py
+
+model-sweep: all
+	python3 scripts/model_sweep.py
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
