@@ -15,6 +15,10 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # Benches that simulate no circuit of the macro
 NON_CIRCUIT = {"model": "model", "logic": "RTL", "flow": "RTL, stock flow"}
+# Figures of the model bench that do not come from the model itself
+FIGURE_SOURCES = {"model.step_min_ns": "schematic (sense timing block run)",
+                  "model.step_max_ns": "schematic (sense timing block run)",
+                  "model.access_error_pct": "model against the whole macro (extracted column, other blocks schematic)"}
 BLOCK_WORDS = {"sram_column": "column"}
 
 
@@ -156,6 +160,8 @@ def source_of(spec, netlist, bench_sources, all_schematic=False):
         return f"drawn {BLOCK_WORDS.get(bench, bench)}"
     if bench not in bench_sources:
         raise TableError(f"row {spec['name']}: no bench {bench} in the configuration")
+    if spec["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[spec["figure"]]
     if isinstance(bench_sources[bench], str):
         return bench_sources[bench]
     drawn, others = bench_sources[bench]

@@ -30,7 +30,7 @@ def test_known_answer_from_the_excerpt():
     margin = table["write_margin"]
     assert margin["worst"] == "663.9 mV at ss_cold, 3sigma of 40 samples" and margin["source"] == "schematic"
     assert table["first_code"]["limit"] == "1 to 5 code" and table["first_code"]["open"]
-    assert table["trim_step_min"]["source"] == "schematic"
+    assert table["trim_step_min"]["source"] == "schematic (sense timing block run)"
     hold = table["hold_q0"]
     assert hold["cells"]["tt"] == "0.6094 (worst of 2 figures)" and hold["worst"] == "0.6094 mV at tt temp=105 vdd=1.95"
     assert table["hold_qb1"]["worst"] == "0.1518 mV at tt temp=-40 vdd=1.95" and hold["source"] == "schematic"
