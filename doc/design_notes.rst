@@ -275,3 +275,74 @@ commit 877da50).
 
 The hook that writes each corner's slack first called ``report_units`` into a file, which OpenSTA refused here
 (STA-0564) and which stopped the final report, so the hook writes the unit with ``sta::unit_scale_abbrev_suffix``.
+
+Precharge of the column pair block run too short at 1.5 V and -40 C
+-------------------------------------------------------------------
+
+The first version of the model bench's column pair run precharged BLB for 1.5 ns. Its first run at tt
+(``signoff sim signoff/sram16x16.toml model --corner tt``, before commit 670fd87) stopped with "the run printed no
+value for blb90_p1": at 1.5 V and -40 C BLB rose at about 0.85 V/ns through the precharge PMOS and stood at 1.16 V
+when pre_b returned high, so the column reading 1 started its read under 90% of VDD and the column reading 0 sat
+0.33 V low (waveforms of the same deck at that point in plain ngspice with signoff's header). The macro precharges
+for the whole high phase of the clock, which this block run had cut short. The run now precharges for 4 ns, and
+every crossing is measured at all five points of every corner.
+
+Capture bisection bracket without a failing edge
+------------------------------------------------
+
+The bisection of the earliest lat fall that still captures a 1 first searched from BLB at 50% of VDD to 2 ns later.
+At tt every probe captured the 1 (lat falling 0.93 ns to 1.93 ns after RWL), so the bracket held no edge and the
+result would have been its lower end (column pair deck at tt in plain ngspice with signoff's header, before commit
+670fd87). The capture needs only about 0.34 ns after BLB crosses 50%, which is less than the sae-to-lat delay of the
+bench's driver. The bracket now runs from RWL at 50% to BLB at 10% plus 0.5 ns, and the result is refused unless a
+failing probe precedes the earliest passing one.
+
+Idle currents at -40 C from a short hold
+----------------------------------------
+
+The idle-current run first held the control, decoder, sense timing and two columns for 100 ns after one clock pulse
+at all five points. At -40 C it gave 2.65 nA a column against 0.026 nA at 27 C, and Q of a stored 0 at -71 mV to
+-82 mV (``signoff sim signoff/sram16x16.toml model --corner tt``, before commit 670fd87). Those are the currents of
+the hold settling, whose time constants at -40 C are seconds, not leakage, and a logarithmic fit through them would
+make the leakage fall with temperature. The run is now made at 27 C and 105 C only, each current exponential in
+temperature and extrapolated to -40 C, where it is negligible. The figure that gates (hold leakage at ff_hot) came
+out at 7.97 nA a bit in the model against 8.01 nA a bit on transistors (leakage bench, CI run of commit 121f2b8).
+
+Model fit in supply, not in its inverse
+---------------------------------------
+
+With the logarithm of each delay bilinear in V and T, least squares over the five block-run points left residuals of
++2.4% to +5.0% at 1.8 V and 27 C, the middle point, because a gate delay is convex in V, and the model's read
+access at tt came out at 1.964 ns against 1.880 ns on transistors, 4.5% (``signoff sim signoff/sram16x16.toml model
+--corner tt``, commit 670fd87). In 1/V the logarithm of a delay of the form V/(V - Vt)^a is nearly straight over 1.5 V
+to 1.95 V: the residuals at tt fell to 2.5% at most (t_rwl) and the access error to 1.4%
+(``signoff sim ... model --corner tt``, commit dc3fb03).
+
+Trim steps at 50 ps time steps
+------------------------------
+
+With the largest time step of the sense timing run at 50 ps, the steps at tt came out at 0.1077 ns to 0.1256 ns;
+at 20 ps they are 0.1035 ns to 0.1200 ns, against 0.102 ns to 0.119 ns of the former trim bench at 10 ps (commit
+b19dc59 against commit 109e0f4, ``signoff sim ... model --corner tt``). The sense timing run keeps 20 ps, which
+costs about 40 s.
+
+Sense timing supply current negative at sf, 27 C
+------------------------------------------------
+
+The idle-current run gave each block its own supply. At sf_cold, 27 C, the sense timing's supply returned 53 pA
+instead of drawing it (``signoff sim signoff/sram16x16.toml model --corner sf_cold``, commit 109e0f4), because its
+inputs, rwl_en from the control and the trim pins from the bench's kit buffers, bring current from other supplies.
+Its current is now taken with the control and decoder, whose sum is drawn, and the copy at code 7 gives the change
+with the code as a difference, which may take either sign.
+
+lat pulse too short in the shortened capture run at ss_cold
+-----------------------------------------------------------
+
+To cut its run time the capture run was given a precharged start and a second read 5.5 ns after the first, with
+lat low for 0.5 ns between them. At ss_cold the run stopped with "the first read of the capture run left dout
+high at point 1" (``signoff sim signoff/sram16x16.toml model --corner ss_cold``, commit b2b20e9). With 16 columns
+on it, lat moves at about 0.3 V/ns at ss, 1.5 V, -40 C: it fell only to 0.22 V before it rose again, so the slave of
+the output capture never took the word, and it had reached only 1.0 V when the second wordline rose. The fix keeps
+lat low for 2 ns between the reads, as the column pair run does, and opens it 4 ns ahead of the second read (commit
+f74da04). The earliest capture at ss, 1.5 V, -40 C came out at 1.828 ns after RWL against 1.82 ns with the long
+timeline, and the run takes 69 s against 81 s at tt.

@@ -113,8 +113,11 @@ def run_model(setting, parameters):
 
 
 def transistor_read(setting, code):
-    """The read bench's cycles on the whole macro at the corner, with the model's code."""
-    sequence = read.cycles()
+    """The read bench's first two cycles on the whole macro at the corner, with the model's code.
+
+    The read bench's third cycle, a repeated read for the glitch row, adds nothing to the access time, so it is left out.
+    """
+    sequence = read.cycles()[:2]
     lines = bench.frame(setting, setting.vdd, setting.temp, "read at the model's code")
     stimulus_lines, times = bench.stimulus_lines(sequence, setting.vdd, code)
     lines += stimulus_lines
@@ -123,7 +126,7 @@ def transistor_read(setting, code):
     saves = [f"v(xdut.rwl{read.TARGET})", "v(xdut.sae)", "v(xdut.lat)",
              *(f"v(xdut.blb{bit})" for bit in range(16))]
     lines += bench.transient(sequence, times, saves,
-                             bench.sample_measures(times) + read.edge_measures(times, setting.vdd), bench.EDGE_STEP,
+                             bench.sample_measures(times) + read.access_measures(times, setting.vdd), bench.EDGE_STEP,
                              start="uic")
     deck = setting.folder / "read.sp"
     deck.write_text("\n".join(lines) + "\n")

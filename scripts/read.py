@@ -27,16 +27,22 @@ def cycles():
             stimulus.Cycle("read", TARGET, high=READ_HIGH)]
 
 
-def edge_measures(times, vdd):
-    """Edges of the read that toggles every bit, and the extremes of dout over the repeated read."""
+def access_measures(times, vdd):
+    """Edges of the read that toggles every bit, the second cycle."""
     start = times.falls[1]
-    repeat_from, repeat_to = times.rises[2], times.samples[2][1]
     half = vdd / 2
     lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={start:.5e}",
              f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={start:.5e}",
              f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={start:.5e}"]
     lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={start:.5e}" for bit in range(16)]
     lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={start:.5e}" for bit in range(16)]
+    return lines
+
+
+def edge_measures(times, vdd):
+    """Edges of the read that toggles every bit, and the extremes of dout over the repeated read."""
+    repeat_from, repeat_to = times.rises[2], times.samples[2][1]
+    lines = access_measures(times, vdd)
     for bit in range(16):
         lines += [f"meas tran high{bit} max v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}",
                   f"meas tran low{bit} min v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}"]
