@@ -2,7 +2,6 @@
 """Datasheet plots of the model sweep"""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -23,32 +22,23 @@ class SweepError(Exception):
 
 def read_sweep(path):
     """Rows of the model sweep, with numbers parsed and read_ok as a bool."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no such sweep (make model-sweep writes it)")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise SweepError(f"{path}: no column {', '.join(missing)} (the header is {reader.fieldnames})")
-        rows = []
-        for line, record in enumerate(reader, start=2):
-            if any(record[name] is None for name in COLUMNS):
-                raise SweepError(f"{path}, line {line}: too few fields")
-            row = {"corner": record["corner"].strip(), "line": line}
-            try:
-                for name in NUMBERS:
-                    row[name] = float(record[name])
-                row["code"] = int(record["code"])
-            except ValueError:
-                raise SweepError(f"{path}, line {line}: {name} {record[name]!r} is not a number") from None
-            flag = record["read_ok"].strip().lower()
-            if flag not in FLAGS:
-                raise SweepError(f"{path}, line {line}: read_ok {record['read_ok']!r} is not 0 or 1")
-            row["read_ok"] = FLAGS[flag]
-            if not 0 <= row["code"] <= 7:
-                raise SweepError(f"{path}, line {line}: code {row['code']} is outside 0 to 7")
-            rows.append(row)
+    rows = []
+    for line, record in datasheet_tables.csv_records(path, COLUMNS, SweepError,
+                                                     "no such sweep (make model-sweep writes it)"):
+        row = {"corner": record["corner"].strip(), "line": line}
+        try:
+            for name in NUMBERS:
+                row[name] = float(record[name])
+            row["code"] = int(record["code"])
+        except ValueError:
+            raise SweepError(f"{path}, line {line}: {name} {record[name]!r} is not a number") from None
+        flag = record["read_ok"].strip().lower()
+        if flag not in FLAGS:
+            raise SweepError(f"{path}, line {line}: read_ok {record['read_ok']!r} is not 0 or 1")
+        row["read_ok"] = FLAGS[flag]
+        if not 0 <= row["code"] <= 7:
+            raise SweepError(f"{path}, line {line}: code {row['code']} is outside 0 to 7")
+        rows.append(row)
     if not rows:
         raise SweepError(f"{path}: no rows")
     return rows

@@ -26,30 +26,37 @@ class TableError(Exception):
     """A values file or configuration that the tables can't be made from."""
 
 
-def read_values(path):
-    """Rows of a signoff values.csv as dicts, with value as a float (nan where the run gave none)."""
+def csv_records(path, columns, error, absent):
+    """(line number, record) of each data line of a CSV file that must have columns; error is raised with absent
+    where the file is missing, and with the line where a record is short."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: no such values file")
+        raise error(f"{path}: {absent}")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+        missing = [name for name in columns if name not in (reader.fieldnames or [])]
         if missing:
-            raise TableError(f"{path}: no column {', '.join(missing)} (the header is {reader.fieldnames})")
-        rows = []
+            raise error(f"{path}: no column {', '.join(missing)} (the header is {reader.fieldnames})")
         for line, record in enumerate(reader, start=2):
-            if any(record[name] is None for name in COLUMNS):
-                raise TableError(f"{path}, line {line}: too few fields")
-            text = record["value"].strip()
-            try:
-                value = float(text)
-            except ValueError:
-                message = f"{path}, line {line}: value {text!r} of row {record['row']} is not a number"
-                raise TableError(message) from None
-            if math.isinf(value):
-                raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not finite")
-            fields = {name: record[name].strip() for name in COLUMNS}
-            rows.append({**fields, "value": value, "line": f"{path}, line {line}"})
+            if any(record[name] is None for name in columns):
+                raise error(f"{path}, line {line}: too few fields")
+            yield line, record
+
+
+def read_values(path):
+    """Rows of a signoff values.csv as dicts, with value as a float (nan where the run gave none)."""
+    rows = []
+    for line, record in csv_records(path, COLUMNS, TableError, "no such values file"):
+        text = record["value"].strip()
+        try:
+            value = float(text)
+        except ValueError:
+            message = f"{path}, line {line}: value {text!r} of row {record['row']} is not a number"
+            raise TableError(message) from None
+        if math.isinf(value):
+            raise TableError(f"{path}, line {line}: value {text!r} of row {record['row']} is not finite")
+        fields = {name: record[name].strip() for name in COLUMNS}
+        rows.append({**fields, "value": value, "line": f"{path}, line {line}"})
     if not rows:
         raise TableError(f"{path}: no figures")
     return rows
