@@ -8,7 +8,7 @@ read margins and low write time for sub-20 nm FinFET technologies", Section 3), 
 and reads single-ended on BLB. A read is self-timed by a replica bitline, and the delay to the sense-enable has a
 3-bit trim that you search once on each part and then hold.
 
-This datasheet describes the second cut of the macro on transistors, which is not signed off. Each figure names the
+This datasheet describes the third cut of the macro on transistors, which is not signed off. Each figure names the
 run that made it and whether it comes from the model, the schematic or the extracted column. In every whole-macro
 run the column (16 cells, write driver, precharge, sense and output capture) is the netlist extracted from its
 layout, and the row decoder, sense timing and control are their schematics. Where a figure is not available yet,
@@ -112,13 +112,15 @@ Clock phases
 ------------
 
 Hold clk high for at most 20 ns in a read cycle, because the precharged BLB works against the leakage that holds
-the unselected cells. The march holds exactly that limit in each of its reads. The low phase must cover the read
-access, from the falling clock to dout, or the write window, whichever is longer. A rising clock ends any access
-that is still running, so the access must be over before clk rises.
+the unselected cells. The march holds exactly that limit in each of its reads. The low phase must last until the
+access is over, which the return of the BLB clamp marks: a rising clock ends any access that is still running, and
+the clamp returns only after the output capture has taken the word (a read) or the write window has closed and the
+dummy wordline has fallen (a write). The read and write benches measure that time from the falling clk pin at every
+corner (rows read_cycle and write_cycle, reported, extracted column).
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 20 55
+   :widths: 20 25 55
 
    * - Phase
      - Limit
@@ -126,24 +128,20 @@ that is still running, so the access must be over before clk rises.
    * - High, read
      - at most 20 ns
      - The march read every word with a 20 ns high phase, and the read and power-up benches with 5 ns, at all
-       five corners (CI run of commit 324a36b on a clean clone, extracted column). A minimum high phase was not
-       measured.
+       five corners (CI run of commit 2e6f9fa on a clean clone, extracted column). A minimum high phase was not measured.
    * - High, write
      - not set
      - Every bench writes with a 5 ns high phase. A minimum was not measured.
    * - Low, read
-     - at least the clock-to-output time
-     - 3.044 ns from the falling clk pin to dout at tt (see below). At the other corners the clock-to-output time
-       was not measured yet. At ss_cold the read access alone, from RWL to dout, is 3.944 ns, so the low phase
-       there must be longer than that.
+     - at least read_cycle
+     - 3.924 ns at tt, 8.120 ns at ss_cold, 3.211 ns at ff_hot, 5.727 ns at fs_cold and 6.606 ns at sf_cold (read bench, CI run of commit 2e6f9fa on a clean clone, extracted column).
    * - Low, write
-     - at least the write window
-     - The window is planned at about 2.5 ns at tt. Its length was not measured at any corner.
+     - at least write_cycle
+     - 5.390 ns at tt, 4.238 ns at ff_hot and 7.798 ns at fs_cold (write bench, CI run of commit 2e6f9fa on a clean clone, extracted column). At ss_cold (11.41 ns) and sf_cold (10.00 ns) the bench's next rising clock, 10 ns after the fall, ended the write window before it closed by itself, so these two figures show the bench's low phase, not the window. The cell had been written by then (write time 1.253 ns and 1.222 ns from WWL), and the march wrote and read back every word at both corners.
 
-No minimum low phase has been measured. Every bench at the five corners holds clk low for 10 ns in each read and
-write, and with it the march wrote and read back every word at each corner (CI run of commit 324a36b on a clean
-clone, extracted column). The trim search ran with a 5 ns low phase at 1.8 V and 27 C. Until the minimum is given
-here, run the macro with a low phase of at least 10 ns.
+Every bench at the five corners holds clk low for 10 ns in each read and write, and with it the march wrote and read
+back every word at each corner (CI run of commit 2e6f9fa on a clean clone, extracted column). The trim search ran with a 5 ns low phase at 1.8 V and
+27 C. Keep the low phase at or above the longest of these figures with margin, for example 10 ns as in the benches.
 
 In every bench the inputs change 1 ns after the previous falling clock edge and then hold until 1 ns after the
 falling edge of their own cycle, with 0.1 ns edges. Setup and hold times were not measured.
@@ -151,22 +149,33 @@ falling edge of their own cycle, with 0.1 ns edges. Setup and hold times were no
 Clock to output
 ---------------
 
+dout is valid clk_to_dout after the falling clk pin (row clk_to_dout, reported). The read access (row
+read_access) is the part of it from RWL at 50%, which the trim sets. 
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - Other corners
-   * - clk falling at 50% to the slowest dout edge at 50% (clk_to_dout_ns)
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_cold
+   * - clk falling at 50% to the slowest dout edge at 50% (clk_to_dout)
      - 3.044 ns
-     - not measured yet
-   * - RWL rising at 50% to the same dout edge (access_ns)
+     - 6.389 ns
+     - 2.529 ns
+     - 4.612 ns
+     - 4.945 ns
+   * - RWL rising at 50% to the same dout edge (read_access)
      - 1.880 ns
-     - see Results
+     - 3.944 ns
+     - 1.458 ns
+     - 2.913 ns
+     - 2.832 ns
 
-The figures at tt come from ``signoff sim -j 1 signoff/sram16x16.toml read --corner tt --samples 0`` at commit
-baa7708 (extracted column, the other blocks as schematics), with the trim code 1 returned by the search. In that
-run the falling clk pin led RWL by 1.164 ns.
+These figures come from the read bench in the CI run of commit 2e6f9fa on a clean clone (extracted column, the other blocks as schematics), with the
+trim code 1 that the search returned at every corner. At tt the falling clk pin leads RWL by 1.164 ns.
 
 The read bench reads word 15 after word 14, which holds the inverse word, so that every dout bit toggles, and
 clk_to_dout_ns is measured on that read. The bench drives each input pin through a kit buffer
@@ -182,7 +191,7 @@ Both pull-ups of the cell are the kit's thick-oxide PMOS (pfet_g5v0d10v5, W = 0.
 gate-induced drain leakage is far below that of a thin-oxide device. A stored 0 holds Q low through the wide access
 device into BL, and a stored 1 holds QB low through the two access devices into BLB, with both bitlines held low.
 The hold needs no bias network, and it holds at every process, at both ends of the supply range and at -40 C, 27 C
-and 105 C. The figures below come from the CI run of commit 324a36b on a clean clone.
+and 105 C. The figures below come from the CI run of commit 2e6f9fa on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +229,7 @@ and 105 C. The figures below come from the CI run of commit 324a36b on a clean c
 No wake time is needed after power-up. The power-up bench starts the supply at 60% of VDD with a read access stuck
 on and the replica bitline low, ramps it to VDD in 8 ns, and clocks the macro from 10 ns. The macro ends the stray
 access by itself, takes a write at the first clock, and reads the four words that it wrote back (0 bit errors at
-all five corners, CI run of commit 324a36b on a clean clone, extracted column). Note that the bench does not start
+all five corners, CI run of commit 2e6f9fa on a clean clone, extracted column). Note that the bench does not start
 the supply from 0 V.
 
 Trim procedure
@@ -233,8 +242,9 @@ production search.
 
 1. Hold rst_n low, then release it and raise start. Clock trim_search on the inverse of the macro's clk, so that
    its outputs change at the falling edge of clk and are steady at the next rising edge. In the read and march
-   benches the search runs with a 10 ns clock period and a 5 ns high phase. A search runs once for each rise of
-   start, so lower start after done before you start another.
+   benches the search runs with a 10 ns clock period and a 5 ns high phase. Clock it at 48 MHz or less, the clock
+   at which its layout is signed off (see below). A search runs once for each rise of start, so lower start after
+   done before you start another.
 2. The search writes 0x5555 to the 15 words other than word 15, the word farthest from the sense.
 3. For each code from 0 upward it writes 0xAAAA to word 15 and reads it, then writes 0x5555 to word 15 and reads it.
    A code passes only when both words read back, so every column reads both a 1 and a 0.
@@ -247,46 +257,77 @@ code is not a trimmed code, so treat the part as failed.
 
 trim_search keeps its result in its flops only until rst_n falls or the supply is lost. If you search at
 production test, store the code and drive it on trim[2:0] from power-up on, at every supply and temperature of the
-range. The starved delay line scales with gate delay, so the step in nanoseconds grows where the gates are slow. The steps, from the trim bench on the schematic of
-sense_timing, are listed below.
+range. Note that trim[2:0] of the search returns to code 0 whenever rst_n is low.
+
+The starved delay line scales with gate delay, so the step in nanoseconds grows where the gates are slow. The steps
+below come from the model bench's run of sense_timing stepped through the codes (schematic of sense_timing).
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - Smallest step
-     - Largest step
+     - Step
      - Run
    * - tt, 1.8 V, 27 C (the specification's 0.08 ns to 0.16 ns)
-     - 0.102 ns
-     - 0.119 ns
-     - CI run of commit 324a36b on a clean clone
-   * - ss, 1.5 V, 105 C, the slowest crossing
-     - 0.215 ns
-     - 0.242 ns
-     - ``make crossings`` at commit 9dabada
+     - 0.1035 ns to 0.1200 ns, smallest and largest of the seven
+     - CI run of commit 2e6f9fa on a clean clone
+   * - ss, 1.5 V, 105 C
+     - 0.2379 ns, the mean of the seven (codes 0 and 7 only were run)
+     - CI run of commit 2e6f9fa on a clean clone
+   * - ss, 1.5 V, -40 C (ss_cold)
+     - 0.2259 ns to 0.2461 ns, smallest and largest of the seven
+     - CI run of commit 2e6f9fa on a clean clone
 
-With the code searched at each process, every read row of the five corners is met (CI run of commit 324a36b on a
-clean clone, extracted column). In this cut the
-search passes at code 0 at every process and returns code 1, so the project row that asks code 0 to fail and the
-first passing code to lie between 1 and 5 is not met (see Open items).
+With the code searched at each process, every read row of the five corners is met (CI run of commit 2e6f9fa on a clean clone, extracted column). In
+this cut the search passes at code 0 at every process and returns code 1, so the project row that asks code 0 to
+fail and the first passing code to lie between 1 and 5 is not met (see Open items).
+
+Trim controller
+~~~~~~~~~~~~~~~
+
+trim_search is checked in Icarus on the real-number model by a self-checking testbench. It sets the model's die
+read current so that the first passing code is each of 0 to 7 or none, and checks the returned code, the fail
+flag, the order of the codes tried and a march at the returned code (row logic_bench, 0 failed
+checks). A reset test counts every unknown output after reset (row logic_reset, 0 unknown outputs).
+The kit's stock OpenROAD flow takes it to a routed layout on sky130hd, timed at the slow library ss_n40C_1v44,
+under the rail's 1.5 V, and the fast library ff_n40C_1v95, with a 5% derate and a 20.8 ns (48 MHz) clock. Each
+input is given half a period and each output half a period, and dout two cycles, because the search reads dout a
+cycle after the read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 1.808 ns
+     - 8.791 ns
+   * - Hold slack
+     - 1.084 ns
+     - 0.2141 ns
+   * - Route violations
+     - 0
+     -
+
+These figures come from the CI run of commit 2e6f9fa on a clean clone (RTL through the stock flow).
 
 Results
 -------
 
 .. include:: datasheet_results.rst
 
-The table above holds only the runs that it names. Until it is generated from the final CI run, the figures of
-every row at all five corners are those of the project README, section Results, from the CI run of commit 324a36b
-on a clean clone.
-
 Model curves
 ------------
 
-The real-number model gives read access, BLB difference and hold leakage against supply, temperature and code.
-``make plots RUN="..."`` draws the plots below from the model sweep (doc/model_sweep.csv, written by
-``make model-sweep``), and each plot's title names the run that made the sweep. The model is not built yet, so
-these plots are not drawn yet.
+The real-number model (model/sram16x16_model.sv) gives read access, BLB difference and hold leakage against supply,
+temperature and code. Its parameters are fitted at each corner to block runs of the transistors at five points of
+supply and temperature, and at every corner its read access is compared with a read of the whole transistor macro
+at the corner with the code that the search around the model returned (row model_agreement, at most 15%, see
+Results). The plots below are drawn by ``make plots`` from the model sweep (doc/model_sweep.csv, written by ``make
+model-sweep`` from the parameter files of the model bench's runs at commit 2e72c63), and each plot's title names
+that run. Below 27 C the model's leakage is extrapolated from block runs at 27 C and 105 C, because a short hold at
+-40 C shows the settling of the cells rather than their leakage, so the leakage curves under 27 C are estimates.
 
 .. figure:: plot_access_vs_supply.png
 
@@ -306,8 +347,7 @@ Layout
 Only the column is drawn. It is placed 16 times across the macro, and the top level is generated from a script and
 has no layout yet, so no area of the macro is given. The cell pitch is 7.30 um across the column by 5.10 um along
 it (37.2 um2 a bit). The column is 7.30 um by 141.50 um over its bounding box (1032.9 um2), of which the 16 cells
-take 81.6 um and the periphery the rest. It passes the kit's DRC and LVS (CI run of commit 324a36b on a clean
-clone).
+take 81.6 um and the periphery the rest. It passes the kit's DRC and LVS (CI run of commit 2e6f9fa on a clean clone).
 
 .. figure:: sram_column.png
 
@@ -327,24 +367,21 @@ while one stands.
    * - Item
      - State
    * - Read energy
-     - 10.56 pJ for a 16-bit read at tt against the 6 pJ of the specification (energy bench, extracted column, CI
-       run of commit 324a36b on a clean clone). Three attempts at cutting it are recorded, and the row needs another
-       sense and capture scheme or a lower BLB capacitance.
+     - 10.56 pJ for a 16-bit read at tt against the 6 pJ of the specification (energy bench, extracted column,
+       CI run of commit 2e6f9fa on a clean clone). Three attempts at cutting it are recorded, and the row needs another sense and capture scheme or
+       a lower BLB capacitance.
    * - First passing code of the search
      - Code 0 passes at 1.8 V and 27 C at every process, so the search returns code 1. The replica leads the
        selected row by too little for code 0 to fail.
-   * - Real-number model and its agreement with transistors
-     - Not built yet, so the model curves above are not drawn.
-   * - Self-checking bench, reset test and stock OpenROAD flow of trim_search
-     - Not built yet.
    * - Hold leakage stretch goal
      - 8.01 nA a bit at ff_hot against the 5 nA stretch goal, which gates nothing.
    * - Sense inverter trip at sf, 1.5 V, -40 C
      - A DC sweep of the inverter alone put its trip at 0.492 VDD, under the 0.5 VDD to 0.6 VDD that the design
        plan sets. No bench checks the trip yet, and the BLB difference rows are met.
    * - Write timing chain
-     - The delay cells of the write window have slow internal edges at -40 C. A chain with sharper edges is due in
-       the next revision of the control.
-   * - Datasheet
-     - The clock-to-output time at the corners other than tt, the minimum low and high phases, the write window
-       and the setup and hold times are not measured yet.
+     - The delay cells of the write window have slow internal edges at -40 C. At ss_cold and sf_cold the window
+       outlasts the 10 ns low phase of the benches, whose rising clock then ends it. A chain with sharper edges is
+       due in the next revision of the control.
+   * - Setup and hold times, minimum phases
+     - Not measured. Every bench changes the inputs 1 ns after the falling clock, with 0.1 ns edges, and holds
+       clk low for 10 ns.

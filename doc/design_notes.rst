@@ -346,3 +346,28 @@ the output capture never took the word, and it had reached only 1.0 V when the s
 lat low for 2 ns between the reads, as the column pair run does, and opens it 4 ns ahead of the second read (commit
 f74da04). The earliest capture at ss, 1.5 V, -40 C came out at 1.828 ns after RWL against 1.82 ns with the long
 timeline, and the run takes 69 s against 81 s at tt.
+
+Write window cut by the clock at ss_cold and sf_cold
+----------------------------------------------------
+
+The write bench now measures the time from the falling clk pin to the return of the BLB clamp, which ends an access.
+In the CI run of commit 2e6f9fa on a clean clone it gave 5.39 ns at tt, 4.24 ns at ff_hot and 7.80 ns at fs_cold,
+but 11.41 ns at ss_cold and 10.00 ns at sf_cold, where the bench's next rising clock comes 10 ns after the fall. At
+those two corners the chain of kit delay cells that times the write window had not closed the window by itself, and
+the rising clock ended it. The cell was written well before that (write time 1.253 ns and 1.222 ns from WWL at 50%),
+and the march wrote and read every word at both corners, so no row is missed. The datasheet says that a low phase
+under 10 ns is not characterized, and the chain stays listed as write_chain in signoff/pending for the next revision
+of the control.
+
+CI over its 60 minutes on a slower machine
+------------------------------------------
+
+The clean-clone CI run of commit 2e6f9fa took about 80 minutes (macro sign-off 4762 s: rows 4359 s, faults 402 s)
+against the project's 60. The benches that it shares with the CI run of commit 324a36b, which took 55 minutes, took
+455 core-minutes against 334 with the same decks and circuits (a march 1961 s to 2260 s against at most 1602 s), so
+most of the overrun is this machine. The model bench adds 35 core-minutes at the five corners and two reruns at tt
+for the trim faults. Its block runs first ran four at a time inside the one job that signoff counts for the bench,
+which would have put more runs on the machine than the job count allows; they now run one after another, and its
+transistor read runs the two cycles that give the access time (75 s against 111 s at tt, the same 1.8796 ns,
+``signoff sim -j 1 signoff/sram16x16.toml model --corner tt``, commit 2e6f9fa). The time is listed as ci_time in
+signoff/pending; the marches and the searches of the read bench are where it must be found.

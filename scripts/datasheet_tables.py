@@ -20,6 +20,7 @@ FIGURE_SOURCES = {"model.step_min_ns": "schematic (sense timing block run)",
                   "model.step_max_ns": "schematic (sense timing block run)",
                   "model.access_error_pct": "model against the whole macro (extracted column, other blocks schematic)"}
 BLOCK_WORDS = {"sram_column": "column"}
+DRAWN_FIGURES = (".area_um2", ".width_um", ".height_um")
 
 
 class TableError(Exception):
@@ -163,7 +164,7 @@ def source_of(spec, netlist, bench_sources, all_schematic=False):
     --schematic (all_schematic) had the column as a schematic as well.
     """
     bench = spec["figure"].split(".")[0]
-    if spec["figure"].endswith((".area_um2", ".width_um", ".height_um")):
+    if spec["figure"].endswith(DRAWN_FIGURES):
         return f"drawn {BLOCK_WORDS.get(bench, bench)}"
     if bench not in bench_sources:
         raise TableError(f"row {spec['name']}: no bench {bench} in the configuration")
@@ -202,7 +203,7 @@ def figure_text(value):
         return "no figure"
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:#.4g}"
+    return f"{value:#.4g}".rstrip(".")
 
 
 def limit_text(spec):
@@ -240,10 +241,14 @@ def results(values, config, open_patterns, all_schematic=False):
         if spec.get("unit", "") != record["unit"]:
             raise TableError(f"{record['line']}: row {record['row']} is in {record['unit']!r}, "
                              f"the configuration gives {spec.get('unit', '')!r}")
-        try:
-            corner, detail = corner_of(record["where"], corners)
-        except TableError as error:
-            raise TableError(f"{record['line']}: {error}") from None
+        if spec["figure"].endswith(DRAWN_FIGURES):
+            # A drawn block's size has no corner; signoff says where it was measured instead
+            corner, detail = None, record["where"]
+        else:
+            try:
+                corner, detail = corner_of(record["where"], corners)
+            except TableError as error:
+                raise TableError(f"{record['line']}: {error}") from None
         source = source_of(spec, record["netlist"], bench_sources, all_schematic)
         by_row.setdefault(spec["name"], []).append({**record, "corner": corner, "detail": detail, "source": source})
     table = []
@@ -264,7 +269,8 @@ def results(values, config, open_patterns, all_schematic=False):
             cells[corner] = text
         overall = worst(spec, [record["value"] for record in records])
         if overall is None:
-            worst_text = ""
+            worst_text = ", ".join(f"{figure_text(record['value'])} {spec.get('unit', '')} ({record['detail']})"
+                                   for record in records if record["corner"] is None)
         else:
             at = next(record for record in records
                       if record["value"] == overall or (math.isnan(overall) and math.isnan(record["value"])))

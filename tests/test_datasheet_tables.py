@@ -138,3 +138,14 @@ def test_source_follows_the_netlist_and_the_bench():
 def test_deck_instances_join_continuations_and_skip_comments():
     text = "* a sram16x16 bench\nxdecoder a0 a1\n+ wl_far vdd vss row_decoder\nxc bl blb sram7t_cell w=1\n"
     assert tables.deck_instances(text) == {"row_decoder", "sram7t_cell"}
+
+
+def test_a_drawn_area_is_reported_where_signoff_measured_it(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "column_area,the bounding box of sram_column,1032.9135,um2,configured\n")
+    config = tables.load_config(ROOT / "signoff" / "sram16x16.toml")
+    table, _ = tables.results(tables.read_values(values), config, [])
+    (area,) = table
+    assert area["cells"] == {} and "1033" in area["worst"] and "the bounding box of sram_column" in area["worst"]
+    assert area["source"] == "drawn column"

@@ -7,12 +7,15 @@ with high write and read margins and low write time for sub-20 nm FinFET technol
 differential write and a single-ended read on BLB. Reads are self-timed by a replica bitline, and the sense-enable
 delay has a 3-bit trim that you search once at 1.8 V and 27 C and then hold.
 
-This release is the second cut on transistors. The column (16 cells, write driver, precharge, sense and output
+This release is the third cut on transistors. The column (16 cells, write driver, precharge, sense and output
 capture) is drawn in Magic from the kit's device generators, passes the kit's DRC and LVS, and every macro bench
 simulates it as extracted from its layout. The row decoder, the sense timing and the control are hand-written SPICE
 schematics, and the top level is generated from a script. Thick-oxide pull-ups hold the cell's data at every
-process, supply and temperature of the hold bench. Two rows are still open (see Results): the read energy and the
-first passing code of the trim search. This cut is not signed off.
+process, supply and temperature of the hold bench. A real-number SystemVerilog model of the macro, fitted at each
+corner to block runs of the transistors, gives read access, BLB difference and hold leakage over the whole supply
+and temperature range, and the trim controller has its own self-checking bench on that model, a reset test and a
+run of the kit's stock OpenROAD flow. doc/datasheet.rst is the user guide for a SoC team. Two rows are still open
+(see Results): the read energy and the first passing code of the trim search. This cut is not signed off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -66,6 +69,43 @@ Run the trim search once on each part at 1.8 V and 27 C, then hold the code on t
 and temperature range. rtl/trim_search.sv is the production search. It writes 0x5555 to the 15 words other than
 word 15, then tries each code from 0 upward. A code passes when 0xAAAA and then 0x5555, written to word 15, both
 read back. The result is the first passing code plus one, clamped at 7, and fail is raised when no code passes.
+The datasheet gives the whole procedure, with what to do when fail is raised and how to hold the code.
+
+## Model
+
+model/sram16x16_model.sv is a real-number model of the macro for Icarus. It holds the 256-bit array and has the
+macro's pins, and it gives the read access from RWL at 50% to latched data, the BLB difference at sae and the hold
+leakage against supply, temperature and trim code:
+
+- the sense-enable delay is linear in the code, t_sae = t_sae0 + code * t_step;
+- the read access is t_sae - t_rwl + t_lat + t_dout, the sense-enable less the decoder's RWL delay, plus sae to the
+  capture clock and the capture to dout;
+- BLB of a column reading 1 falls at I / C_blb to a knee at 0.3 VDD and then on an RC tail, and a read of 1 is
+  captured only when the capture closes after BLB has passed the sense trip and the master has settled;
+- each quantity q is exp(q0 + q1 u + q2 dT + q3 u dT) with u = 1/V - 1/1.8 V and dT = T - 27 C.
+
+Its parameters come from the model bench (scripts/model.py), which CI runs at every corner. It simulates the blocks
+through signoff's netlist at the corner's process and at five points (1.8 V and 27 C, and 1.5 V and 1.95 V at -40 C
+and 105 C): one sense_timing stepped through the codes, two extracted columns behind the row decoder, one column
+with a bisection of the earliest capture, and the periphery and two columns idle for the leakage (at 27 C and 105 C
+only, because at -40 C a short hold shows its settling rather than its leakage). It fits the
+parameters, runs trim_search around the model at 1.8 V and 27 C, the march at the corner and a grid of 1.5 V,
+1.8 V and 1.95 V by -40 C, 27 C and 105 C with the searched code, and then reads the whole transistor macro at the
+corner with that code. access_error_pct, the model's read access against the transistors' in percent, is judged by
+model_agreement at every corner, and the trim step rows are taken from the same sense_timing run. `make
+model-sweep` sweeps the model from 1.5 V to 1.95 V and -40 C to 105 C at every corner into doc/model_sweep.rst and
+doc/model_sweep.csv, whose plots are in the datasheet.
+
+## Trim controller
+
+tests/logic/trim_search_tb.sv puts rtl/trim_search.sv around the model. It moves the model's die_read_scale (the
+read current of a weak or strong die) so that the first passing code is each of 0 to 7 or none, and checks that the
+controller returns the first passing code plus one clamped at 7, raises fail only when no code passes, tries the
+codes in order, and that its code reads the march back. tests/logic/trim_search_reset_tb.sv counts every unknown
+output after reset. scripts/logic.py runs both in Icarus (`make logic`). scripts/flow.py takes trim_search through
+the kit's stock OpenROAD flow on sky130hd (flow/) with the slow library ss_n40C_1v44, under the rail's 1.5 V, and
+the fast library ff_n40C_1v95, a 5% derate and a 48 MHz clock (`make flow`), and prints the route violations and
+the setup and hold slack at both corners.
 
 ## Layout
 
@@ -85,48 +125,67 @@ benches/column_read.sp) at the five corners, and a planted layout fault.
 
 ## Results
 
-Every figure below comes from the CI run of commit 324a36b on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
+Every figure below comes from the CI run of commit 2e6f9fa on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
 prints every row at every corner. In every whole-macro bench the column is the netlist extracted from its layout
 (Magic, wiring capacitance) and the row decoder, sense timing and control are their schematics; signoff's table calls
-such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics.
-The corners are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V, -40 C) and ff_hot (1.95 V, 105 C). The trim
-search returned code 1 at every corner.
+such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics,
+and the model rows on the real-number model. The corners are tt (1.8 V, 27 C), ss_cold, fs_cold and sf_cold (1.5 V,
+-40 C) and ff_hot (1.95 V, 105 C). The trim search returned code 1 at every corner, on the transistors and on the
+model. doc/datasheet_results.rst holds every row at every corner, generated from the same run's values.csv by
+scripts/datasheet_tables.py.
 
 | Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.880 | 3.944 | 2.913 | 2.832 | 1.458 |
 | BLB difference at sae (VDD) | at least 0.3 | 0.957 | 0.998 | 0.968 | 1.000 | 0.904 |
+| Model against transistors, read access (%) | at most 15 | 1.381 | 0.995 | 0.777 | 1.886 | 0.267 |
+| Model's worst read access over 1.5 V to 1.95 V, -40 C to 105 C (ns, project row) | at most 4.5 | 2.815 | 3.983 | 3.051 | 2.885 | 2.191 |
+| Model's worst BLB difference over the same grid (VDD, project row) | at least 0.3 | 0.913 | 0.927 | 0.893 | 0.932 | 0.893 |
+| Falling clk pin to captured data (ns, reported) | | 3.044 | 6.389 | 4.612 | 4.945 | 2.529 |
 | dout bits moving in a repeated read (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.513 | 1.253 | 0.788 | 1.222 | 0.442 |
 | First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
 | Power-up with a read access stuck on, bit errors (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 
+The model's grid rows come from a 3 by 3 grid of 1.5 V, 1.8 V and 1.95 V and -40 C, 27 C and 105 C with the
+searched code. `make model-sweep` on a 50 mV and 5 C grid gave the same worst figures (doc/model_sweep.rst,
+parameter files of commit 2e72c63, whose circuits are those of 2e6f9fa).
+
 | Figure | Specification | Result | Where |
 |---|---|---|---|
-| Read access with mismatch, 10 samples | at most 4.5 ns | 3.892 ns to 4.132 ns | ss_cold |
-| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.965 VDD to 0.995 VDD | ss_cold |
-| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 757 mV | ss_cold (cell schematic) |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 4.132 ns at worst | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.965 VDD at worst | ss_cold |
+| Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 663.9 mV | ss_cold (cell schematic) |
 | Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 8.01 nA a bit (stretch missed) | ff_hot |
 | Hold errors after 20 us with the clock stopped (project rows) | 0 | 0 bits at ff_hot, 0 bits at fs, 1.95 V, 105 C | ff_hot; fs_cold moved to 1.95 V, 105 C |
-| Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.7 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
-| QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.1 mV at worst | fs, 1.95 V, 27 C; the same points |
-| The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.1 mV, QB 85.2 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
+| Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.66 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
+| QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.11 mV at worst | fs, 1.95 V, 27 C; the same points |
+| The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.06 mV, QB 85.25 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
 | Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 10.56 pJ (open) | tt |
 | Read errors of the energy bench (project row) | 0 | 0 bits | tt |
-| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.102 ns to 0.119 ns | tt |
+| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.1035 ns to 0.1200 ns | tt (sense timing block run of the model bench) |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
+| Trim controller's bench on the model, failed checks | 0 | 0 | RTL and model |
+| Trim controller's reset test, unknown outputs | 0 | 0 | RTL |
+| Trim controller's flow: route violations | 0 | 0 | sky130hd, stock flow |
+| Trim controller's flow: setup and hold slack, slow | at least 0 ns | 1.808 ns and 1.084 ns | ss_n40C_1v44, 48 MHz, 5% derate |
+| Trim controller's flow: setup and hold slack, fast | at least 0 ns | 8.791 ns and 0.214 ns | ff_n40C_1v95 |
 | Column area, bounding box (reported) | | 1032.9 um2 | drawn column |
-| RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.47 ns to 0.90 ns (fs_cold) | extracted column, five corners |
+| RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.472 ns to 0.902 ns (fs_cold) | extracted column, five corners |
+
+The write margin row is mean less three sigma of the 40 samples. The README of the previous cut gave 757 mV there,
+which is the nominal run's figure that signoff also prints, not the statistic.
 
 In that run the planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too
-long by trim_step_max, and the precharge gate without its inversion by the energy bench's read errors. The hold
-leakage rose from 5.56 nA a bit (CI run of commit 3741871) to 8.01 nA a bit with the wider pass gate of the output
-capture and the replica bitline of three columns; the two changes have not been simulated apart.
+long by trim_step_max and the starving device drawn at minimum length by trim_step_min (both on the model bench's
+sense timing run, whose steps set the model's t_step), the precharge gate without its inversion by the energy
+bench's read errors, and the search's clamp at 7 dropped by the controller's bench.
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
 the parts that are not built yet. The read energy is over its limit after three attempts at cutting it
-(doc/design_notes.rst).
+(doc/design_notes.rst). The whole CI run took about 80 minutes on this machine, over the 60 minutes that the project
+allows (see Run time), and signoff/pending lists that as ci_time.
 doc/crossings.rst holds the shortest bench of each block at the crossings of the supply and temperature ranges.
 
 ## Running it
@@ -146,7 +205,12 @@ make march    # builds the search, then runs the march at tt and prints its bit 
 make test     # builds everything and runs the tests that CI runs
 ```
 
-`make march CORNER=ss_cold` runs the march at another corner. `make results VALUES=... RUN="..."` writes the
+`make march CORNER=ss_cold` runs the march at another corner, and `make logic` and `make flow` run the trim
+controller's benches. `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs one bench at one corner, and
+it also runs the mismatch samples of every row that has them at the default job count, so add `-j 1 --samples 0`
+while you work on a bench that has such rows (read, hold, write margin), or the samples of the read bench, whole
+macros of about 2.9 GB each, can exhaust the machine's memory. `make model-sweep` writes the model sweep from the
+model bench's runs. `make results VALUES=... RUN="..."` writes the
 datasheet's results tables (doc/datasheet_results.rst) from the spec/values.csv of a signoff run, and
 `make plots RUN="..."` draws the datasheet's plots from doc/model_sweep.csv. RUN names the run that made the input. `make signoff` runs the whole sign-off of the macro,
 `make crossings` runs the shortest bench of each block at the crossings of the ranges into doc/crossings.rst, and
@@ -172,33 +236,35 @@ the leakage bench at ff_hot it moved leak_na_per_bit from 8.0105 to 8.0098 nA (`
 analysis from 84 s to 70 s with every measure the same to the last digit (plain ngspice with signoff's start-up
 file, two runs side by side).
 
-The CI run of commit 324a36b on a clean clone took 3328 s (55 minutes) on 8 cores with 7 jobs, within the 60
-minutes that CI is allowed: 3311 s for the macro's sign-off, of which 3028 s for its specification rows and 283 s
-for its two planted circuit faults, which run after them, and 8 s for the drawn column; the install, the build and
-the tests took the other few seconds. It ended in SIGNOFF OPEN for the macro, with only rows of signoff/pending
-failing, and SIGNOFF PASS for the column. Each job's time below runs from the start to the end of its simulation in
-that run, on one core beside six others.
+The CI run of commit 2e6f9fa on a clean clone took about 80 minutes on 8 cores with 7 jobs, over the 60 minutes that
+the project allows: 4762 s for the macro's sign-off, of which 4359 s for its specification
+rows and 402 s for its four planted circuit and logic faults, which run after them, and 11 s for the drawn column. It
+ended in SIGNOFF OPEN for the macro, with only rows of signoff/pending failing, and SIGNOFF PASS for the column. Each
+job's time below runs from the start to the end of its simulation in that run, on one core beside six others.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| march (search, then 64 cycles) | 5 | 123.0 | 26.7 |
-| read (search, then three reads), with 10 mismatch samples | 15 | 118.2 | 8.5 |
-| leakage | 2 | 20.2 | 10.2 |
-| retention | 2 | 20.0 | 10.0 |
-| powerup | 5 | 18.7 | 5.1 |
-| hold (cells and decoder) | 110 | 15.5 | 1.3 |
-| write | 5 | 13.7 | 3.0 |
-| energy | 1 | 5.4 | 5.4 |
-| trim | 1 | 3.7 | 3.7 |
-| write margin (cell) | 40 | 0.3 | 0.0 |
-| fault reruns (energy at tt, trim at tt) | 3 | 7.8 | 4.7 |
+| march (search, then 64 cycles) | 5 | 171.2 | 37.7 |
+| read (search, then three reads), with 10 mismatch samples | 15 | 165.0 | 11.8 |
+| model (block runs, fit, model in Icarus, one transistor read) | 5 | 35.3 | 7.4 |
+| retention | 2 | 25.2 | 12.7 |
+| leakage | 2 | 24.2 | 12.2 |
+| powerup | 5 | 22.6 | 6.0 |
+| hold (cells and decoder) | 110 | 22.2 | 1.7 |
+| write | 5 | 16.9 | 3.6 |
+| energy | 1 | 6.7 | 6.7 |
+| flow (stock OpenROAD flow, two threads) | 1 | 2.4 | 2.4 |
+| write margin (cell) | 40 | 0.6 | 0.0 |
+| logic (Icarus) | 1 | 0.0 | 0.0 |
 
-The time of a run varies with the machine: clean-clone runs of this commit's tree made earlier on 2026-12-26, on
-commits of an earlier session that were lost before they landed, took 2787 s and 2721 s with huge pages, and 3014 s
-and 3540 s without them, every one with the same figures to the last digit. Earlier runs, before device bypass,
-took 3739 s (commit 9228043) and 4390 s (commit 121f2b8). The machine's used memory peaked at 20.3 GB of 23 with
-seven whole-macro simulations at once, about 2.9 GB each, sampled every 5 s during the run of commit 324a36b.
-`.ci/run` therefore gives each job 3 GB and starts at most 7.
+Most of the overrun is the machine, not the new benches. The benches that this run shares with the CI run of commit
+324a36b (55 minutes, 338 core-minutes, on an earlier machine of this workplace) took 455 core-minutes against 334,
+36% longer with the same circuits and decks: a march took 1961 s to 2260 s against at most 1602 s. The model bench
+adds 35 core-minutes and its two fault reruns at tt, the flow 2.4, and the trim bench that it replaces had taken 3.7.
+Scaled by that ratio, this run would have taken about 59 minutes on the earlier machine, an estimate that no run
+has checked. The time of a run varies with the machine: clean-clone runs of commit 324a36b's tree took 2721 s to 3540 s.
+The machine's used memory peaked at 20.8 GB of 23 with seven whole-macro simulations at once, sampled every 5 s
+during the run of commit 2e6f9fa, so `.ci/run` still gives each job 3 GB and starts at most 7.
 
 ## Files
 
@@ -213,13 +279,14 @@ seven whole-macro simulations at once, about 2.9 GB each, sampled every 5 s duri
 | control/kit_cells.sp | the kit's standard cells with junction areas, generated by scripts/gen_kit_cells.py |
 | macro/sram16x16.sp | top level, generated by scripts/gen_macro.py |
 | rtl/trim_search.sv | the production trim search |
+| model/ | the real-number model of the macro and the testbench that runs its search, march and sweep |
 | tests/logic/ | the Icarus testbenches of trim_search, run by scripts/logic.py |
 | flow/ | the stock OpenROAD flow's configuration, constraints and corner report for trim_search, run by scripts/flow.py |
 | benches/ | deck benches; most are generated by scripts/gen_benches.py |
-| scripts/ | the march and read benches and the code that computes their figures |
+| scripts/ | the march, read, model, logic and flow benches, the model sweep, and the code that computes their figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/datasheet.rst | the datasheet, with its results tables generated by scripts/datasheet_tables.py and its plots drawn by doc/plots.py |
-| doc/ | the design review, the design notes, the crossings of the ranges and the plot of the column |
+| doc/ | the design review, the design notes, the crossings of the ranges, the model sweep and the plots |
 
 ## License
 
