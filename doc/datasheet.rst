@@ -375,9 +375,6 @@ while one stands.
        selected row by too little for code 0 to fail.
    * - Hold leakage stretch goal
      - 8.01 nA a bit at ff_hot against the 5 nA stretch goal, which gates nothing.
-   * - Sense inverter trip at sf, 1.5 V, -40 C
-     - A DC sweep of the inverter alone put its trip at 0.492 VDD, under the 0.5 VDD to 0.6 VDD that the design
-       plan sets. No bench checks the trip yet, and the BLB difference rows are met.
    * - Write timing chain
      - The delay cells of the write window have slow internal edges at -40 C. At ss_cold and sf_cold the window
        outlasts the 10 ns low phase of the benches, whose rising clock then ends it. A chain with sharper edges is

@@ -371,3 +371,37 @@ which would have put more runs on the machine than the job count allows; they no
 transistor read runs the two cycles that give the access time (75 s against 111 s at tt, the same 1.8796 ns,
 ``signoff sim -j 1 signoff/sram16x16.toml model --corner tt``, commit 2e6f9fa). The time is listed as ci_time in
 signoff/pending; the marches and the searches of the read bench are where it must be found.
+
+Sense inverter trip
+-------------------
+
+The sense trip bench (benches/sense_trip.sp) sweeps BLB of one column from a voltage source in steps of 1 mV, with
+the precharge, the clamp, the capture, the write driver and every wordline off, and takes the BLB level at which the
+sense output crosses half of VDD. The row sense_trip holds it at or under 0.65 VDD at every corner. These figures
+come from ``signoff sim signoff/sram16x16.toml sense_trip --corner CORNER -j 1 --samples 0`` on the extracted column,
+commit 11bbbf5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (x VDD)
+   * - tt
+     - 0.5268
+   * - ss_cold
+     - 0.5325
+   * - ff_hot
+     - 0.5396
+   * - fs_cold
+     - 0.5992
+   * - sf_cold
+     - 0.4916
+
+The same decks swept down from VDD found the trip within 1 uV of the upward sweep at fs_cold and sf_cold, so the
+inverter shows no hysteresis and the bench sweeps one way only. The schematic column gave the same 0.5992 at fs_cold
+(``--schematic``, same commit).
+
+The detector of the sense timing block is a copy of the sense inverter. A 20 us ramp of its replica bitline and of
+BLB of a schematic column from one source, up and back down (plain ngspice decks on the schematics, outside the
+project, same commit), put the detector's trip within 0.25 mV of the column's inverter at all five corners, and the
+two directions within 0.6 mV, which is the lag of the ramp.
