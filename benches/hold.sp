@@ -1,7 +1,7 @@
 * hold bench: cells on idle rows of the row decoder
 .param vdd=1.8
 .include ../decoder/row_decoder.sp
-.include ../control/kit_cells.sp
+.include bench_cells.sp
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,7 +1,7 @@
 * write margin of the 7T cell
 .param vdd=1.8
 .include ../cell/sram7t_cell.sp
-.include ../control/kit_cells.sp
+.include bench_cells.sp
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -160,8 +160,8 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
        SPICE gives only w and l, so the control's timing was optimistic and its junction leakage was missing.
      - medium
      - The kit cells are simulated from a generated copy of the kit's netlist with junction areas
-       (control/kit_cells.sp, written by scripts/gen_kit_cells.py), which gives every device its own diffusion
-       and so overstates the junctions that series devices share.
+       (control/kit_cells.sp and benches/bench_cells.sp, written by scripts/gen_kit_cells.py), which gives every
+       device its own diffusion and so overstates the junctions that series devices share.
      - every macro bench
    * - R20
      - A whole-macro ngspice run takes about 2.7 GB. Eight at once took about 22 GB of 24 GB, and a run with two

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from easel import bench, measure, ngspice, stimulus  # noqa: E402
+from easel.stimulus import spice_time  # noqa: E402
 
 TARGET = 15
 PATTERN = 0xAAAA
@@ -31,11 +32,11 @@ def access_measures(times, vdd):
     """Edges of the read that toggles every bit, the second cycle."""
     start = times.falls[1]
     half = vdd / 2
-    lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={start:.5e}",
-             f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={start:.5e}",
-             f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={start:.5e}"]
-    lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={start:.5e}" for bit in range(16)]
-    lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={start:.5e}" for bit in range(16)]
+    lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={spice_time(start)}",
+             f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={spice_time(start)}",
+             f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={spice_time(start)}"]
+    lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={spice_time(start)}" for bit in range(16)]
+    lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={spice_time(start)}" for bit in range(16)]
     return lines
 
 
@@ -44,16 +45,16 @@ def edge_measures(times, vdd):
     repeat_from, repeat_to = times.rises[2], times.samples[2][1]
     lines = access_measures(times, vdd)
     for bit in range(16):
-        lines += [f"meas tran high{bit} max v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}",
-                  f"meas tran low{bit} min v(dout{bit}) from={repeat_from:.5e} to={repeat_to:.5e}"]
+        lines += [f"meas tran high{bit} max v(dout{bit}) from={spice_time(repeat_from)} to={spice_time(repeat_to)}",
+                  f"meas tran low{bit} min v(dout{bit}) from={spice_time(repeat_from)} to={spice_time(repeat_to)}"]
     return lines
 
 
 def clock_measures(times, vdd):
     """The macro's clk pin, behind its bench buffer, falling at the start of the read that toggles every bit, and the
     clamp's return at the end of that read."""
-    return [f"meas tran t_clk when v(clk)={vdd / 2} fall=1 td={times.rises[1]:.5e}",
-            f"meas tran t_clamp when v(xdut.blb_clr)={vdd / 2} rise=1 td={times.falls[1]:.5e}"]
+    return [f"meas tran t_clk when v(clk)={vdd / 2} fall=1 td={spice_time(times.rises[1])}",
+            f"meas tran t_clamp when v(xdut.blb_clr)={vdd / 2} rise=1 td={spice_time(times.falls[1])}"]
 
 
 def main():

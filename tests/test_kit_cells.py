@@ -4,9 +4,11 @@ import gen_kit_cells
 from conftest import ROOT
 
 
-def test_committed_copy_matches_its_generator():
+def test_committed_copies_match_their_generator():
     print("comparing control/kit_cells.sp with its generator")
     assert (ROOT / "control" / "kit_cells.sp").read_text() == gen_kit_cells.netlist()
+    print("comparing benches/bench_cells.sp with its generator")
+    assert (ROOT / "benches" / "bench_cells.sp").read_text() == gen_kit_cells.bench_netlist()
 
 
 def test_junctions_of_a_known_device():
@@ -27,7 +29,8 @@ def test_a_line_that_is_not_a_device_is_kept():
 
 
 def test_every_device_of_the_copy_has_junctions():
-    devices = [line for line in gen_kit_cells.netlist().splitlines() if " sky130_fd_pr__" in line]
+    text = gen_kit_cells.netlist() + gen_kit_cells.bench_netlist()
+    devices = [line for line in text.splitlines() if " sky130_fd_pr__" in line]
     assert len(devices) > 200
     assert all(" ad=" in line and " ps=" in line for line in devices)
 
@@ -41,20 +44,22 @@ def test_a_missing_kit_fails(monkeypatch, tmp_path):
 def test_a_cell_missing_from_the_kit_fails(monkeypatch):
     monkeypatch.setattr(gen_kit_cells, "BENCH_CELLS", {"sky130_fd_sc_hd__nokit_1": "bench_nokit_1"})
     with pytest.raises(SystemExit, match="nokit_1"):
-        gen_kit_cells.netlist()
+        gen_kit_cells.bench_netlist()
 
 
-def test_bench_drivers_are_renamed_and_keep_their_devices():
-    text = gen_kit_cells.netlist()
-    assert ".subckt bench_buf_2 A VGND VNB VPB VPWR X" in text
-    assert ".subckt sky130_fd_sc_hd__buf_6 A VGND VNB VPB VPWR X" in text
-    assert ".subckt sky130_fd_sc_hd__buf_1 " not in text
+def test_bench_drivers_are_renamed_and_kept_apart_from_the_control_cells():
+    control, drivers = gen_kit_cells.netlist(), gen_kit_cells.bench_netlist()
+    assert ".subckt bench_buf_2 A VGND VNB VPB VPWR X" in drivers
+    assert ".subckt sky130_fd_sc_hd__buf_6 A VGND VNB VPB VPWR X" in control
+    assert ".subckt sky130_fd_sc_hd__" not in drivers
+    assert ".subckt bench_" not in control
 
 
-def test_copy_keeps_the_kit_license_notice():
-    head = gen_kit_cells.netlist().splitlines()[:30]
-    assert any("Licensed under the Apache License, Version 2.0" in line for line in head)
-    assert head[0].startswith("* sky130_fd_sc_hd cells")
+def test_copies_keep_the_kit_license_notice():
+    for text in (gen_kit_cells.netlist(), gen_kit_cells.bench_netlist()):
+        head = text.splitlines()[:30]
+        assert any("Licensed under the Apache License, Version 2.0" in line for line in head)
+        assert head[0].startswith("* sky130_fd_sc_hd cells")
 
 
 def test_a_kit_netlist_without_its_notice_is_refused():

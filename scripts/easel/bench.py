@@ -6,9 +6,12 @@ import re
 from pathlib import Path
 
 from . import ngspice, stimulus
+from .stimulus import spice_time
 from .measure import MeasureError, search_result
 
 ROOT = Path(__file__).resolve().parents[2]
+# The netlist that signoff gives already holds the control's kit cells, so a deck adds only the bench drivers
+BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 PINS_IN = ["clk", "cs", "we", "a0", "a1", "a2", "a3", *[f"din{bit}" for bit in range(16)], "trim0", "trim1", "trim2"]
 DOUT = [f"dout{bit}" for bit in range(16)]
 SEARCH_VDD = 1.8
@@ -67,7 +70,7 @@ def frame(setting, vdd, temp, title):
         # its last one. On the read bench at tt it cut the run from 97 s to 79 s and moved its edges by 2.5 ps at most.
         ".options klu bypass=1",
         f'.include "{setting.netlist}"',
-        f'.include "{ROOT / "control" / "kit_cells.sp"}"',
+        f'.include "{BENCH_CELLS}"',
         ".include sram16x16_top.sp",
         "",
         "* supplies: the macro apart from its drivers and loads",
@@ -104,10 +107,13 @@ def search_deck(setting):
     lines += [
         "",
         "* macro clock; the controller runs on the opposite phase",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {half:.4e} 100p 100p {half - 100e-12:.4e} {SEARCH_PERIOD:.4e})",
-        f"vctl ctl_clk 0 pulse(0 {{vdd}} {SEARCH_PERIOD:.4e} 100p 100p {half - 100e-12:.4e} {SEARCH_PERIOD:.4e})",
-        f"vrst rst_n 0 pwl(0 0 {1.5 * SEARCH_PERIOD:.4e} 0 {1.5 * SEARCH_PERIOD + 1e-10:.4e} {{vdd}})",
-        f"vstart start 0 pwl(0 0 {2.5 * SEARCH_PERIOD:.4e} 0 {2.5 * SEARCH_PERIOD + 1e-10:.4e} {{vdd}})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {spice_time(half)} 100p 100p {spice_time(half - 100e-12)} "
+        f"{spice_time(SEARCH_PERIOD)})",
+        f"vctl ctl_clk 0 pulse(0 {{vdd}} {spice_time(SEARCH_PERIOD)} 100p 100p {spice_time(half - 100e-12)} "
+        f"{spice_time(SEARCH_PERIOD)})",
+        f"vrst rst_n 0 pwl(0 0 {spice_time(1.5 * SEARCH_PERIOD)} 0 {spice_time(1.5 * SEARCH_PERIOD + 1e-10)} {{vdd}})",
+        f"vstart start 0 pwl(0 0 {spice_time(2.5 * SEARCH_PERIOD)} 0 {spice_time(2.5 * SEARCH_PERIOD + 1e-10)} "
+        "{vdd})",
         "",
         "* controller",
         "aadc [ctl_clk rst_n start " + " ".join(f"dout_load{bit}" for bit in range(15, -1, -1)) + "] ["
@@ -129,7 +135,7 @@ def search_deck(setting):
         "* ngspice lowers trtol from 7 to 1 when A devices are present, which made this run 2.7 times slower",
         "set xtrtol=7",
         "stop when v(s_done) > {}".format(SEARCH_VDD / 2),
-        f"tran {LOGIC_STEP} {SEARCH_CYCLES * SEARCH_PERIOD:.4e}",
+        f"tran {LOGIC_STEP} {spice_time(SEARCH_CYCLES * SEARCH_PERIOD)}",
         "wrdata search.txt " + " ".join(f"v({name})" for name in saved),
         ".endc",
         ".end",
@@ -164,7 +170,7 @@ def transient(cycles, times, extra_saves, measures, step, start=""):
     if step == LOGIC_STEP:
         lines.append(LOGIC_OPTIONS)
     lines += [".control", "save " + " ".join([*(f"v({pin})" for pin in DOUT), *extra_saves])]
-    lines.append(f"tran {step} {times.end:.4e} {start}".rstrip())
+    lines.append(f"tran {step} {spice_time(times.end)} {start}".rstrip())
     lines += measures
     lines += [".endc", ".end"]
     return lines
@@ -182,7 +188,7 @@ def sampled_reads(found, times):
 
 
 def sample_measures(times):
-    return [f"meas tran s{read}b{bit} find v(dout{bit}) at={time:.5e}"
+    return [f"meas tran s{read}b{bit} find v(dout{bit}) at={spice_time(time)}"
             for read, (_, time) in enumerate(times.samples) for bit in range(16)]
 
 

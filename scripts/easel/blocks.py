@@ -3,11 +3,10 @@
 import dataclasses
 import math
 import re
-from pathlib import Path
 
+from .bench import BENCH_CELLS
 from .measure import MeasureError, need
-
-ROOT = Path(__file__).resolve().parents[2]
+from .stimulus import spice_time
 
 # Supply and temperature of the block runs: the search condition and the four ends of the ranges
 POINTS = [(1.8, 27.0), (1.5, -40.0), (1.5, 105.0), (1.95, -40.0), (1.95, 105.0)]
@@ -125,7 +124,7 @@ def header(setting, title):
         f'.include "{setting.header}"',
         ".options klu bypass=1",
         f'.include "{setting.netlist}"',
-        f'.include "{ROOT / "control" / "kit_cells.sp"}"',
+        f'.include "{BENCH_CELLS}"',
     ]
 
 
@@ -135,7 +134,7 @@ def step_point(vdd, temp):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{spice_time(time)} {level}" for time, level in points) + ")"
 
 
 def edge(time, start, end):
@@ -237,8 +236,8 @@ def column_stimulus():
         f"vpre pre_src 0 {pwl(precharge)}",
         f"ven en_src 0 {pwl(enable)}",
         f"va0 a0_src 0 {pwl(address0)}",
-        f"vsae sae_src 0 pwl({' '.join(f'{t * 1e9:.4f}n {v}' for t, v in sense)} "
-        f"{{{second:.4e}+tclose}} 0 {{{second:.4e}+tclose+1e-10}} {{vdd}})",
+        f"vsae sae_src 0 pwl({' '.join(f'{spice_time(t)} {v}' for t, v in sense)} "
+        f"{{{spice_time(second)}+tclose}} 0 {{{spice_time(second)}+tclose+1e-10}} {{vdd}})",
     ]
     return lines
 
@@ -253,7 +252,7 @@ def column_common(lat_wire, columns, stimulus):
         "vcol_zero vdd_zero 0 {vdd}",
         "vperiph vdd 0 {vdd}",
         "vbench vbench 0 {vdd}",
-        f".param tclose={NOMINAL_CLOSE:.4e}",
+        f".param tclose={spice_time(NOMINAL_CLOSE)}",
         "",
         "* stimulus through kit buffers",
         *stimulus,
@@ -311,26 +310,27 @@ def column_deck(setting, lat_wire, points):
     lines += ["", ".control", "save v(rwl_en) v(rwl15) v(lat) v(blb_one) v(blb_zero) v(dout_one) v(dout_zero)"
               " i(vcol_one) i(vcol_zero)"]
     end = second + NOMINAL_CLOSE + SETTLE
+    precharge_from, precharge_to = spice_time(CLAMP_OFF[0]), spice_time(PRECHARGE_END[0])
     for vdd, temp in points:
         name = point_label(POINTS.index((vdd, temp)))
         half = vdd / 2
-        lines += [*step_point(vdd, temp), f"tran {STEP} {end * 1e9:.4f}n"]
+        lines += [*step_point(vdd, temp), f"tran {STEP} {spice_time(end)}"]
         lines += [
-            f"meas tran qone_{name} integ i(vcol_one) from={CLAMP_OFF[0]:.4e} to={PRECHARGE_END[0]:.4e}",
-            f"meas tran qzero_{name} integ i(vcol_zero) from={CLAMP_OFF[0]:.4e} to={PRECHARGE_END[0]:.4e}",
-            f"meas tran first_one_{name} find v(dout_one) at={second - 1e-9:.4e}",
-            f"meas tran first_zero_{name} find v(dout_zero) at={second - 1e-9:.4e}",
-            f"meas tran en_{name} when v(rwl_en)={half} rise=1 td={second - 1e-9:.4e}",
-            f"meas tran rwl_{name} when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
-            f"meas tran lat_{name} when v(lat)={half} fall=1 td={second:.4e}",
-            f"meas tran dout_one_{name} when v(dout_one)={half} rise=1 td={second:.4e}",
-            f"meas tran dout_zero_{name} when v(dout_zero)={half} fall=1 td={second:.4e}",
-            f"meas tran last_one_{name} find v(dout_one) at={end - 0.1e-9:.4e}",
-            f"meas tran last_zero_{name} find v(dout_zero) at={end - 0.1e-9:.4e}",
+            f"meas tran qone_{name} integ i(vcol_one) from={precharge_from} to={precharge_to}",
+            f"meas tran qzero_{name} integ i(vcol_zero) from={precharge_from} to={precharge_to}",
+            f"meas tran first_one_{name} find v(dout_one) at={spice_time(second - 1e-9)}",
+            f"meas tran first_zero_{name} find v(dout_zero) at={spice_time(second - 1e-9)}",
+            f"meas tran en_{name} when v(rwl_en)={half} rise=1 td={spice_time(second - 1e-9)}",
+            f"meas tran rwl_{name} when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
+            f"meas tran lat_{name} when v(lat)={half} fall=1 td={spice_time(second)}",
+            f"meas tran dout_one_{name} when v(dout_one)={half} rise=1 td={spice_time(second)}",
+            f"meas tran dout_zero_{name} when v(dout_zero)={half} fall=1 td={spice_time(second)}",
+            f"meas tran last_one_{name} find v(dout_one) at={spice_time(end - 0.1e-9)}",
+            f"meas tran last_zero_{name} find v(dout_zero) at={spice_time(end - 0.1e-9)}",
         ]
         lines += [f"meas tran blb{round(fraction * 100)}_{name} when v(blb_one)={fraction * vdd:.5g} fall=1 "
-                  f"td={second:.4e}" for fraction in CROSSINGS]
-        lines += [f"meas tran droop{sample}_{name} find v(blb_zero) at={second + delay:.4e}"
+                  f"td={spice_time(second)}" for fraction in CROSSINGS]
+        lines += [f"meas tran droop{sample}_{name} find v(blb_zero) at={spice_time(second + delay)}"
                   for sample, delay in enumerate(DROOP_SAMPLES)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -349,8 +349,8 @@ def capture_stimulus():
         f"vpre pre_src 0 {pwl(precharge)}",
         f"ven en_src 0 {pwl([(0, 0), *edge(first, 0, '{vdd}'), *edge(first + CAPTURE_FIRST_CLOSE + 0.5e-9, '{vdd}', 0)])}",
         f"va0 a0_src 0 {pwl([(0, 0), *edge(second, 0, '{vdd}')])}",
-        f"vsae sae_src 0 pwl({' '.join(f'{t * 1e9:.4f}n {v}' for t, v in sense)} "
-        f"{{{second:.4e}+tclose}} 0 {{{second:.4e}+tclose+1e-10}} {{vdd}})",
+        f"vsae sae_src 0 pwl({' '.join(f'{spice_time(t)} {v}' for t, v in sense)} "
+        f"{{{spice_time(second)}+tclose}} 0 {{{spice_time(second)}+tclose+1e-10}} {{vdd}})",
     ]
 
 
@@ -378,29 +378,30 @@ def capture_deck(setting, lat_wire, points):
     for vdd, temp in points:
         name = point_label(POINTS.index((vdd, temp)))
         half = vdd / 2
-        lines += [f"alterparam tclose={NOMINAL_CLOSE:.4e}", *step_point(vdd, temp),
-                  f"tran {STEP} {(second + NOMINAL_CLOSE + SETTLE) * 1e9:.4f}n",
-                  f"meas tran bracket_rwl_{name} when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
-                  f"meas tran bracket_blb_{name} when v(blb_one)={0.1 * vdd:.5g} fall=1 td={second:.4e}",
-                  f"meas tran bracket_dout_{name} find v(dout_one) at={second + NOMINAL_CLOSE + SETTLE - 0.1e-9:.4e}",
-                  f"meas tran bracket_first_{name} find v(dout_one) at={second - 0.5e-9:.4e}"]
+        lines += [f"alterparam tclose={spice_time(NOMINAL_CLOSE)}", *step_point(vdd, temp),
+                  f"tran {STEP} {spice_time(second + NOMINAL_CLOSE + SETTLE)}",
+                  f"meas tran bracket_rwl_{name} when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
+                  f"meas tran bracket_blb_{name} when v(blb_one)={0.1 * vdd:.5g} fall=1 td={spice_time(second)}",
+                  f"meas tran bracket_dout_{name} find v(dout_one) "
+                  f"at={spice_time(second + NOMINAL_CLOSE + SETTLE - 0.1e-9)}",
+                  f"meas tran bracket_first_{name} find v(dout_one) at={spice_time(second - 0.5e-9)}"]
 
         # Bisect the sae edge of the second read, in absolute time
         lines += [
             f'set lo = "$&bracket_rwl_{name}"',
-            f"let hi_start = bracket_blb_{name} + {CAPTURE_MARGIN:.4e}",
+            f"let hi_start = bracket_blb_{name} + {spice_time(CAPTURE_MARGIN)}",
             'set hi = "$&hi_start"',
             f"repeat {CAPTURE_STEPS}",
             "  let mid = ($lo + $hi) / 2",
             '  set mid_at = "$&mid"',
-            f"  let close = mid - {second:.4e}",
+            f"  let close = mid - {spice_time(second)}",
             '  set close_at = "$&close"',
             "  alterparam tclose=$close_at",
             *("  " + line for line in step_point(vdd, temp)),
-            f"  tran {STEP} {PROBE_END * 1e9:.4f}n",
-            f"  meas tran probe_rwl when v(rwl15)={half} rise=1 td={second - 1e-9:.4e}",
-            f"  meas tran probe_lat when v(lat)={half} fall=1 td={second:.4e}",
-            f"  meas tran probe_dout find v(dout_one) at={PROBE_END - 0.1e-9:.4e}",
+            f"  tran {STEP} {spice_time(PROBE_END)}",
+            f"  meas tran probe_rwl when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
+            f"  meas tran probe_lat when v(lat)={half} fall=1 td={spice_time(second)}",
+            f"  meas tran probe_dout find v(dout_one) at={spice_time(PROBE_END - 0.1e-9)}",
             "  let probe_at = probe_lat - probe_rwl",
             f"  if probe_dout > {0.7 * vdd:.4g}",
             f'    echo "capture_{name} pass $&probe_at"',
@@ -543,11 +544,11 @@ def idle_deck(setting, points):
               + " v(xcol0.xcell0_q) v(xcol1.xcell0_q)"]
     for index, (vdd, temp) in enumerate(points):
         name = point_label(POINTS.index((vdd, temp)))
-        lines += [*step_point(vdd, temp), f"tran 1n {IDLE_END:.4e}"]
-        lines += [f"meas tran {supply}_{name} avg i({supply}) from={IDLE_FROM:.4e} to={IDLE_END:.4e}"
+        lines += [*step_point(vdd, temp), f"tran 1n {spice_time(IDLE_END)}"]
+        lines += [f"meas tran {supply}_{name} avg i({supply}) from={spice_time(IDLE_FROM)} to={spice_time(IDLE_END)}"
                   for supply in IDLE_SUPPLIES]
-        lines += [f"meas tran q0_{name} find v(xcol0.xcell0_q) at={IDLE_END:.4e}",
-                  f"meas tran q1_{name} find v(xcol1.xcell0_q) at={IDLE_END:.4e}"]
+        lines += [f"meas tran q0_{name} find v(xcol0.xcell0_q) at={spice_time(IDLE_END)}",
+                  f"meas tran q1_{name} find v(xcol1.xcell0_q) at={spice_time(IDLE_END)}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
