@@ -405,3 +405,30 @@ The detector of the sense timing block is a copy of the sense inverter. A 20 us 
 BLB of a schematic column from one source, up and back down (plain ngspice decks on the schematics, outside the
 project, same commit), put the detector's trip within 0.25 mV of the column's inverter at all five corners, and the
 two directions within 0.6 mV, which is the lag of the ramp.
+
+CI time: the integration settings
+---------------------------------
+
+The search deck of the march bench at tt (commit fddc8fe, plain ngspice with signoff's start-up file, two to six
+other runs on the machine) took 3204 time points, 609 of them rejected, and 17986 Newton iterations, 5.6 a point.
+Device evaluation took 254 s of its 388 s of analysis. The march deck that followed took 11694 time points and
+63812 iterations, with 837 s of its 1251 s in device evaluation, 196 s in factoring and 71 s in the truncation
+test. The macro has 4595 devices (the 16 columns 2416, the control 1219, the sense timing 518, the decoder 442), and
+each carries its own model cards, so each iteration costs about 20 ms whatever the step. Changed one at a time on
+the search deck, these settings moved the iterations by no more than 2%: a largest step of 2 ns, reltol of 0.002
+(2207 points, but 8.1 iterations each), abstol of 0.1 nA, vntol of 10 uV, itl4 of 6 or 20, trtol of 14, and device
+bypass off (which only made each evaluation slower). Two settings cut the work and were wrong:
+
+1. chgtol of 0.1 fC took 13813 iterations, and the search then failed every code (search_fail 1 at tt);
+2. the trapezoidal rule took 11059 iterations at tt with the same search result, but at ss, 1.8 V and 27 C it
+   closed the write window after 0.49 ns against 2.70 ns with Gear. A copy of the march deck of tt moved to the
+   models, supply and temperature of ss_cold read 200 bits wrong under the trapezoidal rule (38789 iterations) and
+   none under Gear (61903 iterations).
+
+The write timing chain alone at ss_cold (eight delay stages with their gates, plain ngspice) took 3.62 ns and
+3.63 ns with the two rules at 10 ps steps and 3.76 ns with Gear at 1 ns, but 2.16 ns and then 1.30 ns with the trapezoidal rule at
+1 ns. A chain of sixteen kit delay buffers with long-channel middle stages (sky130_fd_sc_hd__clkdlybuf4s50_1) came
+out 10% short under the trapezoidal rule at 1 ns as well, so the rule at these steps shortens any chain of gates, and
+a chain with sharper edges would not make it safe. Neither setting is used. The work of a run follows the
+transitions that the circuit makes, and the march and the search are fixed by the specification and the plan, so
+ci_time stays in signoff/pending.
