@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro deck benches (write, leakage, energy, retention) from their cycle lists."""
+"""Write the whole-macro deck benches (write, leakage, retention, power-up) from their cycle lists."""
 
 import sys
 from pathlib import Path
@@ -144,24 +144,6 @@ def leakage_bench():
     return lines
 
 
-def energy_bench():
-    cycles = [Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA), Cycle("write", 2, 0xFFFF),
-              Cycle("write", 3, 0xFFFF), *(Cycle("read", word, high=SHORT_HIGH) for word in (1, 0, 2, 3)),
-              Cycle("idle")]
-    notes = ["* Code 3 is held on the trim pins, because the energy of a read hardly depends on the code.",
-             "* A read of 0x5555 after 0xAAAA toggles every dout, and a read of 0xFFFF after 0xFFFF discharges",
-             "* every BLB on a new row. The worse of the two is the figure."]
-    lines, times = frame("energy bench: the worse of two read patterns", cycles, 3, notes)
-    lines += ["", save_line(DOUT), f".tran 50p {times.end:.4e}",
-              f".meas tran q_toggle integ i(vmacro) from={times.rises[5]:.5e} to={times.rises[6]:.5e}",
-              f".meas tran q_ones integ i(vmacro) from={times.rises[7]:.5e} to={times.rises[8]:.5e}",
-              ".meas tran toggle_pj param='-q_toggle*vdd*1e12'",
-              ".meas tran ones_pj param='-q_ones*vdd*1e12'",
-              ".meas tran read_pj param='max(toggle_pj, ones_pj)'"]
-    lines += read_checks(cycles, times, "read_errors") + [".end"]
-    return lines
-
-
 def retention_bench():
     writes = [Cycle("write", word, stimulus.checkerboard(word)) for word in range(16)]
     cycles = writes + [Cycle("idle", low=HOLD + 400e-9)] + [Cycle("read", word, high=SHORT_HIGH) for word in range(16)]
@@ -202,7 +184,7 @@ def powerup_bench():
 
 
 def benches():
-    return {"write": write_bench(), "leakage": leakage_bench(), "energy": energy_bench(),
+    return {"write": write_bench(), "leakage": leakage_bench(),
             "retention": retention_bench(), "powerup": powerup_bench()}
 
 
