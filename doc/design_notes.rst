@@ -259,6 +259,52 @@ pJ of the 4.56 pJ that the row needs. The precharge of 16 bitlines that must ret
 pJ alone, and the capture clocks that run over every column take most of the rest, so the row needs a different
 sense and capture scheme or a lower BLB capacitance, and it stays open in signoff/pending with its best figure.
 
+The energy bench now prints each block's share of the worse read beside read_pj. It writes copies of the top level
+and of the control in its run folder, never in the product, with a zero-volt source from the macro's supply to each
+block and to each group of the control. A group holds the driver of its net (lat, pre_b or blb_clr) and every stage
+whose output loads that group alone, so the predrivers count with their buffer, and every other device of the control
+falls in the rest. The bench stops with an error when a named net has no driver, or when the shares add up to more
+than 0.01 pJ off read_pj. KLU runs the split deck, and the transient at tt took 374 s on one core. On the toggling
+read, the worse one, the shares were these (``signoff sim ... energy --corner tt -j 1 --samples 0``, commit eea2d62,
+extracted column):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Figure
+     - Share
+     - pJ
+   * - columns_pj
+     - the 16 columns
+     - 6.4221
+   * - capture_clock_pj
+     - lat and its driver (xlat_nor, xlat_open, xlat_open_inv)
+     - 1.0458
+   * - precharge_driver_pj
+     - pre_b's driver (xpre_buf, xpre_nand)
+     - 0.2807
+   * - clamp_driver_pj
+     - blb_clr's driver (xclr_buf, xclr_and, xclr_a, xclr_b, xrd_busy)
+     - 0.3601
+   * - control_rest_pj
+     - clock, input flops and the rest of the control
+     - 0.5077
+   * - timing_pj
+     - replica and sense timing
+     - 1.1955
+   * - decoder_pj
+     - row decoder, RWL and dummy row
+     - 0.7440
+   * - read_pj
+     - the whole macro
+     - 10.5558
+
+With each group holding only the last driver of its net, the same bench gave 0.9571 pJ for lat, 0.2515 pJ for pre_b,
+0.2388 pJ for blb_clr and 0.7478 pJ for the rest, and 10.5642 pJ in all (working tree just before commit eea2d62).
+The total moves by about 0.01 pJ between groupings of one circuit, because the sources change the solver's steps
+slightly. The last CI run gave 10.56 pJ on the macro without split supplies.
+
 Trim controller's flow: read data and the slow library
 ------------------------------------------------------
 
