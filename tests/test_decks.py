@@ -5,7 +5,8 @@ import pytest
 
 import gen_benches
 from conftest import ROOT
-from easel import bench, blocks, stimulus
+import energy
+from easel import bench, blocks, stimulus, supplies
 from easel.stimulus import Cycle
 
 KIT_CELLS = ROOT / "control" / "kit_cells.sp"
@@ -78,6 +79,19 @@ def test_the_block_decks_define_every_kit_cell_once(setting):
     for name, text in decks.items():
         print(f"checking the kit cells of the {name} block deck")
         check_cells_once(resolved(text, setting.folder), f"the {name} block deck")
+
+
+def test_the_energy_deck_defines_every_kit_cell_once(setting):
+    print("checking the kit cells of the energy deck on its split copies")
+    setting.netlist.write_text("\n".join(resolved(setting.netlist.read_text(), setting.folder)) + "\n")
+    control, _ = supplies.split_control(setting.netlist.read_text())
+    cells = {"sram_control_split.sp": control, "sram16x16_split.sp": supplies.split_top(bench.macro_subcircuit())}
+    for name, text in cells.items():
+        (setting.folder / name).write_text(text)
+    text, _ = energy.deck(setting, cells)
+    check_cells_once(resolved(text, setting.folder), "the energy deck")
+    for word in TIME.findall(text):
+        seconds(word)
 
 
 def test_the_generated_benches_define_every_kit_cell_once():
