@@ -1,7 +1,9 @@
-* column read bench: RWL of the farthest cell to BLB at the sense trip
+* column read bench: BLB's capacitance and its fall from RWL of the farthest cell
 * The cell of row 15 holds 1 and the 15 cells between it and the sense hold 0.
-* BLB is precharged until 1 ns, then RWL15 rises in 0.3 ns. The trip is taken at
-* 0.5 VDD, the low end of the sense inverter's range, so the time is the longest.
+* A source raises BLB from 0 to VDD with the precharge and clamp off, and the charge
+* it puts in over VDD is the charge a precharge puts into BLB. The precharge then holds
+* BLB until 6 ns, and RWL15 rises in 0.3 ns. The trip is taken at 0.5 VDD, the low end
+* of the sense inverter's range, so the time is the longest.
 .param vdd=1.8
 .include ../column/sram_column.sp
 
@@ -45,10 +47,16 @@ vrwl12 rwl12 0 0
 vrwl13 rwl13 0 0
 vrwl14 rwl14 0 0
 
-* read of row 15 after the precharge
-vrwl15 rwl15 0 pwl(0 0 1n 0 1.3n {vdd})
-vpre_b pre_b 0 pwl(0 0 0.9n 0 1n {vdd})
-vblb_clr blb_clr 0 0
+* charge BLB from a source, then precharge it and read row 15
+* The source joins BLB through a gated conductance, so that it lets go of BLB once the
+* precharge holds it.
+vblb_clr blb_clr 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
+vforce force 0 pwl(0 0 1n 0 2n {vdd})
+vjoin join 0 pwl(0 1 3.5n 1 3.6n 0)
+bforce 0 forced i=v(join)*(v(force)-v(forced))
+vforced forced blb 0
+vpre_b pre_b 0 pwl(0 {vdd} 3.4n {vdd} 3.5n 0 5.9n 0 6n {vdd})
+vrwl15 rwl15 0 pwl(0 0 6n 0 6.3n {vdd})
 vlat lat 0 0
 vwen wen 0 0
 vwdata wdata 0 0
@@ -65,8 +73,17 @@ vwdata wdata 0 0
 .ic v(xdut.xcell14.q)=0 v(xdut.xcell14.qb)={vdd}
 
 .control
-tran 2p 6n
+tran 2p 11n
 let half = v(vdd)[0] / 2
+
+* charge that the source puts into BLB
+meas tran q_blb integ i(vforced) from=0.9n to=3.3n
+meas tran blb_start find v(blb) at=0.9n
+meas tran blb_end find v(blb) at=3.3n
+let blb_cap_ff = q_blb / (blb_end - blb_start) * 1e15
+print blb_cap_ff
+
+* fall of BLB from the read of row 15
 meas tran t_fall trig v(rwl15) val=$&half rise=1 targ v(blb) val=$&half fall=1
 let blb_fall_ns = t_fall * 1e9
 print blb_fall_ns
