@@ -471,10 +471,10 @@ bypass off (which only made each evaluation slower). Two settings cut the work a
    models, supply and temperature of ss_cold read 200 bits wrong under the trapezoidal rule (38789 iterations) and
    none under Gear (61903 iterations).
 
-The write timing chain alone at ss_cold (eight delay stages with their gates, plain ngspice) took 3.62 ns and
-3.63 ns with the two rules at 10 ps steps and 3.76 ns with Gear at 1 ns, but 2.16 ns and then 1.30 ns with the trapezoidal rule at
-1 ns. A chain of sixteen kit delay buffers with long-channel middle stages (sky130_fd_sc_hd__clkdlybuf4s50_1) came
-out 10% short under the trapezoidal rule at 1 ns as well, so the rule at these steps shortens any chain of gates, and
-a chain with sharper edges would not make it safe. Neither setting is used. The work of a run follows the
-transitions that the circuit makes, and the march and the search are fixed by the specification and the plan, so
-ci_time stays in signoff/pending.
+The write timing chain alone at ss_cold (eight delay stages with their gates, plain ngspice) took 3.62 ns and 3.63
+ns with the two rules at 10 ps steps and 3.76 ns with Gear at 1 ns, but 2.16 ns and then 1.30 ns with the
+trapezoidal rule at 1 ns. A chain of sixteen kit delay buffers with long-channel middle stages
+(sky130_fd_sc_hd__clkdlybuf4s50_1) came out 10% short under the trapezoidal rule at 1 ns as well, so the rule at
+these steps shortens any chain of gates, and a chain with sharper edges would not make it safe. Neither setting is
+used. The work of a run follows the transitions that the circuit makes, and the march and the search are fixed by
+the specification and the plan, so ci_time stays in signoff/pending.

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan of sram16x16 was reviewed before design work started, by reading the requirements and the plan and working
-concrete cases through them, and nothing was simulated in that review (R1 to R15). The first cut was reviewed
-again against its CI runs (R16 to R21), and the plan's first answer to R16, a hold bias on the WWL rest level, was
-reviewed by hand and with two cell decks of a few seconds (R22 to R26). Each finding below changed the plan, and no
-limit of the specification was eased. The last column names the bench or project row that now covers the case. A row
-marked pending in ``signoff/pending`` is not met yet, and this table does not claim that it is.
+concrete cases through them, and nothing was simulated in that review (R1 to R15). The first cut was reviewed again
+against its CI runs (R16 to R21), and the plan's first answer to R16, a hold bias on the WWL rest level, was
+reviewed by hand and with two cell decks of a few seconds (R22 to R26). The drawn column and its CI runs were read
+again (R27 to R30), and then the plan that answers R27 for the read energy (R31 to R35). Each finding below changed
+the plan, and no limit of the specification was eased. The last column names the bench or project row that now
+covers the case. A row marked pending in ``signoff/pending`` is not met yet, and this table does not claim that it
+is.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +210,74 @@ marked pending in ``signoff/pending`` is not met yet, and this table does not cl
      - medium
      - No hold bias is built, so the hold needs no wake time after power-up.
      - powerup bench (writes and reads from the first clock)
+   * - R27
+     - A read took 10.56 pJ at tt on the extracted column against 6 pJ. The periphery was drawn as a strip of
+       eight device rows 60 um long under the 7.3 um column, so its local nets ran tens of micrometres, lat carried
+       about 300 fF over the 16 columns, three capture clock phases toggled in every column on every read, and BLB
+       carried about 52 fF. Attempts that moved single nets saved at most 0.14 pJ.
+     - high
+     - The periphery is to be redrawn compact around a capture with one clock, BLB brought to about 40 fF, the
+       replica wordline ended by its detector, and the energy bench made to print each block's share so that a
+       budget can be checked line by line.
+     - energy bench (read_pj and read_errors at tt, and the shares of the columns, the capture clock, the precharge
+       and clamp drivers, the rest of the control, the sense timing and the decoder); read_energy is pending
+   * - R28
+     - Code 0 passes the search at every process, so the search returns 1 and the trim decides nothing, while sae
+       fires with BLB already 0.90 to 1.00 VDD apart. Centring the trim would let the search calibrate away the
+       replica's margin for a weak cell that it never reads.
+     - medium
+     - first_code stays pending until the rest of the specification stands. Its next attempt must keep the margin
+       for a weak cell that the search can't see, and show it with the read mismatch rows at ss_cold.
+     - project row first_code (pending); read mismatch rows at ss_cold
+   * - R29
+     - The cell is 7.30 by 5.10 um, larger than the kit's flip-flop and ten to eighteen times the kit's SRAM cells,
+       and its length along BLB sets most of BLB's wire and every wordline's length.
+     - medium
+     - Kept for the next revision. A smaller cell is drawn once the specification stands.
+     - column_area (reported)
+   * - R30
+     - CI took about 53 minutes on 8 cores before the model bench and the flow were added, against a budget of 60.
+     - medium
+     - Each stage reports its clean-clone CI time and finds the time for the benches that it adds in those benches
+       or in the longest runs, never in a row's corners or samples.
+     - run-time table in the README; ci_time is pending
+   * - R31
+     - The first read-energy plan cut the replica, the decoder and the control by amounts that no rule backed. Only
+       pre_b and blb_clr of the control reach the columns, and the replica bitline swings about 1.7 V because the
+       replica wordline stays high until rwl_en falls.
+     - critical
+     - Lines without a rule are carried at their measured values. The detector ends the replica wordline, so the
+       replica bitline swings about half of VDD.
+     - energy bench shares (timing_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj)
+   * - R32
+     - The capture clock was a column port with no bound on its wire, so it cost 0.71 to 0.87 pJ a read, and the
+       output stage toggled on every read without a budget line.
+     - high
+     - The capture clock carries at most about 2.5 fF of wire a column, and the output stage has its own line of
+       1.3 pJ.
+     - energy bench share capture_clock_pj; the capture with one clock is not built yet
+   * - R33
+     - A switch in the sense inverter's stack saves about 1.6 fJ a column, costs about 0.27 pJ in its window net,
+       and as a copy in the detector would fire sae before any BLB had fallen or lower the trip.
+     - high
+     - No switch is placed in the sense inverter's stack.
+     - none needed; the built inverter has none
+   * - R34
+     - BLB at or under 40 fF can't be reached by wire alone: the devices on it take about 19.5 fF and the couplings
+       inside the array about 13 fF.
+     - medium
+     - BLB is budgeted at 42 fF, the sense inverter goes to half width, and the replica's load is derived again
+       from the new extraction.
+     - column read bench (blb_cap_ff beside blb_fall_ns; 54.1 fF at tt on the extracted column, ``signoff sim
+       signoff/sram_column.toml column_read --corner tt``, commit 0d7a4ad)
+   * - R35
+     - The plan's trip window of 0.5 to 0.6 VDD can't be met, since the built inverter's trip spreads over 0.13 VDD
+       across the corners and no width ratio narrows it.
+     - medium
+     - The trip must be at or under 0.65 VDD at every corner, with the detector a copy of the sense inverter, and a
+       project row prints it.
+     - sense trip bench and row sense_trip at every corner; the detector's copy matched the column's trip within
+       0.25 mV in block runs
 
 No block needs a stability or start-up row for an amplifier or a bias network, because the macro has neither. The
 starved cells of the trim take their gate bias from the rails, and no block draws static current.
