@@ -405,3 +405,74 @@ The detector of the sense timing block is a copy of the sense inverter. A 20 us 
 BLB of a schematic column from one source, up and back down (plain ngspice decks on the schematics, outside the
 project, same commit), put the detector's trip within 0.25 mV of the column's inverter at all five corners, and the
 two directions within 0.6 mV, which is the lag of the ramp.
+
+Replica wordline ended by its detector
+--------------------------------------
+
+The replica row followed rwl_en until the control dropped it after sae, so the replica bitline (about 160 fF) swung
+about 1.7 V on every read. The row is now driven through a NAND of rwl_en and det_b, the detector's copy of the
+master's forward inverter, so it ends one stage after the trip and the replica keeps its discharge rate up to the
+trip. The first NAND placed rwl_en on the NMOS next to the output. With 0.84 um in each NMOS it raised the replica
+row 8 ps sooner than the inverter at tt and moved sae by 10 ps. Narrowed to 0.76 um, it matched at tt but moved sae
+by 3 ps at sf_cold and 11 ps at fs_cold, because the switching device then sat above a stack node instead of on the
+rail. The fix places rwl_en's NMOS on the rail and det_b's next to the output, both 0.78 um wide.
+
+The figures below come from block runs of the schematic sense_timing, with rwl_en driven through a kit buffer and
+held high for 7 ns, and sae loaded like the control's done gate and lat NOR with lat on 16 columns (plain ngspice
+decks, outside the repository). The columns "before" are the inverter of commit 1a9f876, the others commit 30b8936.
+The energy is the charge that the three precharge devices return to the replica bitline, times VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sae at code 0, before / after (ns)
+     - sae at code 7, before / after (ns)
+     - Lowest rbl, after (V)
+     - rbl energy, before / after (pJ)
+   * - tt
+     - 1.575 / 1.577
+     - 2.393 / 2.393
+     - 0.389
+     - 0.547 / 0.415
+   * - sf_cold
+     - 2.226 / 2.232
+     - 3.550 / 3.554
+     - 0.090
+     - 0.365 / 0.325
+   * - fs_cold
+     - 2.382 / 2.378
+     - 3.616 / 3.611
+     - 0.397
+     - 0.384 / 0.275
+
+Before the change the replica bitline reached 0 V in these runs. After it, det and det_out stayed within 1 mV of
+VDD for the rest of the access at all three corners, and at ff_hot (1.95 V, 105 C) with rwl_en held high for 29 ns
+rbl rose only from 0.489 V to 0.505 V, far under the detector's trip. The detector trips well above these levels
+(0.53 VDD at tt), but det_out reaches half of VDD only about 0.27 ns after rbl crosses the trip, because rbl falls
+slowly, and ending the row from an earlier point would have to load the detector's copy of the sense path. The
+saving is therefore smaller than ending the row at the trip would give.
+
+The read bench on the extracted column at the same commit (``signoff sim signoff/sram16x16.toml read --corner
+CORNER -j 1 --samples 0``) returned trim code 1, 0 glitch bits and 0 read errors at every corner run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read access (ns)
+     - BLB difference at sae (x VDD)
+   * - tt
+     - 1.8783
+     - 0.9563
+   * - ss_cold
+     - 3.925
+     - 0.9971
+   * - sf_cold
+     - 2.8274
+     - 1.0025
+
+The power-up bench at the same commit read 0 bit errors at fs_cold and ss_cold, with the stray access ended
+2.91 ns and 3.66 ns after the start.
+The energy bench at tt at the same commit read 10.479 pJ for a toggling read (10.291 pJ for a read of 0xFFFF after
+0xFFFF) with 0 read errors, against 10.56 pJ in the last recorded run, so the row read_energy stays missed.
