@@ -549,3 +549,27 @@ The power-up bench at the same commit read 0 bit errors at fs_cold and ss_cold, 
 2.91 ns and 3.66 ns after the start.
 The energy bench at tt at the same commit read 10.479 pJ for a toggling read (10.291 pJ for a read of 0xFFFF after
 0xFFFF) with 0 read errors, against 10.56 pJ in the last recorded run, so the row read_energy stays missed.
+
+Sense inverter at half width
+----------------------------
+
+The sense inverter went from 0.84 um to 0.42 um in both devices, keeping their lengths, so that its gate takes less
+of BLB and its crossbar less of a read. Its copies in the replica detector and the replica bitline's load follow,
+since they instantiate the same subcircuit. The first layout with the narrower devices failed Magic's and KLayout's
+metal1 spacing (met1.2, six places near the sense PMOS, ``signoff run signoff/sram_column.toml``): the gate contact
+of a narrower device sits 0.42 um lower, and its jogged metal1 stub then ran beside the next device's drain contact.
+The stub's jog went from 0.75 um to 0.6 um, and the column passed DRC and LVS.
+
+The trip follows the width ratio, which is unchanged. The sense trip bench on the extracted column gave 0.5232 VDD at
+tt, 0.5329 at ss_cold, 0.5343 at ff_hot, 0.6079 at fs_cold and 0.4795 at sf_cold (``signoff sim
+signoff/sram16x16.toml sense_trip --corner CORNER -j 1 --samples 0``, commit cd0733e), all under the row's 0.65
+VDD. BLB's capacitance in the column read bench fell from 54.07 fF to 51.16 fF at tt, and the fall from RWL to
+half of VDD from 0.572 ns to 0.549 ns (``signoff run signoff/sram_column.toml``, same commit). The energy bench at
+tt gave 10.238 pJ against 10.556 pJ, with 6.160 pJ in the columns against 6.422 pJ and 1.146 pJ in the sense timing
+against 1.196 pJ (extracted column, same commit).
+
+The narrower inverter drives the capture's master more slowly, and its copy in the detector delays sae by as much,
+so the read access grew at the slow corner: 4.221 ns at ss_cold against 3.944 ns in the CI run of commit 2e6f9fa,
+and 4.182 ns to 4.314 ns for mismatch samples 1 to 5 (``signoff sim signoff/sram16x16.toml read --corner ss_cold
+-j 3 --samples 6``, same commit), under the 4.5 ns of the row. Sample 3, whose weak cell in word 14 read wrong before
+the capture's pass gate was widened, read every bit right at 4.263 ns.
