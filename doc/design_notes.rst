@@ -570,6 +570,9 @@ against 1.196 pJ (extracted column, same commit).
 
 The narrower inverter drives the capture's master more slowly, and its copy in the detector delays sae by as much,
 so the read access grew at the slow corner: 4.221 ns at ss_cold against 3.944 ns in the CI run of commit 2e6f9fa,
-and 4.182 ns to 4.314 ns for mismatch samples 1 to 5 (``signoff sim signoff/sram16x16.toml read --corner ss_cold
--j 3 --samples 6``, same commit), under the 4.5 ns of the row. Sample 3, whose weak cell in word 14 read wrong before
-the capture's pass gate was widened, read every bit right at 4.263 ns.
+and 4.156 ns to 4.402 ns over the 10 mismatch samples against 4.132 ns at worst before (``signoff sim
+signoff/sram16x16.toml read --corner ss_cold -j 4 --samples 10``, same commit). The worst sample, 8, leaves 0.098 ns
+of the 4.5 ns row. Sample 3, whose weak cell in word 14 read wrong before the capture's pass gate was widened, read
+every bit right at 4.263 ns, and the BLB difference at sae stayed between 0.993 and 1.004 VDD. The march read back
+every word at sf_cold and fs_cold (``signoff sim signoff/sram16x16.toml march --corner CORNER -j 1 --samples 0``,
+same commit). The capture with one clock that the read energy needs will set this margin again.
