@@ -4,8 +4,8 @@
 * The low-threshold PMOS lifts the trip toward 0.55 VDD at 1.5 V and -40 C, where a
 * standard PMOS leaves it under 0.47 VDD. The long NMOS trims the trip and keeps its corner
 * shift small.
-xm_p out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_n out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_p out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_n out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt blb_sense blb pre_b blb_clr lat dout vdd vss

@@ -271,10 +271,10 @@ set periphery {
         {latb_p pfet_01v8_hvt 1.68 0.15 lat_b lat vdd 1}
         {late_p pfet_01v8_hvt 0.84 0.15 lat_late lat_b vdd 2}
         {late_n nfet_01v8 0.42 0.15 lat_late lat_b vss 3}
-        {sense_n nfet_01v8 0.42 0.5 so blb vss 4.15 0}
+        {sense_n nfet_01v8 0.84 0.5 so blb vss 4.15 0}
     }
     {
-        {sense_p pfet_01v8_lvt 0.42 0.35 so blb vdd 0 0.6}
+        {sense_p pfet_01v8_lvt 0.84 0.35 so blb vdd 0 0.75}
         {mpass_p pfet_01v8_hvt 0.84 0.15 so lat_b master 1}
         {mkeep_p2 pfet_01v8_hvt 0.42 0.15 master lat_late mkeep_p 2}
         {mpass_n nfet_01v8 0.84 0.15 so lat_late master 3}
