@@ -576,3 +576,10 @@ of the 4.5 ns row. Sample 3, whose weak cell in word 14 read wrong before the ca
 every bit right at 4.263 ns, and the BLB difference at sae stayed between 0.993 and 1.004 VDD. The march read back
 every word at sf_cold and fs_cold (``signoff sim signoff/sram16x16.toml march --corner CORNER -j 1 --samples 0``,
 same commit). The capture with one clock that the read energy needs will set this margin again.
+
+The clean-clone CI run of commit 7e720c0, which also ends the replica wordline at its detector, drew its mismatch
+samples in another order, because the replica row gained four devices, and sample 2 read in 4.510 ns at ss_cold,
+over the 4.5 ns of read_access_mismatch (samples from 4.150 ns to 4.510 ns, nominal 4.199 ns). The half-width
+inverter therefore leaves dies over the row at ss_cold, and the earlier ten samples passed only by their draw. It is
+taken back to 0.84 um in both devices, and the column's layout with it, until the capture with one clock gives back
+the time. The replica wordline ended at its detector is kept.

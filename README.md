@@ -123,7 +123,11 @@ The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit)
 over its bounding box, of which the 16 cells take 81.6 um and the periphery the rest. `signoff run
 signoff/sram_column.toml` checks the column alone: the kit's DRC in KLayout and Magic, LVS against
 column/sram_column.sp, one row on the extracted column (RWL of row 15 to BLB at the sense trip,
-benches/column_read.sp) at the five corners, and a planted layout fault.
+benches/column_read.sp) at the five corners, and a planted layout fault. The same bench prints BLB's capacitance
+(blb_cap_ff), the charge that a source puts into BLB from 0 V to VDD with the precharge and clamp off, over VDD, which
+is the charge that the precharge puts in. In the macro's configuration, benches/sense_trip.sp sweeps BLB of one extracted column
+with the precharge, clamp, capture and wordlines idle and prints the BLB level at which the sense output crosses half
+of VDD (row sense_trip, at most 0.65 VDD at every corner).
 
 ## Results
 
