@@ -77,8 +77,7 @@ Operation
 
 In a read cycle every BLB is precharged to VDD while clk is high. When clk falls, the selected read wordline (RWL)
 and the replica row rise together. The replica bitline, delayed by the trim code, raises the sense-enable (sae),
-which captures the sensed word, passes it to dout and ends the wordline. The replica row ends one stage after its
-detector trips, so the replica bitline swings less than a full VDD. The bitlines are then clamped low again.
+which captures the sensed word, passes it to dout and ends the wordline. The bitlines are then clamped low again.
 A read of the word already on dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that are closed for

@@ -583,3 +583,12 @@ over the 4.5 ns of read_access_mismatch (samples from 4.150 ns to 4.510 ns, nomi
 inverter therefore leaves dies over the row at ss_cold, and the earlier ten samples passed only by their draw. It is
 taken back to 0.84 um in both devices, and the column's layout with it, until the capture with one clock gives back
 the time. The replica wordline ended at its detector is kept.
+
+The replica wordline ended at its detector was taken back as well. In the clean-clone CI run of commit 2d66f37 the
+model bench at sf_cold stopped with "the sense-enable delay does not grow with the code": in its sense timing block
+run at one of its four points around the corner, sae came 1.33 ns after rwl_en at code 7 against 2.29 ns at code 0,
+so the replica row cut by det_b let an early sae through at that point, which the block runs at tt, sf_cold and
+fs_cold with the wordline held high had not shown. Every other row of that run was met, the read access with
+mismatch at ss_cold from 3.885 ns to 4.232 ns over the samples, which the replica's four new devices had drawn in
+another order. The row enable is the inverter again until the cut can be shown sound at every point of the model
+bench's block runs.

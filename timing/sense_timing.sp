@@ -26,16 +26,6 @@ xstarve in mid vdd vss sense_timing_starved
 xrestore mid out vdd vss sense_timing_inv
 .ends
 
-* replica row enable, low while rwl_en is high and the detector has not tripped
-* det_b's device sits next to the output and rwl_en's next to the rail, so the stack switches
-* like the inverter it replaced and the replica starts at the same time.
-.subckt sense_timing_row_nand en armed out vdd vss
-xmp_en out en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the inverter's
-xmp_armed out armed vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the inverter's, to end the row sooner after the trip
-xmn_armed out armed mid vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ matches rwl_en to rrwl_b of the inverter within 6 ps at tt, sf and fs
-xmn_en mid en vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ matches rwl_en to rrwl_b of the inverter within 6 ps at tt, sf and fs
-.ends
-
 * one-hot select line, high when every input is low
 .subckt sense_timing_nor3 a b c y vdd vss
 xmpa pa a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,9 +46,7 @@ xmtap mid tap foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * drive the replica row
 * Two stages against the decoder's four, so the replica starts ahead of the selected row.
-* det_b ends the row one stage after the detector's trip. By then rbl is well below the trip,
-* so the detector's inverter does not sit near its switching point for the rest of the access.
-xrow_in rwl_en det_b rrwl_b vdd vss sense_timing_row_nand
+xrow_in rwl_en rrwl_b vdd vss sense_timing_inv
 xmp_row rrwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as a wordline driver
 xmn_row rrwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a wordline driver
 
@@ -223,7 +211,7 @@ xmpre2 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xdetect rbl det_out vdd vss sense_inv
 xmdet_n det_out vdd det vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the open master gate
 xmdet_p det_out vss det vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the open master gate
-* the master's forward inverter, at its size, whose output det_b also gates the replica row
+* the master's forward inverter, at its size
 xmdet_load_p det_b det vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmdet_load_n det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

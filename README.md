@@ -54,11 +54,9 @@ A read precharges every BLB while clk is high, so hold clk high for at most 20 n
 the selected RWL and the replica row rise together. The master of each column's output capture follows the sense
 inverter while the slave holds the last word on dout. When the replica bitline, delayed by the trim code, raises
 sae, the master closes, the slave passes the new word to dout, and the wordline ends. The replica bitline carries
-three columns' load on its two reading cells, so sae follows a typical column's read by about half of its discharge
-time, which covers a weak cell that the trim search does not read. The replica row is ended by its own detector one
-stage after the trip, so the replica bitline stops well under the trip instead of discharging until rwl_en falls.
-The bitlines are clamped low again once the dummy wordline has fallen at its far end. A read of the word already on
-dout leaves dout still.
+three columns' load on its two reading cells, so sae follows a typical column's read by about half of its
+discharge time, which covers a weak cell that the trim search does not read. The bitlines are clamped low
+again once the dummy wordline has fallen at its far end. A read of the word already on dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that stay closed
 for the whole window, the drivers set BL and BLB first, and WWL and RWL rise after them. Outside a precharge and a
