@@ -248,7 +248,8 @@ is.
      - critical
      - Lines without a rule are carried at their measured values. The detector ends the replica wordline, so the
        replica bitline swings about half of VDD.
-     - energy bench shares (timing_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj)
+     - energy bench shares (timing_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj); a cut-off of the
+       replica row at det_b was taken back after an early sae in the model bench at sf_cold (design notes)
    * - R32
      - The capture clock was a column port with no bound on its wire, so it cost 0.71 to 0.87 pJ a read, and the
        output stage toggled on every read without a budget line.
@@ -269,7 +270,8 @@ is.
      - BLB is budgeted at 42 fF, the sense inverter goes to half width, and the replica's load is derived again
        from the new extraction.
      - column read bench (blb_cap_ff beside blb_fall_ns; 54.1 fF at tt on the extracted column, ``signoff sim
-       signoff/sram_column.toml column_read --corner tt``, commit 0d7a4ad)
+       signoff/sram_column.toml column_read --corner tt``, commit 0d7a4ad); the half-width sense inverter was taken
+       back after a mismatch sample read over the access row at ss_cold (design notes)
    * - R35
      - The plan's trip window of 0.5 to 0.6 VDD can't be met, since the built inverter's trip spreads over 0.13 VDD
        across the corners and no width ratio narrows it.

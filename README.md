@@ -188,10 +188,25 @@ bench's read errors, and the search's clamp at 7 dropped by the controller's ben
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
 the parts that are not built yet. The read energy is over its limit after three attempts at cutting it
-(doc/design_notes.rst). The energy bench also prints each block's share of the worse read (columns_pj,
-capture_clock_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj, timing_pj and decoder_pj), which gate
-nothing, and the design notes list them. The whole CI run took about 80 minutes on this machine, over the 60 minutes
-that the project allows (see Run time), and signoff/pending lists that as ci_time.
+(doc/design_notes.rst). The energy bench also prints each block's share of the worse read, which gate nothing. It
+splits the supplies in copies of the top level and the control that it writes in its run folder. The shares of the
+toggling read at tt below come from `signoff sim signoff/sram16x16.toml energy --corner tt` on commit 9db53f1, whose
+circuits are those of this cut (extracted column, the other blocks as schematics). The design notes give the
+changes that were tried against them and taken back.
+
+| Share of a read at tt | Figure | pJ |
+|---|---|---|
+| 16 columns | columns_pj | 6.422 |
+| capture clock lat and its driver | capture_clock_pj | 1.046 |
+| precharge driver (pre_b) | precharge_driver_pj | 0.281 |
+| clamp driver (blb_clr) | clamp_driver_pj | 0.360 |
+| clock, input flops and the rest of the control | control_rest_pj | 0.508 |
+| replica and sense timing | timing_pj | 1.196 |
+| decoder, RWL and dummy row | decoder_pj | 0.744 |
+| read energy | read_pj | 10.556 |
+
+The clean-clone CI runs of this cut take over the 60 minutes that the project allows (see Run time), and
+signoff/pending lists that as ci_time.
 doc/crossings.rst holds the shortest bench of each block at the crossings of the supply and temperature ranges.
 
 ## Running it
@@ -271,6 +286,14 @@ Scaled by that ratio, this run would have taken about 59 minutes on the earlier 
 has checked. The time of a run varies with the machine: clean-clone runs of commit 324a36b's tree took 2721 s to 3540 s.
 The machine's used memory peaked at 20.8 GB of 23 with seven whole-macro simulations at once, sampled every 5 s
 during the run of commit 2e6f9fa, so `.ci/run` still gives each job 3 GB and starts at most 7.
+
+The clean-clone CI run of commit 2d66f37 (2026-12-27) took 4333 s, about 72 minutes: 4307 s for the macro's
+sign-off, of which 3920 s for its rows and 387 s for its faults, and 16 s for the column. Its benches took 438
+core-minutes (marches 152.4, reads 140.0, model 28.2, leakage 23.8, retention 24.1, power-up 23.6, hold 21.0,
+write 14.5, energy 5.9, sense trip 2.1, flow 2.1), measured from the files of each run folder. That run ended in
+SIGNOFF FAIL, because its replica wordline cut-off broke the model bench at sf_cold, and that change is taken back
+(design notes); its other rows were met or pending. The design notes record the integration settings that were
+tried to shorten the runs and why none is used.
 
 ## Files
 
