@@ -95,15 +95,12 @@ xrd_go rd_q clk_b done_b pre_b vss vss vdd vdd rd_go sky130_fd_sc_hd__and4_1
 xrwl_buf rd_go vss vss vdd vdd rwl_en sky130_fd_sc_hd__buf_2
 
 * capture the word at sae
-* lat opens the master of the output capture from the rise of clk in a read, while the
-* precharge runs, and falls at sae, when the slave takes the word. lat carries about
-* 300 fF of wire and gates over the 16 columns, so its rise is slow; starting it with the
-* precharge keeps that rise out of the race with sae. lat_open holds from rd_pre until the
-* done state is set. One NOR stage from sae to lat, because every gate here adds to the
-* trimmed access time, and of size 8 for its load.
-xlat_open lat_open done_b rd_pre vss vss vdd vdd lat_open sky130_fd_sc_hd__a21o_1
-xlat_open_inv lat_open vss vss vdd vdd lat_open_b sky130_fd_sc_hd__inv_2
-xlat_nor sae lat_open_b vss vss vdd vdd lat sky130_fd_sc_hd__nor2_8
+* lat is a pulse from the rise of sae until the done state is set: the columns' capture
+* latches are open while it is high and take the word when it falls, before the clamp,
+* which waits for done through four more gates, reaches BLB. The pulse spans the done gate
+* and its inverter, longer than a column's latch takes to flip and hold. Size 4 for the
+* latches' gates over the 16 columns.
+xlat_and sae done_b vss vss vdd vdd lat sky130_fd_sc_hd__and2_4
 
 * open the write window when clk falls
 xws wr_q clk_b vss vss vdd vdd ws sky130_fd_sc_hd__and2_1

@@ -207,13 +207,12 @@ xmpre1 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 xmpre2 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a column precharge
 
 * detect the replica bitline with a copy of the sense path
-* det is the copy of the master node of the output capture, with the same gate and inverter on it.
-xdetect rbl det_out vdd vss sense_inv
-xmdet_n det_out vdd det vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the open master gate
-xmdet_p det_out vss det vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the open master gate
-* the master's forward inverter, at its size
-xmdet_load_p det_b det vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmdet_load_n det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* det is the copy of a column's sense output: the same inverter, loaded by copies of the two
+* data gates of the capture latch, which are all that a column's sense output drives; the first
+* step and branch of the delay line load it further, so the copy trips no earlier than a column.
+xdetect rbl det vdd vss sense_inv
+xmdet_n vss det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the latch's NMOS data gate
+xmdet_p vdd det vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the latch's PMOS data gate
 
 * delay line of seven equal steps
 * Every tap drives one select branch and the next step, so every step sees the same load.
@@ -256,7 +255,7 @@ xbranch6 tap_sel sel6 tap6 foot vss sense_timing_branch
 xbranch7 tap_sel sel7 tap7 foot vss sense_timing_branch
 
 * drive sae
-xmp_out sae tap_sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the control's done gate, lat NOR and 50 um of wire
+xmp_out sae tap_sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ the control's done gate, lat gate and 50 um of wire
 xmn_out sae tap_sel vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 cw_sae sae vss 5f $ 50 um of wire to the control
 .ends
