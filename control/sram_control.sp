@@ -95,12 +95,14 @@ xrd_go rd_q clk_b done_b pre_b vss vss vdd vdd rd_go sky130_fd_sc_hd__and4_1
 xrwl_buf rd_go vss vss vdd vdd rwl_en sky130_fd_sc_hd__buf_2
 
 * capture the word at sae
-* lat is a pulse from the rise of sae until the done state is set: the columns' capture
-* latches are open while it is high and take the word when it falls, before the clamp,
-* which waits for done through four more gates, reaches BLB. The pulse spans the done gate
-* and its inverter, longer than a column's latch takes to flip and hold. Size 4 for the
-* latches' gates over the 16 columns.
-xlat_and sae done_b vss vss vdd vdd lat sky130_fd_sc_hd__and2_4
+* lat is a pulse from the rise of sae until the done state, delayed by a buffer, falls
+* through the AND: the columns' capture latches are open while it is high and take the word
+* when it falls. The done gate alone left a pulse of 0.1 ns at tt, too short for a latch at
+* the far column to flip. The clamp, which also waits for done, reaches BLB about 1.4 ns
+* after sae at tt, long after the latches have shut. Size 4 for the latches' gates over the
+* 16 columns.
+xlat_end done_b vss vss vdd vdd lat_end_b sky130_fd_sc_hd__buf_1
+xlat_and sae lat_end_b vss vss vdd vdd lat sky130_fd_sc_hd__and2_4
 
 * open the write window when clk falls
 xws wr_q clk_b vss vss vdd vdd ws sky130_fd_sc_hd__and2_1

@@ -139,7 +139,7 @@ def transistor_read(setting, code):
         raise measure.MeasureError(f"the transistor read returned {errors} wrong bits (failed measures: "
                                    f"{sorted(failed)})")
     edges = {bit: measure.need(found, f"t_dout{bit}") for bit in range(16)}
-    return measure.access_time(measure.need(found, "t_rwl"), edges, measure.need(found, "t_lat"))
+    return measure.access_time(measure.need(found, "t_rwl"), edges, read.capture_window(found))
 
 
 def main():

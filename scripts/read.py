@@ -34,10 +34,16 @@ def access_measures(times, vdd):
     half = vdd / 2
     lines = [f"meas tran t_rwl when v(xdut.rwl{TARGET})={half} rise=1 td={spice_time(start)}",
              f"meas tran t_sae when v(xdut.sae)={half} rise=1 td={spice_time(start)}",
+             f"meas tran t_lat_open when v(xdut.lat)={half} rise=1 td={spice_time(start)}",
              f"meas tran t_lat when v(xdut.lat)={half} fall=1 td={spice_time(start)}"]
     lines += [f"meas tran t_dout{bit} when v(dout{bit})={half} cross=1 td={spice_time(start)}" for bit in range(16)]
     lines += [f"meas tran blb{bit} find v(xdut.blb{bit}) when v(xdut.sae)={half} rise=1 td={spice_time(start)}" for bit in range(16)]
     return lines
+
+
+def capture_window(found):
+    """Opening and closing edges of the output latch at sae, from access_measures."""
+    return measure.need(found, "t_lat_open"), measure.need(found, "t_lat")
 
 
 def edge_measures(times, vdd):
@@ -85,12 +91,13 @@ def main():
     access = clock_to_dout = cycle = blb = glitch = glitch_bits = math.nan
     if errors == 0 and not failed:
         edges = {bit: measure.need(found, f"t_dout{bit}") for bit in range(16)}
+        capture = capture_window(found)
         try:
-            access = measure.access_time(measure.need(found, "t_rwl"), edges, measure.need(found, "t_lat"))
+            access = measure.access_time(measure.need(found, "t_rwl"), edges, capture)
         except measure.MeasureError as error:
             print(f"no access time stands: {error}")
         try:
-            clock_to_dout = measure.clock_to_output(measure.need(found, "t_clk"), edges, measure.need(found, "t_lat"))
+            clock_to_dout = measure.clock_to_output(measure.need(found, "t_clk"), edges, capture)
         except measure.MeasureError as error:
             print(f"no clock-to-output time stands: {error}")
         cycle = measure.cycle_time(measure.need(found, "t_clk"), measure.need(found, "t_clamp"))

@@ -92,26 +92,31 @@ def test_search_result_needs_done():
         measure.search_result([], 1.8)
 
 
-def test_access_time_is_the_slowest_dout_edge_after_the_capture():
-    assert measure.access_time(1.0e-9, {0: 3.0e-9, 1: 3.4e-9}, 2.5e-9) == pytest.approx(2.4e-9)
-    assert measure.access_time(1.0e-9, {0: 3.4e-9, 1: 3.0e-9}, 2.5e-9) == pytest.approx(2.4e-9)
-    assert measure.access_time(0.5e-9, {0: 2.5e-9}, 2.4e-9) == pytest.approx(2.0e-9)
+def test_access_time_is_the_later_of_the_slowest_dout_edge_and_the_closing():
+    assert measure.access_time(1.0e-9, {0: 3.0e-9, 1: 3.4e-9}, (2.5e-9, 3.1e-9)) == pytest.approx(2.4e-9)
+    assert measure.access_time(1.0e-9, {0: 3.4e-9, 1: 3.0e-9}, (2.5e-9, 3.1e-9)) == pytest.approx(2.4e-9)
+    assert measure.access_time(0.5e-9, {0: 2.5e-9}, (2.4e-9, 2.9e-9)) == pytest.approx(2.4e-9)
+    assert measure.access_time(0.5e-9, {0: 2.9e-9}, (2.4e-9, 2.5e-9)) == pytest.approx(2.4e-9)
 
 
-def test_access_time_refuses_dout_ahead_of_the_capture():
-    with pytest.raises(measure.MeasureError, match="dout1 moved before"):
-        measure.access_time(1.0e-9, {0: 3.0e-9, 1: 1.5e-9}, 2.5e-9)
+def test_access_time_refuses_dout_ahead_of_the_opening():
+    with pytest.raises(measure.MeasureError, match="dout1 moved before the capture opened"):
+        measure.access_time(1.0e-9, {0: 3.0e-9, 1: 1.5e-9}, (2.5e-9, 3.0e-9))
 
 
 def test_access_time_refuses_missing_or_swapped_edges():
-    with pytest.raises(measure.MeasureError, match="capture"):
+    with pytest.raises(measure.MeasureError, match="opening and closing"):
         measure.access_time(1.0e-9, {0: 2.0e-9}, None)
+    with pytest.raises(measure.MeasureError, match="capture closing edge"):
+        measure.access_time(1.0e-9, {0: 2.0e-9}, (1.5e-9, None))
     with pytest.raises(measure.MeasureError, match="before RWL"):
-        measure.access_time(5.0e-9, {0: 6.0e-9}, 3.0e-9)
+        measure.access_time(5.0e-9, {0: 6.0e-9}, (3.0e-9, 3.5e-9))
+    with pytest.raises(measure.MeasureError, match="closed before it opened"):
+        measure.access_time(1.0e-9, {0: 3.0e-9}, (2.5e-9, 2.0e-9))
     with pytest.raises(measure.MeasureError, match="no dout"):
-        measure.access_time(1.0e-9, {}, 3.0e-9)
+        measure.access_time(1.0e-9, {}, (3.0e-9, 3.5e-9))
     with pytest.raises(measure.MeasureError, match="dout0 edge"):
-        measure.access_time(1.0e-9, {0: math.nan}, 3.0e-9)
+        measure.access_time(1.0e-9, {0: math.nan}, (3.0e-9, 3.5e-9))
 
 
 def held_levels(word, vdd):
@@ -172,20 +177,21 @@ def test_blb_difference_needs_both_kinds_of_column():
         measure.blb_difference([1.0] * 15, 0xAAAA, 1.8)
 
 
-def test_clock_to_output_is_the_slowest_dout_edge_after_the_clock_fall():
-    assert measure.clock_to_output(0.6e-9, {0: 3.0e-9, 1: 3.4e-9}, 2.5e-9) == pytest.approx(2.8e-9)
-    assert measure.clock_to_output(0.6e-9, {0: 3.4e-9, 1: 3.0e-9}, 2.5e-9) == pytest.approx(2.8e-9)
+def test_clock_to_output_is_the_later_of_the_slowest_dout_edge_and_the_closing():
+    assert measure.clock_to_output(0.6e-9, {0: 3.0e-9, 1: 3.4e-9}, (2.5e-9, 2.9e-9)) == pytest.approx(2.8e-9)
+    assert measure.clock_to_output(0.6e-9, {0: 3.4e-9, 1: 3.0e-9}, (2.5e-9, 2.9e-9)) == pytest.approx(2.8e-9)
+    assert measure.clock_to_output(0.6e-9, {0: 3.0e-9}, (2.5e-9, 3.4e-9)) == pytest.approx(2.8e-9)
 
 
 def test_clock_to_output_refuses_a_missing_clock_or_dout_edge():
     with pytest.raises(measure.MeasureError, match="clk edge"):
-        measure.clock_to_output(None, {0: 3.0e-9}, 2.5e-9)
+        measure.clock_to_output(None, {0: 3.0e-9}, (2.5e-9, 2.9e-9))
     with pytest.raises(measure.MeasureError, match="clk edge"):
-        measure.clock_to_output(math.nan, {0: 3.0e-9}, 2.5e-9)
+        measure.clock_to_output(math.nan, {0: 3.0e-9}, (2.5e-9, 2.9e-9))
     with pytest.raises(measure.MeasureError, match="dout3 edge"):
-        measure.clock_to_output(0.6e-9, {0: 3.0e-9, 3: math.nan}, 2.5e-9)
+        measure.clock_to_output(0.6e-9, {0: 3.0e-9, 3: math.nan}, (2.5e-9, 2.9e-9))
     with pytest.raises(measure.MeasureError, match="before clk fell"):
-        measure.clock_to_output(2.6e-9, {0: 3.0e-9}, 2.5e-9)
+        measure.clock_to_output(2.6e-9, {0: 3.0e-9}, (2.5e-9, 2.9e-9))
 
 
 def test_cycle_time_known_answer():

@@ -89,28 +89,38 @@ def search_result(table, vdd):
 
 
 def latched_after(start, start_name, start_event, dout_edges, capture):
-    """The slowest dout edge less start; every dout edge must follow the capture edge, and that must follow start."""
+    """The later of the slowest dout edge and the capture's closing edge, less start.
+
+    capture is (opening, closing), the output latch's open window at sae. Every dout edge must follow the opening,
+    which must follow start, and the closing must follow the opening.
+    """
     if not dout_edges:
         raise MeasureError("no dout edge was measured")
-    named = [(start_name, start), ("capture", capture), *((f"dout{bit}", edge) for bit, edge in dout_edges.items())]
+    if capture is None or len(capture) != 2:
+        raise MeasureError("the capture needs its opening and closing edges")
+    opening, closing = capture
+    named = [(start_name, start), ("capture opening", opening), ("capture closing", closing),
+             *((f"dout{bit}", edge) for bit, edge in dout_edges.items())]
     for name, time in named:
         if time is None or not math.isfinite(time):
             raise MeasureError(f"the {name} edge was not found")
-    if capture <= start:
-        raise MeasureError(f"the capture edge came before {start_event}")
-    early = sorted(bit for bit, time in dout_edges.items() if time < capture)
+    if opening <= start:
+        raise MeasureError(f"the capture opened before {start_event}")
+    if closing <= opening:
+        raise MeasureError("the capture closed before it opened")
+    early = sorted(bit for bit, time in dout_edges.items() if time < opening)
     if early:
-        raise MeasureError(f"dout{early[0]} moved before the capture edge")
-    return max(dout_edges.values()) - start
+        raise MeasureError(f"dout{early[0]} moved before the capture opened")
+    return max(max(dout_edges.values()), closing) - start
 
 
 def access_time(rwl_rise, dout_edges, capture):
-    """RWL at 50% to latched data: the slowest dout edge, which must follow the capture edge at sae."""
+    """RWL at 50% to latched data: the later of the slowest dout edge and the capture's closing edge."""
     return latched_after(rwl_rise, "rwl", "RWL rose", dout_edges, capture)
 
 
 def clock_to_output(clock_fall, dout_edges, capture):
-    """Falling clk pin at 50% to latched data, over the same dout edges as access_time."""
+    """Falling clk pin at 50% to latched data, over the same dout edges and capture as access_time."""
     return latched_after(clock_fall, "clk", "clk fell", dout_edges, capture)
 
 
