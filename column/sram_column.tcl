@@ -238,105 +238,127 @@ rect m2 [expr {$bl_x - 0.13}] 0 [expr {$bl_x + 0.13}] $cell_height
 rect m2 [expr {$blb_x - 0.13}] 0 [expr {$blb_x + 0.13}] $cell_height
 
 # periphery
-# Each row has its gates contacted on top, with stubs up to the channel above,
-# and its drains and sources taken down to the channel below. Power terminals
-# drop on local interconnect to the VSS line and VDD strip under that channel.
-# A row lists name, model, w, l, left, gate, right, slot and an optional gate jog.
-# sense_n sits at slot 4.15 with its gate stub straight up, because its 0.5 um
-# gate leaves no room for a jogged stub beside its drain.
-set periphery {
-    {
-        {nand_pa pfet_01v8_hvt 0.84 0.15 pull_bl wen vdd 0}
-        {nand_pb pfet_01v8_hvt 0.84 0.15 pull_bl wdata vdd 1}
-        {nand_na nfet_01v8 0.84 0.15 pull_bl wen nand_mid 2}
-        {nand_nb nfet_01v8 0.84 0.15 nand_mid wdata vss 3}
-        {wen_n nfet_01v8 0.42 0.15 wen_b wen vss 4}
+# The periphery is drawn as diffusion strips, each a run of devices that share their
+# source and drain contacts. Every strip is aligned on the edge next to its rail, and
+# its gates are contacted on the far side. Rows 2 and 3 pair an NMOS and a PMOS strip
+# on common gates, contacted in the band between them.
+set magic_type {
+    sky130_fd_pr__nfet_01v8 nfet
+    sky130_fd_pr__pfet_01v8_hvt pfethvt
+    sky130_fd_pr__pfet_01v8_lvt pfetlvt
+}
+
+# Gate edges stand 0.18 um off the contacts, wider than the rule, so that a strip may
+# change width at any contact and a metal1 wire on a contact clears the gate pads.
+proc reach {l} {
+    return [expr {0.265 + $l / 2.0}]
+}
+
+# Draw a strip from its first terminal at x0. The diffusion starts at edge and grows
+# in direction dir (1 up, -1 down). Items alternate terminal and device
+# {name model w l}; terminals named vdd or vss drop on local interconnect to the rail.
+proc strip {kind edge dir x0 rail items} {
+    global magic_type gate_x gate_l gate_far device_edge device_dir
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+
+    # terminal and gate positions
+    set x $x0
+    set terminals [list [list [lindex $items 0] $x]]
+    set devices {}
+    foreach {device terminal} [lrange $items 1 end] {
+        lassign $device name model w l
+        set gx [expr {$x + [reach $l]}]
+        set x [expr {$gx + [reach $l]}]
+        lappend devices [list $name $model $w $l $gx]
+        lappend terminals [list $terminal $x]
     }
-    {
-        {wen_p pfet_01v8_hvt 0.84 0.15 wen_b wen vdd 0}
-        {and_p pfet_01v8_hvt 1.26 0.15 pull_blb pull_bl vdd 1}
-        {and_n nfet_01v8 0.64 0.15 pull_blb pull_bl vss 2}
-        {bl_n nfet_01v8 1.0 0.15 bl pull_bl vss 3}
-        {clr nfet_01v8 0.42 0.15 blb blb_clr vss 4}
+
+    # diffusion, channels and gate poly
+    set index 0
+    foreach device $devices {
+        lassign $device name model w l gx
+        set left [lindex $terminals $index 1]
+        set right [lindex $terminals [expr {$index + 1}] 1]
+        set far [expr {$edge + $dir * $w}]
+        rect $diff [expr {$left - 0.145}] $edge [expr {$right + 0.145}] $far
+        rect poly [expr {$gx - $l / 2.0}] [expr {$edge - $dir * 0.13}] \
+            [expr {$gx + $l / 2.0}] [expr {$far + $dir * 0.13}]
+        rect [dict get $magic_type sky130_fd_pr__$model] [expr {$gx - $l / 2.0}] $edge \
+            [expr {$gx + $l / 2.0}] $far
+        set gate_x($name) $gx
+        set gate_l($name) $l
+        set gate_far($name) $far
+        set device_edge($name) $edge
+        set device_dir($name) $dir
+        incr index
     }
-    {
-        {head pfet_01v8_hvt 2.0 0.15 head wen_b vdd 0}
-        {bl_p pfet_01v8_hvt 1.0 0.15 bl blb head 1}
-        {blb_p pfet_01v8_hvt 1.0 0.15 blb bl head 2}
-        {blb_n nfet_01v8 1.0 0.15 blb pull_blb vss 3}
-        {latb_n nfet_01v8 0.84 0.15 lat_b lat vss 4}
-    }
-    {
-        {pre pfet_01v8_hvt 0.84 0.15 blb pre_b vdd 0}
-        {latb_p pfet_01v8_hvt 1.68 0.15 lat_b lat vdd 1}
-        {late_p pfet_01v8_hvt 0.84 0.15 lat_late lat_b vdd 2}
-        {late_n nfet_01v8 0.42 0.15 lat_late lat_b vss 3}
-        {sense_n nfet_01v8 0.84 0.5 so blb vss 4.15 0}
-    }
-    {
-        {sense_p pfet_01v8_lvt 0.84 0.35 so blb vdd 0 0.75}
-        {mpass_p pfet_01v8_hvt 0.84 0.15 so lat_b master 1}
-        {mkeep_p2 pfet_01v8_hvt 0.42 0.15 master lat_late mkeep_p 2}
-        {mpass_n nfet_01v8 0.84 0.15 so lat_late master 3}
-        {mkeep_n2 nfet_01v8 0.42 0.15 master lat_b mkeep_n 4}
-    }
-    {
-        {mfwd_p pfet_01v8_hvt 1.68 0.15 master_b master vdd 0}
-        {mkeep_p1 pfet_01v8_hvt 0.42 0.15 mkeep_p master_b vdd 1}
-        {spass_p pfet_01v8_hvt 0.84 0.15 master_b lat slave 2}
-        {mfwd_n nfet_01v8 0.84 0.15 master_b master vss 3}
-        {mkeep_n1 nfet_01v8 0.42 0.15 mkeep_n master_b vss 4}
-    }
-    {
-        {sfwd_p pfet_01v8_hvt 0.84 0.15 slave_b slave vdd 0}
-        {skeep_p2 pfet_01v8_hvt 0.42 0.15 slave lat_b skeep_p 1}
-        {skeep_p1 pfet_01v8_hvt 0.42 0.15 skeep_p slave_b vdd 2}
-        {spass_n nfet_01v8 0.84 0.15 master_b lat_b slave 3}
-        {sfwd_n nfet_01v8 0.42 0.15 slave_b slave vss 4}
-    }
-    {
-        {out_p pfet_01v8_hvt 1.68 0.15 dout slave vdd 0}
-        {skeep_n2 nfet_01v8 0.42 0.15 slave lat skeep_n 1}
-        {skeep_n1 nfet_01v8 0.42 0.15 skeep_n slave_b vss 2}
-        {out_n nfet_01v8 0.84 0.15 dout slave vss 3}
+
+    # contacts, as tall as the wider neighbour
+    set index 0
+    foreach terminal $terminals {
+        lassign $terminal net x
+        set w 0
+        foreach k [list [expr {$index - 1}] $index] {
+            if {$k >= 0 && $k < [llength $devices]} {
+                set w [expr {max($w, [lindex $devices $k 2])}]
+            }
+        }
+        set near [expr {$edge + $dir * 0.06}]
+        set far [expr {$edge + $dir * ($w - 0.06)}]
+        rect $contact [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
+        rect li [expr {$x - 0.085}] [expr {$near - $dir * 0.08}] [expr {$x + 0.085}] [expr {$far + $dir * 0.08}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            rect li [expr {$x - 0.085}] $edge [expr {$x + 0.085}] [expr {$rail - $dir * 0.165}]
+            mcon $x $rail
+        }
+        incr index
     }
 }
 
-# Channel k lies under row k; channel 0 takes the bitlines from the array.
-# A net ending in * runs the full width as a port shared by all columns.
-set channels {
-    {wen* wdata bl blb}
-    {pull_bl nand_mid wen_b wen blb_clr*}
-    {wen_b pull_blb bl blb lat*}
-    {head bl blb lat_b pre_b* lat}
-    {blb lat_b so lat_late}
-    {so master mkeep_p mkeep_n master_b lat}
-    {master_b mkeep_p mkeep_n slave lat_b slave_b}
-    {slave_b slave skeep_p master_b lat}
-    {dout slave skeep_n}
+# Contact a gate at y, carrying its poly out from the diffusion.
+proc gate_pad {name y} {
+    global gate_x gate_l gate_far
+    set x $gate_x($name)
+    set half [expr {$gate_l($name) / 2.0}]
+    rect poly [expr {$x - $half}] $gate_far($name) [expr {$x + $half}] $y
+    poly_contact $x $y [expr {max($half, 0.135)}]
 }
 
-# metal4 risers between channels: net x first last (last may be bottom)
-set risers {
-    {bl 0.35 0 3}
-    {blb 3.45 0 4}
-    {wdata 6.9 0 bottom}
-    {wen 1.0 0 1}
-    {wen_b 2.8 1 2}
-    {lat 4.1 2 7}
-    {lat_b 5.6 3 6}
-    {so 1.0 4 5}
-    {master_b 6.25 5 7}
-    {mkeep_p 2.8 5 6}
-    {mkeep_n 0.35 5 6}
-    {slave_b 1.0 6 7}
-    {slave 3.45 6 8}
-    {dout 2.8 8 bottom}
+proc poly_contact {x y half} {
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    square pc $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    mcon $x $y
 }
 
-set slot_pitch 1.4
-set slot_origin 0.75
-set track_pitch 0.7
+# Join an NMOS and a PMOS gate with one poly line.
+proc common_gate {upper lower} {
+    global gate_x gate_l gate_far
+    set half [expr {min($gate_l($upper), $gate_l($lower)) / 2.0}]
+    set x $gate_x($upper)
+    rect poly [expr {$x - $half}] $gate_far($lower) [expr {$x + $half}] $gate_far($upper)
+}
+
+# thin wires
+proc wire_h {layer x1 x2 y {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.14 m2 0.14 m3 0.3 li 0.17} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc wire_v {layer x y1 y2 {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.14 m2 0.14 m3 0.3 li 0.17} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# metal2 to metal4, with metal3 grown to its minimum area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+}
 
 load sram_column -silent
 puts "sram_column: placing the array"
@@ -359,216 +381,270 @@ for {set edge 0} {$edge <= $rows} {incr edge} {
     if {$edge % 2 == 0} {stack $vss_x $y} else {stack $vdd_x $y}
 }
 
-# Collect every pin of every channel before drawing, so each track spans its pins.
-puts "sram_column: placing the periphery"
-set channel_count [llength $channels]
-for {set k 0} {$k < $channel_count} {incr k} {
-    set pins($k) {}
-}
-dict set pins(0) bl [list $bl_x]
-dict set pins(0) blb [list $blb_x]
+puts "sram_column: drawing the periphery"
 
-proc add_pin {channel net x} {
-    upvar pins pins
-    if {[dict exists $pins($channel) $net]} {
-        dict lappend pins($channel) $net $x
+# rails, wells and taps, from the array down
+set rail_vdd1 -0.69
+set rail_vss2 -3.95
+set rail_vss3 -6.40
+set rail_vdd4 -10.98
+set rail_vss5 -16.82
+set bottom -17.2
+foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss2 vss 6.5 $rail_vss3 vss 6.5 \
+        $rail_vdd4 vdd 6.9 $rail_vss5 vss 1.0] {
+    rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
+    if {$net eq "vdd"} {
+        tap nsd nsc $tap_x $y
+        stack $vdd_x $y
     } else {
-        dict set pins($channel) $net [list $x]
+        tap psd psc $tap_x $y
+        stack $vss_x $y
+    }
+}
+rect nwell 0 -3.45 $column_width -0.34
+rect nwell 0 -13.35 $column_width -8.90
+
+# bitline devices
+# BLB meets its devices at the array's end, on the x of its array wire. The sense
+# inverter sits apart on the right, clear of the high-threshold PMOS by the LVTN rule.
+set sense_x 5.1
+strip p -1.15 -1 0.40 $rail_vdd1 {
+    vdd {head pfet_01v8_hvt 2.0 0.15} head
+}
+strip p -1.15 -1 1.89 $rail_vdd1 {
+    bl {bl_p pfet_01v8_hvt 1.0 0.15} head {blb_p pfet_01v8_hvt 1.0 0.15} blb
+    {pre pfet_01v8_hvt 0.84 0.15} vdd
+}
+strip p -1.15 -1 [expr {$sense_x - [reach 0.35]}] $rail_vdd1 {
+    vdd {sense_p pfet_01v8_lvt 0.42 0.35} sense_out
+}
+strip n -4.40 -1 1.89 $rail_vss2 {
+    bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15} blb
+    {clr nfet_01v8 0.42 0.15} vss
+}
+strip n -4.40 -1 [expr {$sense_x - [reach 0.5]}] $rail_vss2 {
+    vss {sense_n nfet_01v8 0.42 0.5} sense_out
+}
+
+# write driver gating, NMOS over PMOS on common gates
+strip n -6.85 -1 0.74 $rail_vss3 {
+    wen_b {wen_n nfet_01v8 0.42 0.15} vss {nand_nb nfet_01v8 0.84 0.15} nand_mid
+    {nand_na nfet_01v8 0.84 0.15} pull_bl
+}
+strip n -6.85 -1 3.34 $rail_vss3 {
+    vss {and_n nfet_01v8 0.64 0.15} pull_blb
+}
+strip p -10.56 1 0.74 $rail_vdd4 {
+    wen_b {wen_p pfet_01v8_hvt 0.84 0.15} vdd {nand_pb pfet_01v8_hvt 0.84 0.15} pull_bl
+    {nand_pa pfet_01v8_hvt 0.84 0.15} vdd
+}
+strip p -10.56 1 3.34 $rail_vdd4 {
+    vdd {and_p pfet_01v8_hvt 1.26 0.15} pull_blb
+}
+
+# capture latch and output, PMOS over NMOS
+strip p -11.42 -1 2.52 $rail_vdd4 {
+    lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
+    {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
+    {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
+}
+strip n -16.39 1 2.52 $rail_vss5 {
+    lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
+    {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
+    {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
+}
+
+# bitline columns
+set bl_wire [expr {$gate_x(bl_p) - [reach 0.15]}]
+puts "sram_column: routing BL and BLB"
+wire_v m2 $bl_x 0 -1.40 0.26
+wire_h m2 $bl_x $bl_wire -1.40 0.26
+wire_v m2 $bl_wire -1.40 -4.70 0.26
+wire_v m2 $blb_x 0 -4.70 0.26
+foreach x [list $bl_wire $blb_x] {
+    foreach y {-1.40 -4.70} {
+        mcon $x $y
+        via1 $x $y v
     }
 }
 
-# Lay out the channels and rows from the top down.
-set y -0.75
-set track_y(0) {}
-foreach net [lindex $channels 0] {
-    dict set track_y(0) [string trimright $net *] $y
-    set y [expr {$y - $track_pitch}]
+# band under the bitline PMOS
+set level_1 -2.47
+set level_2 -3.01
+gate_pad bl_p $level_1
+gate_pad blb_p $level_2
+gate_pad pre $level_2
+gate_pad head -3.47
+wire_h m1 $gate_x(bl_p) $sense_x $level_1 0.26
+via1 $blb_x $level_1 h
+wire_h m1 $bl_wire $gate_x(blb_p) $level_2 0.26
+via1 $bl_wire $level_2 h
+
+# Contact the sense gate once, on the poly that runs on to the NMOS.
+rect poly [expr {$sense_x - 0.175}] $gate_far(sense_n) [expr {$sense_x + 0.175}] $gate_far(sense_p)
+poly_contact $sense_x $level_1 0.175
+
+# pre_b track, its via clear of BLB
+set pre_b_y $level_2
+wire_h m1 $gate_x(pre) 4.0 $level_2 0.26
+via1 4.0 $level_2 h
+via2 4.0 $level_2
+rect m3 0 [expr {$pre_b_y - 0.165}] $column_width [expr {$pre_b_y + 0.165}]
+
+# head strap inside the PMOS strip, under the BL via
+set head_y -1.945
+set head_left [expr {$gate_x(head) + [reach 0.15]}]
+set head_right [expr {$gate_x(bl_p) + [reach 0.15]}]
+mcon $head_left $head_y
+mcon $head_right $head_y
+wire_h m1 $head_left $head_right $head_y 0.23
+
+# sense output down the right side
+set sense_wire 5.58
+set sense_p_out [expr {$sense_x + [reach 0.35]}]
+set sense_n_out [expr {$sense_x + [reach 0.5]}]
+mcon $sense_p_out -1.36
+via1 $sense_wire -1.36 h
+mcon $sense_n_out -4.61
+via1 $sense_wire -4.61 h
+
+# band under the bitline NMOS
+set level_n1 -5.675
+set blb_clr_y $level_n1
+foreach name {bl_n blb_n clr} {
+    gate_pad $name $level_n1
+    via1 $gate_x($name) $level_n1 v
 }
-set line_vss {}
-set line_vdd {}
-set row_ydb {}
-set row_index 0
-foreach row $periphery {
-    incr row_index
-    set reach 0
-    foreach device $row {
-        lassign $device name model w l
-        set reach [expr {max($reach, $w + [gate_to_contact sky130_fd_pr__$model])}]
-    }
-    if {$row_index == 1} {
-        set ydb [expr {$y + $track_pitch - 0.19 - 0.6 - $reach}]
-    } else {
-        set ydb [expr {[lindex $line_vdd end] - 0.55 - $reach}]
-    }
-    lappend row_ydb $ydb
-    puts "sram_column: row $row_index at y = [format %.2f $ydb]"
-    set y [expr {$ydb - 0.45}]
-    set track_y($row_index) {}
-    foreach net [lindex $channels $row_index] {
-        dict set track_y($row_index) [string trimright $net *] $y
-        set y [expr {$y - $track_pitch}]
-    }
-    set vss_y [expr {$y + $track_pitch - 0.75}]
-    set vdd_y [expr {$vss_y - 0.8}]
-    lappend line_vss $vss_y
-    lappend line_vdd $vdd_y
-    set y $vdd_y
-}
-set bottom [expr {[lindex $line_vdd end] - 0.5}]
+via2 $gate_x(clr) $level_n1
+rect m3 0 [expr {$blb_clr_y - 0.165}] $column_width [expr {$blb_clr_y + 0.165}]
 
-# lines and strips
-foreach vss_y $line_vss vdd_y $line_vdd {
-    rect m1 0 [expr {$vss_y - 0.17}] $column_width [expr {$vss_y + 0.17}]
-    rect m1 0 [expr {$vdd_y - 0.17}] $column_width [expr {$vdd_y + 0.17}]
-    rect nwell 0 [expr {$vdd_y - 0.45}] $column_width [expr {$vdd_y + 0.45}]
-    stack $vss_x $vss_y
-    stack $vdd_x $vdd_y
-}
-
-# devices, stubs and drops
-set row_index 0
-set taps_vss {}
-set taps_vdd {}
-set gate_stubs {}
-set drain_stubs {}
-foreach row $periphery ydb $row_ydb {
-    incr row_index
-    set vss_y [lindex $line_vss [expr {$row_index - 1}]]
-    set vdd_y [lindex $line_vdd [expr {$row_index - 1}]]
-    if {$row_index == 1} {
-        set well_top ""
-    } else {
-        set well_top [lindex $line_vdd [expr {$row_index - 2}]]
-    }
-    set previous_well ""
-    set reach_row 0
-    foreach device $row {
-        lassign $device name model w l
-        set reach_row [expr {max($reach_row, $w + [gate_to_contact sky130_fd_pr__$model])}]
-    }
-    foreach device $row {
-        lassign $device name model w l left gate right slot jog
-        if {$jog eq ""} {set jog 0.65}
-        set x [expr {$slot_origin + $slot * $slot_pitch}]
-        lassign [place sram_column sky130_fd_pr__$model $w $l $x $ydb] left_x right_x
-
-        # gate stub up to the channel above
-        set gate_y [expr {$ydb + $w + [gate_to_contact sky130_fd_pr__$model]}]
-        set stub_x [expr {$x + $jog}]
-        rect m1 $x [expr {$gate_y - 0.115}] $stub_x [expr {$gate_y + 0.115}]
-        via1 $stub_x $gate_y h
-        add_pin [expr {$row_index - 1}] $gate $stub_x
-        lappend gate_stubs [list $stub_x $gate_y [expr {$row_index - 1}] $gate]
-
-        # drain and source stubs down to the channel below
-        foreach net [list $left $right] tx [list $left_x $right_x] {
-            if {$net eq "vss" || $net eq "vdd"} {
-                set target [expr {$net eq "vss" ? $vss_y : $vdd_y}]
-                rect li [expr {$tx - 0.085}] $target [expr {$tx + 0.085}] $ydb
-                if {$net eq "vss"} {
-                    tap psd psc $tx $target
-                    lappend taps_vss [list $row_index $tx]
-                } else {
-                    tap nsd nsc $tx $target
-                    lappend taps_vdd [list $row_index $tx]
-                }
-            } else {
-                via1 $tx [expr {$ydb + 0.13}] v
-                add_pin $row_index $net $tx
-                lappend drain_stubs [list $tx [expr {$ydb + 0.13}] $row_index $net]
-            }
-        }
-
-        # well column for a PMOS, joined to its neighbour
-        if {[string match pfet* $model]} {
-            set half [expr {$l / 2.0 + 0.29 + 0.18}]
-            set top [expr {$well_top eq "" ? $ydb + $reach_row + 0.4 : $well_top}]
-            rect nwell [expr {$x - $half}] $top [expr {$x + $half}] $vdd_y
-            if {$previous_well ne ""} {
-                rect nwell $previous_well $top [expr {$x - $half}] $vdd_y
-            }
-            set previous_well [expr {$x + $half}]
-        } else {
-            set previous_well ""
-        }
-    }
+# row 2 gates
+puts "sram_column: routing the write driver"
+set level_2_pad -7.965
+foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} {
+    common_gate $upper $lower
+    gate_pad $upper $level_2_pad
 }
 
-# Give every strip and line a tap even where no device drops onto it.
-for {set k 1} {$k <= [llength $periphery]} {incr k} {
-    set has_vss 0
-    foreach tap_entry $taps_vss {if {[lindex $tap_entry 0] == $k} {set has_vss 1}}
-    if {!$has_vss} {
-        tap psd psc [expr {$vss_x + 0.6}] [lindex $line_vss [expr {$k - 1}]]
-    }
-    set has_vdd 0
-    foreach tap_entry $taps_vdd {if {[lindex $tap_entry 0] == $k} {set has_vdd 1}}
-    if {!$has_vdd} {
-        tap nsd nsc [expr {$vdd_x + 0.6}] [lindex $line_vdd [expr {$k - 1}]]
-    }
+# wen on one track, the second gate joined over the NMOS
+set wen_y $level_2_pad
+set wen_join -7.55
+wire_v m1 $gate_x(wen_n) $level_2_pad $wen_join
+wire_h m1 $gate_x(wen_n) $gate_x(nand_na) $wen_join
+wire_v m1 $gate_x(nand_na) $wen_join $level_2_pad
+via1 $gate_x(wen_n) $wen_y v
+via2 $gate_x(wen_n) $wen_y
+rect m3 0 [expr {$wen_y - 0.165}] $column_width [expr {$wen_y + 0.165}]
+
+# wen_b from both strips up to the header
+set wen_b_x [expr {$gate_x(wen_n) - [reach 0.15]}]
+mcon $wen_b_x -7.06
+via1 $wen_b_x -7.06 v
+mcon $wen_b_x -9.90
+wire_v m1 $wen_b_x -7.06 -9.90
+wire_v m2 $wen_b_x -7.06 -3.47 0.26
+via1 $gate_x(head) -3.47 h
+
+# pull_bl from the NAND to the AND gate and up to the BL pull-down
+set pull_bl_low -8.45
+set pull_bl_n [expr {$gate_x(nand_na) + [reach 0.15]}]
+set pull_bl_p [expr {$gate_x(nand_pb) + [reach 0.15]}]
+mcon $pull_bl_n -7.30
+wire_v m1 $pull_bl_n -7.30 $pull_bl_low
+mcon $pull_bl_p -9.90
+wire_v m1 $pull_bl_p $pull_bl_low -9.90
+wire_h m1 $pull_bl_p $gate_x(and_n) $pull_bl_low
+wire_v m1 $gate_x(and_n) $pull_bl_low $level_2_pad
+wire_v m2 $gate_x(bl_n) $level_n1 $pull_bl_low 0.26
+via1 $gate_x(bl_n) $pull_bl_low h
+
+# pull_blb from the AND gate up to the BLB pull-down
+set pull_blb_jog -8.95
+set pull_blb_x [expr {$gate_x(and_n) + [reach 0.15]}]
+mcon $pull_blb_x -7.17
+mcon $pull_blb_x -9.50
+wire_v m1 $pull_blb_x -7.17 -9.50
+wire_v m2 $gate_x(blb_n) $level_n1 $pull_blb_jog 0.26
+wire_h m2 $gate_x(blb_n) $pull_blb_x $pull_blb_jog 0.26
+via1 $pull_blb_x $pull_blb_jog v
+
+# wdata from its port
+set wdata_y -8.70
+set wdata_x 6.9
+via1 $gate_x(nand_nb) $level_2_pad v
+wire_v m2 $gate_x(nand_nb) $level_2_pad $wdata_y 0.26
+via2 $gate_x(nand_nb) $wdata_y
+wire_h m3 $gate_x(nand_nb) $wdata_x $wdata_y 0.33
+via3 $wdata_x $wdata_y
+wire_v m4 $wdata_x $wdata_y $bottom 0.33
+
+# row 3 gates
+puts "sram_column: routing the capture latch"
+set level_p -13.42
+set level_lat_b -13.92
+set level_m -14.42
+set level_n -14.87
+set level_dout -15.37
+foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
+    common_gate $upper $lower
+}
+gate_pad latb_p $level_m
+gate_pad keep_pd $level_m
+gate_pad fwd_pd $level_p
+gate_pad out_p $level_m
+gate_pad keep_pc $level_p
+gate_pad fwd_pc $level_p
+gate_pad keep_nc $level_n
+gate_pad fwd_nc $level_n
+
+# output-side contacts down through the band
+set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
+set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
+set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
+foreach x [list $lat_b_x $x_x] {
+    mcon $x -12.10
+    mcon $x -16.18
+    wire_v m1 $x -12.10 -16.18
+}
+mcon $dout_x -12.90
+mcon $dout_x -15.75
+wire_v m1 $dout_x -12.90 -15.75
+
+# lat on one track, the split gates joined to it on metal3
+set lat_y $level_m
+via1 $gate_x(latb_p) $lat_y v
+via2 $gate_x(latb_p) $lat_y
+rect m3 0 [expr {$lat_y - 0.165}] $column_width [expr {$lat_y + 0.165}]
+foreach {name y} [list keep_pc $level_p fwd_nc $level_n] {
+    via1 $gate_x($name) $y v
+    via2 $gate_x($name) $y
+    wire_v m3 $gate_x($name) $y $lat_y 0.38
 }
 
-# risers join the channels on metal4
-foreach riser $risers {
-    lassign $riser net x first last
-    if {$last eq "bottom"} {
-        set y_end $bottom
-        set last_channel $first
-    } else {
-        set y_end [dict get $track_y($last) $net]
-        set last_channel $last
-    }
-    set y_start [dict get $track_y($first) $net]
-    rect m4 [expr {$x - 0.165}] $y_start [expr {$x + 0.165}] $y_end
-    for {set k $first} {$k <= $last_channel} {incr k} {
-        if {[dict exists $track_y($k) $net]} {
-            via3 $x [dict get $track_y($k) $net]
-            add_pin $k $net $x
-        }
-    }
-}
+# lat_b across the band on metal2
+wire_h m2 $lat_b_x $gate_x(fwd_pc) $level_lat_b 0.26
+via1 $lat_b_x $level_lat_b v
+wire_v m2 $gate_x(fwd_pc) $level_lat_b $level_p 0.26
+via1 $gate_x(fwd_pc) $level_p v
+wire_v m2 $gate_x(keep_nc) $level_lat_b $level_n 0.26
+via1 $gate_x(keep_nc) $level_n v
 
-# tracks, and the stubs that end on them
-for {set k 0} {$k < $channel_count} {incr k} {
-    foreach entry [lindex $channels $k] {
-        set net [string trimright $entry *]
-        if {![dict exists $pins($k) $net]} {
-            error "channel $k lists $net, which has no pin there"
-        }
-    }
-    dict for {net xs} $pins($k) {
-        if {![dict exists $track_y($k) $net]} {
-            error "channel $k has no track for $net"
-        }
-        set ty [dict get $track_y($k) $net]
-        if {[lsearch -exact [lindex $channels $k] "$net*"] >= 0} {
-            set x1 0
-            set x2 $column_width
-        } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.21}]
-            if {$x2 - $x1 < 0.9} {
-                set middle [expr {($x1 + $x2) / 2.0}]
-                set x1 [expr {max(0.0, $middle - 0.45)}]
-                set x2 [expr {$x1 + 0.9}]
-            }
-        }
-        rect m3 $x1 [expr {$ty - 0.165}] $x2 [expr {$ty + 0.165}]
-    }
-}
-foreach stub [concat $gate_stubs $drain_stubs] {
-    lassign $stub x y k net
-    set ty [dict get $track_y($k) $net]
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-    via2 $x $ty
-}
+# x to the output gate
+wire_h m1 $x_x $gate_x(out_p) $level_m
 
-# bitlines from the array into channel 0
-foreach x [list $bl_x $blb_x] net {bl blb} {
-    set ty [dict get $track_y(0) $net]
-    rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] 0
-    via2 $x $ty
-}
+# sense output to the forward gate
+wire_v m2 $sense_wire -1.36 $level_p 0.26
+via1 $gate_x(fwd_pd) $level_p h
+
+# dout to the keeper gate and the port
+set dout_port 2.8
+via1 $gate_x(keep_pd) $level_m v
+wire_v m2 $gate_x(keep_pd) $level_m $level_dout 0.26
+wire_h m2 $dout_port $dout_x $level_dout 0.26
+via1 $dout_x $level_dout h
+wire_v m1 $dout_x $level_dout -15.75 0.26
+via23 $dout_port $level_dout
+wire_v m4 $dout_port $level_dout $bottom 0.33
 
 # straps
 rect m4 [expr {$vdd_x - 0.2}] $bottom [expr {$vdd_x + 0.2}] $array_top
@@ -597,12 +673,8 @@ foreach line {wwl rwl} y_line [list $wwl_y $rwl_y] {
     }
 }
 foreach net {pre_b blb_clr lat wen} {
-    for {set k 0} {$k < $channel_count} {incr k} {
-        if {[lsearch -exact [lindex $channels $k] "$net*"] >= 0} {
-            set ty [dict get $track_y($k) $net]
-            port_label $net m3 0 [expr {$ty - 0.15}] 0.3 [expr {$ty + 0.15}]
-        }
-    }
+    set y [set ${net}_y]
+    port_label $net m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 }
 port_label wdata m4 6.735 $bottom 7.065 [expr {$bottom + 0.4}]
 port_label dout m4 2.635 $bottom 2.965 [expr {$bottom + 0.4}]
