@@ -250,13 +250,16 @@ set magic_type {
 
 # Gate edges stand 0.18 um off the contacts, wider than the rule, so that a strip may
 # change width at any contact and a metal1 wire on a contact clears the gate pads.
-proc reach {l} {
-    return [expr {0.265 + $l / 2.0}]
+# The devices on BLB take the rule's 0.055 um on the BLB side instead, and 0.135 um
+# where a narrower gate faces the wider diffusion, to keep BLB's junction small.
+proc reach {l {gap 0.18}} {
+    return [expr {0.085 + $gap + $l / 2.0}]
 }
 
 # Draw a strip from its first terminal at x0. The diffusion starts at edge and grows
 # in direction dir (1 up, -1 down). Items alternate terminal and device
-# {name model w l}; terminals named vdd or vss drop on local interconnect to the rail.
+# {name model w l ?left_gap? ?right_gap?}; terminals named vdd or vss drop on local
+# interconnect to the rail.
 proc strip {kind edge dir x0 rail items} {
     global magic_type gate_x gate_l gate_far device_edge device_dir
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
@@ -267,9 +270,11 @@ proc strip {kind edge dir x0 rail items} {
     set terminals [list [list [lindex $items 0] $x]]
     set devices {}
     foreach {device terminal} [lrange $items 1 end] {
-        lassign $device name model w l
-        set gx [expr {$x + [reach $l]}]
-        set x [expr {$gx + [reach $l]}]
+        lassign $device name model w l left_gap right_gap
+        if {$left_gap eq ""} {set left_gap 0.18}
+        if {$right_gap eq ""} {set right_gap 0.18}
+        set gx [expr {$x + [reach $l $left_gap]}]
+        set x [expr {$gx + [reach $l $right_gap]}]
         lappend devices [list $name $model $w $l $gx]
         lappend terminals [list $terminal $x]
     }
@@ -309,7 +314,8 @@ proc strip {kind edge dir x0 rail items} {
         rect $contact [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
         rect li [expr {$x - 0.085}] [expr {$near - $dir * 0.08}] [expr {$x + 0.085}] [expr {$far + $dir * 0.08}]
         if {$net eq "vdd" || $net eq "vss"} {
-            rect li [expr {$x - 0.085}] $edge [expr {$x + 0.085}] [expr {$rail - $dir * 0.165}]
+            set beyond [expr {$rail > $edge ? $rail + 0.165 : $rail - 0.165}]
+            rect li [expr {$x - 0.085}] $edge [expr {$x + 0.085}] $beyond
             mcon $x $rail
         }
         incr index
@@ -353,6 +359,15 @@ proc wire_v {layer x y1 y2 {width 0}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
+# Flatten the metal3 of a rail's via stack along the rail, so that a track may pass
+# closer above or below it.
+proc rail_stack {x y} {
+    via1 $x $y h
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.165}] [expr {$x + 0.5}] [expr {$y + 0.165}]
+}
+
 # metal2 to metal4, with metal3 grown to its minimum area
 proc via23 {x y} {
     via2 $x $y
@@ -385,45 +400,47 @@ puts "sram_column: drawing the periphery"
 
 # rails, wells and taps, from the array down
 set rail_vdd1 -0.69
-set rail_vss2 -3.95
 set rail_vss3 -6.40
 set rail_vdd4 -10.98
-set rail_vss5 -16.82
-set bottom -17.2
-foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss2 vss 6.5 $rail_vss3 vss 6.5 \
-        $rail_vdd4 vdd 6.9 $rail_vss5 vss 1.0] {
+set rail_vss5 -16.45
+set bottom -16.83
+foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd 6.9 $rail_vss5 vss 1.0] {
     rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
     if {$net eq "vdd"} {
         tap nsd nsc $tap_x $y
-        stack $vdd_x $y
+        rail_stack $vdd_x $y
     } else {
         tap psd psc $tap_x $y
-        stack $vss_x $y
+        rail_stack $vss_x $y
     }
 }
-rect nwell 0 -3.45 $column_width -0.34
+rect nwell 0 -2.40 $column_width -0.34
+rect nwell 0 -3.45 1.5 -2.40
 rect nwell 0 -13.35 $column_width -8.90
+
+tap psd psc 1.5 $rail_vss3
 
 # bitline devices
 # BLB meets its devices at the array's end, on the x of its array wire. The sense
-# inverter sits apart on the right, clear of the high-threshold PMOS by the LVTN rule.
-set sense_x 5.1
+# inverter shares the precharge's and clamp's diffusion, its gate 0.74 um from the
+# precharge's for the LVTN rule.
+set sense_x 4.54
 strip p -1.15 -1 0.40 $rail_vdd1 {
     vdd {head pfet_01v8_hvt 2.0 0.15} head
 }
-strip p -1.15 -1 1.89 $rail_vdd1 {
-    bl {bl_p pfet_01v8_hvt 1.0 0.15} head {blb_p pfet_01v8_hvt 1.0 0.15} blb
-    {pre pfet_01v8_hvt 0.84 0.15} vdd
+strip p -1.15 -1 2.015 $rail_vdd1 {
+    bl {bl_p pfet_01v8_hvt 1.0 0.15} head {blb_p pfet_01v8_hvt 1.0 0.15 0.18 0.055} blb
+    {pre pfet_01v8_hvt 0.84 0.15 0.135} vdd {sense_p pfet_01v8_lvt 0.42 0.35 0.395} sense_out
 }
-strip p -1.15 -1 [expr {$sense_x - [reach 0.35]}] $rail_vdd1 {
-    vdd {sense_p pfet_01v8_lvt 0.42 0.35} sense_out
+# The bitline NMOS drop their sources past their gate contacts to the rail of row 2,
+# which leaves the band above them free for the sense NMOS gate.
+set bitline_n_top -3.675
+strip n $bitline_n_top -1 2.015 $rail_vss3 {
+    bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15 0.18 0.055} blb
+    {clr nfet_01v8 0.42 0.15 0.135} vss {sense_n nfet_01v8 0.42 0.5 0.32} sense_out
 }
-strip n -4.40 -1 1.89 $rail_vss2 {
-    bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15} blb
-    {clr nfet_01v8 0.42 0.15} vss
-}
-strip n -4.40 -1 [expr {$sense_x - [reach 0.5]}] $rail_vss2 {
-    vss {sense_n nfet_01v8 0.42 0.5} sense_out
+if {abs($gate_x(sense_p) - $sense_x) > 0.001 || abs($gate_x(sense_n) - $sense_x) > 0.001} {
+    error "sense gates at $gate_x(sense_p) and $gate_x(sense_n), not $sense_x"
 }
 
 # write driver gating, NMOS over PMOS on common gates
@@ -448,47 +465,55 @@ strip p -11.42 -1 2.52 $rail_vdd4 {
     {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
     {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
 }
-strip n -16.39 1 2.52 $rail_vss5 {
+strip n -16.02 1 2.52 $rail_vss5 {
     lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
     {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
     {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
 }
 
 # bitline columns
-set bl_wire [expr {$gate_x(bl_p) - [reach 0.15]}]
+# BLB is thin between its vias, since its own wire is most of its load.
 puts "sram_column: routing BL and BLB"
+set bl_wire [expr {$gate_x(bl_p) - [reach 0.15]}]
+set level_1 -2.47
+set level_2 -3.01
 wire_v m2 $bl_x 0 -1.40 0.26
 wire_h m2 $bl_x $bl_wire -1.40 0.26
-wire_v m2 $bl_wire -1.40 -4.70 0.26
-wire_v m2 $blb_x 0 -4.70 0.26
+set bitline_n_via [expr {$bitline_n_top - 0.30}]
+wire_v m2 $bl_wire -1.40 $bitline_n_via 0.26
+wire_v m2 $blb_x 0 $bitline_n_via
 foreach x [list $bl_wire $blb_x] {
-    foreach y {-1.40 -4.70} {
+    foreach y [list -1.40 $bitline_n_via] {
         mcon $x $y
         via1 $x $y v
     }
 }
 
 # band under the bitline PMOS
-set level_1 -2.47
-set level_2 -3.01
 gate_pad bl_p $level_1
 gate_pad blb_p $level_2
 gate_pad pre $level_2
 gate_pad head -3.47
-wire_h m1 $gate_x(bl_p) $sense_x $level_1 0.26
+gate_pad sense_p $level_1
+wire_h m1 $gate_x(bl_p) $sense_x $level_1
 via1 $blb_x $level_1 h
-wire_h m1 $bl_wire $gate_x(blb_p) $level_2 0.26
-via1 $bl_wire $level_2 h
+set bl_strap -3.40
+wire_v m1 $gate_x(blb_p) $level_2 $bl_strap
+wire_h m1 $bl_wire $gate_x(blb_p) $bl_strap
+via1 $bl_wire $bl_strap h
 
-# Contact the sense gate once, on the poly that runs on to the NMOS.
-rect poly [expr {$sense_x - 0.175}] $gate_far(sense_n) [expr {$sense_x + 0.175}] $gate_far(sense_p)
-poly_contact $sense_x $level_1 0.175
+# sense NMOS gate, contacted above its strip
+set sense_n_pad [expr {$bitline_n_top + 0.275}]
+rect poly [expr {$sense_x - 0.25}] $bitline_n_top [expr {$sense_x + 0.25}] $sense_n_pad
+poly_contact $sense_x $sense_n_pad 0.25
+wire_v m1 $sense_x $level_1 $sense_n_pad
 
 # pre_b track, its via clear of BLB
 set pre_b_y $level_2
-wire_h m1 $gate_x(pre) 4.0 $level_2 0.26
-via1 4.0 $level_2 h
-via2 4.0 $level_2
+set pre_b_via 3.70
+wire_h m1 $gate_x(pre) $pre_b_via $level_2 0.26
+via1 $pre_b_via $level_2 h
+via2 $pre_b_via $level_2
 rect m3 0 [expr {$pre_b_y - 0.165}] $column_width [expr {$pre_b_y + 0.165}]
 
 # head strap inside the PMOS strip, under the BL via
@@ -499,17 +524,16 @@ mcon $head_left $head_y
 mcon $head_right $head_y
 wire_h m1 $head_left $head_right $head_y 0.23
 
-# sense output down the right side
+# sense output, kept 1 um off the BLB wire to the sense NMOS gate
 set sense_wire 5.58
-set sense_p_out [expr {$sense_x + [reach 0.35]}]
-set sense_n_out [expr {$sense_x + [reach 0.5]}]
-mcon $sense_p_out -1.36
-via1 $sense_wire -1.36 h
-mcon $sense_n_out -4.61
-via1 $sense_wire -4.61 h
+foreach x [list [expr {$sense_x + [reach 0.35]}] [expr {$sense_x + [reach 0.5]}]] y [list -1.36 [expr {$bitline_n_top - 0.21}]] {
+    mcon $x $y
+    wire_h m1 $x $sense_wire $y
+    via1 $sense_wire $y h
+}
 
 # band under the bitline NMOS
-set level_n1 -5.675
+set level_n1 -5.04
 set blb_clr_y $level_n1
 foreach name {bl_n blb_n clr} {
     gate_pad $name $level_n1
@@ -557,6 +581,7 @@ wire_h m1 $pull_bl_p $gate_x(and_n) $pull_bl_low
 wire_v m1 $gate_x(and_n) $pull_bl_low $level_2_pad
 wire_v m2 $gate_x(bl_n) $level_n1 $pull_bl_low 0.26
 via1 $gate_x(bl_n) $pull_bl_low h
+wire_h m1 $pull_bl_p $gate_x(bl_n) $pull_bl_low 0.26
 
 # pull_blb from the AND gate up to the BLB pull-down
 set pull_blb_jog -8.95
@@ -579,70 +604,67 @@ via3 $wdata_x $wdata_y
 wire_v m4 $wdata_x $wdata_y $bottom 0.33
 
 # row 3 gates
+# The three lat gates are contacted on one level, joined on metal1 under their track.
+# lat_b takes the level above and crosses lat on metal2 to the NMOS keeper.
 puts "sram_column: routing the capture latch"
 set level_p -13.42
-set level_lat_b -13.92
-set level_m -14.42
-set level_n -14.87
-set level_dout -15.37
+set level_m -13.96
+set level_n -14.50
+set level_dout -14.90
 foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
     common_gate $upper $lower
 }
 gate_pad latb_p $level_m
-gate_pad keep_pd $level_m
-gate_pad fwd_pd $level_p
-gate_pad out_p $level_m
-gate_pad keep_pc $level_p
+gate_pad keep_pc $level_m
+gate_pad fwd_nc $level_m
 gate_pad fwd_pc $level_p
+gate_pad fwd_pd $level_p
 gate_pad keep_nc $level_n
-gate_pad fwd_nc $level_n
+gate_pad out_p $level_n
+gate_pad keep_pd $level_dout
 
-# output-side contacts down through the band
+# contacts that cross the band
 set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
 set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
 set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
-foreach x [list $lat_b_x $x_x] {
-    mcon $x -12.10
-    mcon $x -16.18
-    wire_v m1 $x -12.10 -16.18
+mcon $lat_b_x -12.10
+mcon $lat_b_x -15.81
+wire_v m1 $lat_b_x -12.10 -15.81
+foreach y {-12.10 -15.81} {
+    mcon $x_x $y
+    via1 $x_x $y v
 }
+wire_v m2 $x_x -12.10 -15.81
 mcon $dout_x -12.90
-mcon $dout_x -15.75
-wire_v m1 $dout_x -12.90 -15.75
+mcon $dout_x -15.40
+wire_v m1 $dout_x -12.90 -15.40
 
-# lat on one track, the split gates joined to it on metal3
+# lat
 set lat_y $level_m
+wire_h m1 $gate_x(latb_p) $gate_x(fwd_nc) $level_m
 via1 $gate_x(latb_p) $lat_y v
 via2 $gate_x(latb_p) $lat_y
-rect m3 0 [expr {$lat_y - 0.165}] $column_width [expr {$lat_y + 0.165}]
-foreach {name y} [list keep_pc $level_p fwd_nc $level_n] {
-    via1 $gate_x($name) $y v
-    via2 $gate_x($name) $y
-    wire_v m3 $gate_x($name) $y $lat_y 0.38
-}
+rect m3 0 [expr {$lat_y - 0.15}] $column_width [expr {$lat_y + 0.15}]
 
-# lat_b across the band on metal2
-wire_h m2 $lat_b_x $gate_x(fwd_pc) $level_lat_b 0.26
-via1 $lat_b_x $level_lat_b v
-wire_v m2 $gate_x(fwd_pc) $level_lat_b $level_p 0.26
-via1 $gate_x(fwd_pc) $level_p v
-wire_v m2 $gate_x(keep_nc) $level_lat_b $level_n 0.26
+# lat_b
+wire_h m1 $lat_b_x $gate_x(fwd_pc) $level_p
+via1 $gate_x(keep_nc) $level_p v
+wire_v m2 $gate_x(keep_nc) $level_p $level_n 0.26
 via1 $gate_x(keep_nc) $level_n v
 
-# x to the output gate
-wire_h m1 $x_x $gate_x(out_p) $level_m
+# x to the output gates
+wire_h m2 $x_x $gate_x(out_p) $level_n
+via1 $gate_x(out_p) $level_n v
 
-# sense output to the forward gate
+# sense output to the forward gates
 wire_v m2 $sense_wire -1.36 $level_p 0.26
 via1 $gate_x(fwd_pd) $level_p h
 
-# dout to the keeper gate and the port
+# dout to the keeper gates and the port
 set dout_port 2.8
-via1 $gate_x(keep_pd) $level_m v
-wire_v m2 $gate_x(keep_pd) $level_m $level_dout 0.26
-wire_h m2 $dout_port $dout_x $level_dout 0.26
-via1 $dout_x $level_dout h
-wire_v m1 $dout_x $level_dout -15.75 0.26
+wire_h m1 $gate_x(keep_pd) $dout_x $level_dout
+via1 $gate_x(keep_pd) $level_dout h
+wire_h m2 $dout_port $gate_x(keep_pd) $level_dout 0.26
 via23 $dout_port $level_dout
 wire_v m4 $dout_port $level_dout $bottom 0.33
 
