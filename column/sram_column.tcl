@@ -259,9 +259,10 @@ proc reach {l {gap 0.18}} {
 # Draw a strip from its first terminal at x0. The diffusion starts at edge and grows
 # in direction dir (1 up, -1 down). Items alternate terminal and device
 # {name model w l ?left_gap? ?right_gap?}; terminals named vdd or vss drop on local
-# interconnect to the rail.
-proc strip {kind edge dir x0 rail items} {
-    global magic_type gate_x gate_l gate_far device_edge device_dir
+# interconnect to the rail. A strip faced on its edge has its gates contacted on the
+# aligned side instead of the far one.
+proc strip {kind edge dir x0 rail items {face far}} {
+    global magic_type gate_x gate_l gate_far
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
 
@@ -293,9 +294,7 @@ proc strip {kind edge dir x0 rail items} {
             [expr {$gx + $l / 2.0}] $far
         set gate_x($name) $gx
         set gate_l($name) $l
-        set gate_far($name) $far
-        set device_edge($name) $edge
-        set device_dir($name) $dir
+        set gate_far($name) [expr {$face eq "far" ? $far : $edge}]
         incr index
     }
 
@@ -402,9 +401,9 @@ puts "sram_column: drawing the periphery"
 set rail_vdd1 -0.69
 set rail_vss3 -6.40
 set rail_vdd4 -10.98
-set rail_vss5 -16.45
-set bottom -16.83
-foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd 6.9 $rail_vss5 vss 1.0] {
+set rail_vss5 -16.15
+set bottom -16.53
+foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd 1.5 $rail_vss5 vss 1.0] {
     rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
     if {$net eq "vdd"} {
         tap nsd nsc $tap_x $y
@@ -460,16 +459,17 @@ strip p -10.56 1 3.34 $rail_vdd4 {
 }
 
 # capture latch and output, PMOS over NMOS
-strip p -11.42 -1 2.52 $rail_vdd4 {
+# Both strips are aligned on the band between them, which keeps the gate poly short.
+strip p -12.80 1 2.52 $rail_vdd4 {
     lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
     {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
     {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
-}
-strip n -16.02 1 2.52 $rail_vss5 {
+} edge
+strip n -14.88 -1 2.52 $rail_vss5 {
     lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
     {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
     {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
-}
+} edge
 
 # bitline columns
 # BLB is thin between its vias, since its own wire is most of its load.
@@ -607,10 +607,10 @@ wire_v m4 $wdata_x $wdata_y $bottom 0.33
 # The three lat gates are contacted on one level, joined on metal1 under their track.
 # lat_b takes the level above and crosses lat on metal2 to the NMOS keeper.
 puts "sram_column: routing the capture latch"
-set level_p -13.42
-set level_m -13.96
-set level_n -14.50
-set level_dout -14.90
+set level_p -13.12
+set level_m -13.66
+set level_n -14.20
+set level_dout -14.60
 foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
     common_gate $upper $lower
 }
@@ -627,17 +627,17 @@ gate_pad keep_pd $level_dout
 set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
 set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
 set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
-mcon $lat_b_x -12.10
-mcon $lat_b_x -15.81
-wire_v m1 $lat_b_x -12.10 -15.81
-foreach y {-12.10 -15.81} {
+set upper_contact -12.60
+set lower_contact -15.09
+foreach y [list $upper_contact $lower_contact] {
+    mcon $lat_b_x $y
     mcon $x_x $y
     via1 $x_x $y v
+    mcon $dout_x $y
 }
-wire_v m2 $x_x -12.10 -15.81
-mcon $dout_x -12.90
-mcon $dout_x -15.40
-wire_v m1 $dout_x -12.90 -15.40
+wire_v m1 $lat_b_x $upper_contact $lower_contact
+wire_v m2 $x_x $upper_contact $lower_contact
+wire_v m1 $dout_x $upper_contact $lower_contact
 
 # lat
 set lat_y $level_m
