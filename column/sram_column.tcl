@@ -629,14 +629,20 @@ set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
 set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
 set upper_contact -12.60
 set lower_contact -15.09
-foreach y [list $upper_contact $lower_contact] {
+set x_upper -12.10
+set lat_b_bar -12.62
+foreach y [list $lat_b_bar $lower_contact] {
     mcon $lat_b_x $y
-    mcon $x_x $y
-    via1 $x_x $y v
+}
+foreach y [list $upper_contact $lower_contact] {
     mcon $dout_x $y
 }
-wire_v m1 $lat_b_x $upper_contact $lower_contact
-wire_v m2 $x_x $upper_contact $lower_contact
+foreach y [list $x_upper $lower_contact] {
+    mcon $x_x $y
+    via1 $x_x $y v
+}
+wire_v m1 $lat_b_x $lat_b_bar $lower_contact
+wire_v m2 $x_x $x_upper $lower_contact
 wire_v m1 $dout_x $upper_contact $lower_contact
 
 # lat
@@ -646,10 +652,11 @@ via1 $gate_x(latb_p) $lat_y v
 via2 $gate_x(latb_p) $lat_y
 rect m3 0 [expr {$lat_y - 0.15}] $column_width [expr {$lat_y + 0.15}]
 
-# lat_b
-wire_h m1 $lat_b_x $gate_x(fwd_pc) $level_p
-via1 $gate_x(keep_nc) $level_p v
-wire_v m2 $gate_x(keep_nc) $level_p $level_n 0.26
+# lat_b, along the PMOS strip to keep it off lat
+wire_h m1 $lat_b_x $gate_x(fwd_pc) $lat_b_bar
+wire_v m1 $gate_x(fwd_pc) $lat_b_bar $level_p
+via1 $gate_x(keep_nc) $lat_b_bar h
+wire_v m2 $gate_x(keep_nc) $lat_b_bar $level_n 0.26
 via1 $gate_x(keep_nc) $level_n v
 
 # x to the output gates
