@@ -399,10 +399,10 @@ puts "sram_column: drawing the periphery"
 
 # rails, wells and taps, from the array down
 set rail_vdd1 -0.69
-set rail_vss3 -6.40
-set rail_vdd4 -10.98
-set rail_vss5 -16.15
-set bottom -16.53
+set rail_vss3 -5.515
+set rail_vdd4 -10.095
+set rail_vss5 -15.265
+set bottom -15.645
 foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd 1.5 $rail_vss5 vss 1.0] {
     rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
     if {$net eq "vdd"} {
@@ -415,7 +415,7 @@ foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd
 }
 rect nwell 0 -2.40 $column_width -0.34
 rect nwell 0 -3.45 1.5 -2.40
-rect nwell 0 -13.35 $column_width -8.90
+rect nwell 0 -12.465 $column_width -8.015
 
 tap psd psc 1.5 $rail_vss3
 
@@ -433,7 +433,7 @@ strip p -1.15 -1 2.015 $rail_vdd1 {
 }
 # The bitline NMOS drop their sources past their gate contacts to the rail of row 2,
 # which leaves the band above them free for the sense NMOS gate.
-set bitline_n_top -3.675
+set bitline_n_top -3.52
 strip n $bitline_n_top -1 2.015 $rail_vss3 {
     bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15 0.18 0.055} blb
     {clr nfet_01v8 0.42 0.15 0.135} vss {sense_n nfet_01v8 0.42 0.5 0.32} sense_out
@@ -443,29 +443,29 @@ if {abs($gate_x(sense_p) - $sense_x) > 0.001 || abs($gate_x(sense_n) - $sense_x)
 }
 
 # write driver gating, NMOS over PMOS on common gates
-strip n -6.85 -1 0.74 $rail_vss3 {
+strip n -5.965 -1 0.74 $rail_vss3 {
     wen_b {wen_n nfet_01v8 0.42 0.15} vss {nand_nb nfet_01v8 0.84 0.15} nand_mid
     {nand_na nfet_01v8 0.84 0.15} pull_bl
 }
-strip n -6.85 -1 3.34 $rail_vss3 {
+strip n -5.965 -1 3.34 $rail_vss3 {
     vss {and_n nfet_01v8 0.64 0.15} pull_blb
 }
-strip p -10.56 1 0.74 $rail_vdd4 {
+strip p -9.675 1 0.74 $rail_vdd4 {
     wen_b {wen_p pfet_01v8_hvt 0.84 0.15} vdd {nand_pb pfet_01v8_hvt 0.84 0.15} pull_bl
     {nand_pa pfet_01v8_hvt 0.84 0.15} vdd
 }
-strip p -10.56 1 3.34 $rail_vdd4 {
+strip p -9.675 1 3.34 $rail_vdd4 {
     vdd {and_p pfet_01v8_hvt 1.26 0.15} pull_blb
 }
 
 # capture latch and output, PMOS over NMOS
 # Both strips are aligned on the band between them, which keeps the gate poly short.
-strip p -12.80 1 2.52 $rail_vdd4 {
+strip p -11.915 1 2.52 $rail_vdd4 {
     lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
     {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
     {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
 } edge
-strip n -14.88 -1 2.52 $rail_vss5 {
+strip n -13.995 -1 2.52 $rail_vss5 {
     lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
     {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
     {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
@@ -500,7 +500,7 @@ via1 $blb_x $level_1 h
 set bl_strap -3.40
 wire_v m1 $gate_x(blb_p) $level_2 $bl_strap
 wire_h m1 $bl_wire $gate_x(blb_p) $bl_strap
-via1 $bl_wire $bl_strap h
+wire_v m1 $bl_wire $bl_strap $bitline_n_via 0.26
 
 # sense NMOS gate, contacted above its strip
 set sense_n_pad [expr {$bitline_n_top + 0.275}]
@@ -533,7 +533,7 @@ foreach x [list [expr {$sense_x + [reach 0.35]}] [expr {$sense_x + [reach 0.5]}]
 }
 
 # band under the bitline NMOS
-set level_n1 -5.04
+set level_n1 -4.885
 set blb_clr_y $level_n1
 foreach name {bl_n blb_n clr} {
     gate_pad $name $level_n1
@@ -544,7 +544,7 @@ rect m3 0 [expr {$blb_clr_y - 0.165}] $column_width [expr {$blb_clr_y + 0.165}]
 
 # row 2 gates
 puts "sram_column: routing the write driver"
-set level_2_pad -7.965
+set level_2_pad -7.08
 foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} {
     common_gate $upper $lower
     gate_pad $upper $level_2_pad
@@ -552,7 +552,7 @@ foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} 
 
 # wen on one track, the second gate joined over the NMOS
 set wen_y $level_2_pad
-set wen_join -7.55
+set wen_join -6.665
 wire_v m1 $gate_x(wen_n) $level_2_pad $wen_join
 wire_h m1 $gate_x(wen_n) $gate_x(nand_na) $wen_join
 wire_v m1 $gate_x(nand_na) $wen_join $level_2_pad
@@ -562,21 +562,21 @@ rect m3 0 [expr {$wen_y - 0.165}] $column_width [expr {$wen_y + 0.165}]
 
 # wen_b from both strips up to the header
 set wen_b_x [expr {$gate_x(wen_n) - [reach 0.15]}]
-mcon $wen_b_x -7.06
-via1 $wen_b_x -7.06 v
-mcon $wen_b_x -9.90
-wire_v m1 $wen_b_x -7.06 -9.90
-wire_v m2 $wen_b_x -7.06 -3.47 0.26
+mcon $wen_b_x -6.175
+via1 $wen_b_x -6.175 v
+mcon $wen_b_x -9.015
+wire_v m1 $wen_b_x -6.175 -9.015
+wire_v m2 $wen_b_x -6.175 -3.47 0.26
 via1 $gate_x(head) -3.47 h
 
 # pull_bl from the NAND to the AND gate and up to the BL pull-down
-set pull_bl_low -8.45
+set pull_bl_low -7.565
 set pull_bl_n [expr {$gate_x(nand_na) + [reach 0.15]}]
 set pull_bl_p [expr {$gate_x(nand_pb) + [reach 0.15]}]
-mcon $pull_bl_n -7.30
-wire_v m1 $pull_bl_n -7.30 $pull_bl_low
-mcon $pull_bl_p -9.90
-wire_v m1 $pull_bl_p $pull_bl_low -9.90
+mcon $pull_bl_n -6.415
+wire_v m1 $pull_bl_n -6.415 $pull_bl_low
+mcon $pull_bl_p -9.015
+wire_v m1 $pull_bl_p $pull_bl_low -9.015
 wire_h m1 $pull_bl_p $gate_x(and_n) $pull_bl_low
 wire_v m1 $gate_x(and_n) $pull_bl_low $level_2_pad
 wire_v m2 $gate_x(bl_n) $level_n1 $pull_bl_low 0.26
@@ -584,17 +584,17 @@ via1 $gate_x(bl_n) $pull_bl_low h
 wire_h m1 $pull_bl_p $gate_x(bl_n) $pull_bl_low 0.26
 
 # pull_blb from the AND gate up to the BLB pull-down
-set pull_blb_jog -8.95
+set pull_blb_jog -8.065
 set pull_blb_x [expr {$gate_x(and_n) + [reach 0.15]}]
-mcon $pull_blb_x -7.17
-mcon $pull_blb_x -9.50
-wire_v m1 $pull_blb_x -7.17 -9.50
+mcon $pull_blb_x -6.285
+mcon $pull_blb_x -8.615
+wire_v m1 $pull_blb_x -6.285 -8.615
 wire_v m2 $gate_x(blb_n) $level_n1 $pull_blb_jog 0.26
 wire_h m2 $gate_x(blb_n) $pull_blb_x $pull_blb_jog 0.26
 via1 $pull_blb_x $pull_blb_jog v
 
 # wdata from its port
-set wdata_y -8.70
+set wdata_y -7.815
 set wdata_x 6.9
 via1 $gate_x(nand_nb) $level_2_pad v
 wire_v m2 $gate_x(nand_nb) $level_2_pad $wdata_y 0.26
@@ -607,10 +607,10 @@ wire_v m4 $wdata_x $wdata_y $bottom 0.33
 # The three lat gates are contacted on one level, joined on metal1 under their track.
 # lat_b takes the level above and crosses lat on metal2 to the NMOS keeper.
 puts "sram_column: routing the capture latch"
-set level_p -13.12
-set level_m -13.66
-set level_n -14.20
-set level_dout -14.60
+set level_p -12.235
+set level_m -12.775
+set level_n -13.315
+set level_dout -13.715
 foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
     common_gate $upper $lower
 }
@@ -627,10 +627,10 @@ gate_pad keep_pd $level_dout
 set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
 set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
 set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
-set upper_contact -12.60
-set lower_contact -15.09
-set x_upper -12.10
-set lat_b_bar -12.62
+set upper_contact -11.715
+set lower_contact -14.205
+set x_upper -11.215
+set lat_b_bar -11.735
 foreach y [list $lat_b_bar $lower_contact] {
     mcon $lat_b_x $y
 }
