@@ -239,8 +239,9 @@ rect m2 [expr {$blb_x - 0.13}] 0 [expr {$blb_x + 0.13}] $cell_height
 
 # periphery
 # The periphery is drawn as diffusion strips, each a run of devices that share their
-# source and drain contacts. Every strip is aligned on the edge next to its rail, and
-# its gates are contacted on the far side. Rows 2 and 3 pair an NMOS and a PMOS strip
+# source and drain contacts, in three rows: the bitline devices, the write driver's
+# gating and the capture latch. A strip is aligned on one edge and has its gates
+# contacted in the band beyond the other. Rows 2 and 3 pair an NMOS and a PMOS strip
 # on common gates, contacted in the band between them.
 set magic_type {
     sky130_fd_pr__nfet_01v8 nfet
@@ -397,75 +398,79 @@ for {set edge 0} {$edge <= $rows} {incr edge} {
 
 puts "sram_column: drawing the periphery"
 
-# rails, wells and taps, from the array down
+# strip edges, from the array down
+set bitline_p_top -1.15
+set bitline_n_top -3.52
+set write_n_top -5.965
+set write_p_bottom -9.675
+set capture_p_bottom -11.915
+set capture_n_top -13.995
+
+# rails, wells and taps
 set rail_vdd1 -0.69
-set rail_vss3 -5.515
-set rail_vdd4 -10.095
-set rail_vss5 -15.265
-set bottom -15.645
-foreach {y net tap_x} [list $rail_vdd1 vdd 6.5 $rail_vss3 vss 6.5 $rail_vdd4 vdd 1.5 $rail_vss5 vss 1.0] {
+set rail_vss2 [expr {$write_n_top + 0.45}]
+set rail_vdd3 [expr {$write_p_bottom - 0.42}]
+set rail_vss4 [expr {$capture_n_top - 1.27}]
+set bottom [expr {$rail_vss4 - 0.38}]
+foreach {y net taps} [list $rail_vdd1 vdd {6.5} $rail_vss2 vss {1.5 6.5} $rail_vdd3 vdd {1.5} \
+        $rail_vss4 vss {1.0}] {
     rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
-    if {$net eq "vdd"} {
-        tap nsd nsc $tap_x $y
-        rail_stack $vdd_x $y
-    } else {
-        tap psd psc $tap_x $y
-        rail_stack $vss_x $y
+    foreach x $taps {
+        if {$net eq "vdd"} {tap nsd nsc $x $y} else {tap psd psc $x $y}
     }
+    rail_stack [set ${net}_x] $y
 }
 rect nwell 0 -2.40 $column_width -0.34
 rect nwell 0 -3.45 1.5 -2.40
-rect nwell 0 -12.465 $column_width -8.015
-
-tap psd psc 1.5 $rail_vss3
+rect nwell 0 [expr {$capture_p_bottom - 0.55}] $column_width [expr {$write_p_bottom + 1.66}]
 
 # bitline devices
 # BLB meets its devices at the array's end, on the x of its array wire. The sense
 # inverter shares the precharge's and clamp's diffusion, its gate 0.74 um from the
 # precharge's for the LVTN rule.
 set sense_x 4.54
-strip p -1.15 -1 0.40 $rail_vdd1 {
+strip p $bitline_p_top -1 0.40 $rail_vdd1 {
     vdd {head pfet_01v8_hvt 2.0 0.15} head
 }
-strip p -1.15 -1 2.015 $rail_vdd1 {
+strip p $bitline_p_top -1 2.015 $rail_vdd1 {
     bl {bl_p pfet_01v8_hvt 1.0 0.15} head {blb_p pfet_01v8_hvt 1.0 0.15 0.18 0.055} blb
     {pre pfet_01v8_hvt 0.84 0.15 0.135} vdd {sense_p pfet_01v8_lvt 0.42 0.35 0.395} sense_out
 }
 # The bitline NMOS drop their sources past their gate contacts to the rail of row 2,
 # which leaves the band above them free for the sense NMOS gate.
-set bitline_n_top -3.52
-strip n $bitline_n_top -1 2.015 $rail_vss3 {
+strip n $bitline_n_top -1 2.015 $rail_vss2 {
     bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15 0.18 0.055} blb
     {clr nfet_01v8 0.42 0.15 0.135} vss {sense_n nfet_01v8 0.42 0.5 0.32} sense_out
 }
+# check the sense gates line up
 if {abs($gate_x(sense_p) - $sense_x) > 0.001 || abs($gate_x(sense_n) - $sense_x) > 0.001} {
     error "sense gates at $gate_x(sense_p) and $gate_x(sense_n), not $sense_x"
 }
 
 # write driver gating, NMOS over PMOS on common gates
-strip n -5.965 -1 0.74 $rail_vss3 {
+strip n $write_n_top -1 0.74 $rail_vss2 {
     wen_b {wen_n nfet_01v8 0.42 0.15} vss {nand_nb nfet_01v8 0.84 0.15} nand_mid
     {nand_na nfet_01v8 0.84 0.15} pull_bl
 }
-strip n -5.965 -1 3.34 $rail_vss3 {
+strip n $write_n_top -1 3.34 $rail_vss2 {
     vss {and_n nfet_01v8 0.64 0.15} pull_blb
 }
-strip p -9.675 1 0.74 $rail_vdd4 {
+strip p $write_p_bottom 1 0.74 $rail_vdd3 {
     wen_b {wen_p pfet_01v8_hvt 0.84 0.15} vdd {nand_pb pfet_01v8_hvt 0.84 0.15} pull_bl
     {nand_pa pfet_01v8_hvt 0.84 0.15} vdd
 }
-strip p -9.675 1 3.34 $rail_vdd4 {
+strip p $write_p_bottom 1 3.34 $rail_vdd3 {
     vdd {and_p pfet_01v8_hvt 1.26 0.15} pull_blb
 }
 
 # capture latch and output, PMOS over NMOS
 # Both strips are aligned on the band between them, which keeps the gate poly short.
-strip p -11.915 1 2.52 $rail_vdd4 {
+strip p $capture_p_bottom 1 2.52 $rail_vdd3 {
     lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
     {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
     {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
 } edge
-strip n -13.995 -1 2.52 $rail_vss5 {
+strip n $capture_n_top -1 2.52 $rail_vss4 {
     lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
     {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
     {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
@@ -477,13 +482,14 @@ puts "sram_column: routing BL and BLB"
 set bl_wire [expr {$gate_x(bl_p) - [reach 0.15]}]
 set level_1 -2.47
 set level_2 -3.01
-wire_v m2 $bl_x 0 -1.40 0.26
-wire_h m2 $bl_x $bl_wire -1.40 0.26
+set bitline_p_via [expr {$bitline_p_top - 0.25}]
 set bitline_n_via [expr {$bitline_n_top - 0.30}]
-wire_v m2 $bl_wire -1.40 $bitline_n_via 0.26
+wire_v m2 $bl_x 0 $bitline_p_via 0.26
+wire_h m2 $bl_x $bl_wire $bitline_p_via 0.26
+wire_v m2 $bl_wire $bitline_p_via $bitline_n_via 0.26
 wire_v m2 $blb_x 0 $bitline_n_via
 foreach x [list $bl_wire $blb_x] {
-    foreach y [list -1.40 $bitline_n_via] {
+    foreach y [list $bitline_p_via $bitline_n_via] {
         mcon $x $y
         via1 $x $y v
     }
@@ -493,7 +499,8 @@ foreach x [list $bl_wire $blb_x] {
 gate_pad bl_p $level_1
 gate_pad blb_p $level_2
 gate_pad pre $level_2
-gate_pad head -3.47
+set head_pad -3.47
+gate_pad head $head_pad
 gate_pad sense_p $level_1
 wire_h m1 $gate_x(bl_p) $sense_x $level_1
 via1 $blb_x $level_1 h
@@ -526,14 +533,17 @@ wire_h m1 $head_left $head_right $head_y 0.23
 
 # sense output, kept 1 um off the BLB wire to the sense NMOS gate
 set sense_wire 5.58
-foreach x [list [expr {$sense_x + [reach 0.35]}] [expr {$sense_x + [reach 0.5]}]] y [list -1.36 [expr {$bitline_n_top - 0.21}]] {
+set sense_p_contact [expr {$bitline_p_top - 0.21}]
+set sense_n_contact [expr {$bitline_n_top - 0.21}]
+foreach x [list [expr {$sense_x + [reach 0.35]}] [expr {$sense_x + [reach 0.5]}]] \
+        y [list $sense_p_contact $sense_n_contact] {
     mcon $x $y
     wire_h m1 $x $sense_wire $y
     via1 $sense_wire $y h
 }
 
 # band under the bitline NMOS
-set level_n1 -4.885
+set level_n1 [expr {$bitline_n_top - 1.365}]
 set blb_clr_y $level_n1
 foreach name {bl_n blb_n clr} {
     gate_pad $name $level_n1
@@ -544,7 +554,7 @@ rect m3 0 [expr {$blb_clr_y - 0.165}] $column_width [expr {$blb_clr_y + 0.165}]
 
 # row 2 gates
 puts "sram_column: routing the write driver"
-set level_2_pad -7.08
+set level_2_pad [expr {$write_n_top - 1.115}]
 foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} {
     common_gate $upper $lower
     gate_pad $upper $level_2_pad
@@ -552,7 +562,7 @@ foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} 
 
 # wen on one track, the second gate joined over the NMOS
 set wen_y $level_2_pad
-set wen_join -6.665
+set wen_join [expr {$write_n_top - 0.70}]
 wire_v m1 $gate_x(wen_n) $level_2_pad $wen_join
 wire_h m1 $gate_x(wen_n) $gate_x(nand_na) $wen_join
 wire_v m1 $gate_x(nand_na) $wen_join $level_2_pad
@@ -562,21 +572,23 @@ rect m3 0 [expr {$wen_y - 0.165}] $column_width [expr {$wen_y + 0.165}]
 
 # wen_b from both strips up to the header
 set wen_b_x [expr {$gate_x(wen_n) - [reach 0.15]}]
-mcon $wen_b_x -6.175
-via1 $wen_b_x -6.175 v
-mcon $wen_b_x -9.015
-wire_v m1 $wen_b_x -6.175 -9.015
-wire_v m2 $wen_b_x -6.175 -3.47 0.26
-via1 $gate_x(head) -3.47 h
+set write_n_contact [expr {$write_n_top - 0.21}]
+set write_p_contact [expr {$write_p_bottom + 0.66}]
+mcon $wen_b_x $write_n_contact
+via1 $wen_b_x $write_n_contact v
+mcon $wen_b_x $write_p_contact
+wire_v m1 $wen_b_x $write_n_contact $write_p_contact
+wire_v m2 $wen_b_x $write_n_contact $head_pad 0.26
+via1 $gate_x(head) $head_pad h
 
 # pull_bl from the NAND to the AND gate and up to the BL pull-down
-set pull_bl_low -7.565
+set pull_bl_low [expr {$level_2_pad - 0.485}]
 set pull_bl_n [expr {$gate_x(nand_na) + [reach 0.15]}]
 set pull_bl_p [expr {$gate_x(nand_pb) + [reach 0.15]}]
-mcon $pull_bl_n -6.415
-wire_v m1 $pull_bl_n -6.415 $pull_bl_low
-mcon $pull_bl_p -9.015
-wire_v m1 $pull_bl_p $pull_bl_low -9.015
+mcon $pull_bl_n [expr {$write_n_top - 0.45}]
+wire_v m1 $pull_bl_n [expr {$write_n_top - 0.45}] $pull_bl_low
+mcon $pull_bl_p $write_p_contact
+wire_v m1 $pull_bl_p $pull_bl_low $write_p_contact
 wire_h m1 $pull_bl_p $gate_x(and_n) $pull_bl_low
 wire_v m1 $gate_x(and_n) $pull_bl_low $level_2_pad
 wire_v m2 $gate_x(bl_n) $level_n1 $pull_bl_low 0.26
@@ -584,33 +596,36 @@ via1 $gate_x(bl_n) $pull_bl_low h
 wire_h m1 $pull_bl_p $gate_x(bl_n) $pull_bl_low 0.26
 
 # pull_blb from the AND gate up to the BLB pull-down
-set pull_blb_jog -8.065
+set pull_blb_jog [expr {$level_2_pad - 0.985}]
 set pull_blb_x [expr {$gate_x(and_n) + [reach 0.15]}]
-mcon $pull_blb_x -6.285
-mcon $pull_blb_x -8.615
-wire_v m1 $pull_blb_x -6.285 -8.615
+set pull_blb_n [expr {$write_n_top - 0.32}]
+set pull_blb_p [expr {$write_p_bottom + 1.06}]
+mcon $pull_blb_x $pull_blb_n
+mcon $pull_blb_x $pull_blb_p
+wire_v m1 $pull_blb_x $pull_blb_n $pull_blb_p
 wire_v m2 $gate_x(blb_n) $level_n1 $pull_blb_jog 0.26
 wire_h m2 $gate_x(blb_n) $pull_blb_x $pull_blb_jog 0.26
 via1 $pull_blb_x $pull_blb_jog v
 
 # wdata from its port
-set wdata_y -7.815
+set wdata_y [expr {$level_2_pad - 0.735}]
 set wdata_x 6.9
 via1 $gate_x(nand_nb) $level_2_pad v
 wire_v m2 $gate_x(nand_nb) $level_2_pad $wdata_y 0.26
 via2 $gate_x(nand_nb) $wdata_y
 wire_h m3 $gate_x(nand_nb) $wdata_x $wdata_y 0.33
 via3 $wdata_x $wdata_y
-wire_v m4 $wdata_x $wdata_y $bottom 0.33
+wire_v m4 $wdata_x $wdata_y [expr {$bottom + 0.165}] 0.33
 
 # row 3 gates
-# The three lat gates are contacted on one level, joined on metal1 under their track.
-# lat_b takes the level above and crosses lat on metal2 to the NMOS keeper.
+# The three lat gates are contacted on one level and joined on metal1 under their
+# track. lat_b runs along the PMOS strip and drops across lat on metal2 to the NMOS
+# keeper.
 puts "sram_column: routing the capture latch"
-set level_p -12.235
-set level_m -12.775
-set level_n -13.315
-set level_dout -13.715
+set level_p [expr {$capture_p_bottom - 0.32}]
+set level_m [expr {$level_p - 0.54}]
+set level_n [expr {$level_m - 0.54}]
+set level_dout [expr {$level_n - 0.40}]
 foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
     common_gate $upper $lower
 }
@@ -627,10 +642,10 @@ gate_pad keep_pd $level_dout
 set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
 set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
 set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
-set upper_contact -11.715
-set lower_contact -14.205
-set x_upper -11.215
-set lat_b_bar -11.735
+set lat_b_bar [expr {$capture_p_bottom + 0.18}]
+set upper_contact [expr {$capture_p_bottom + 0.20}]
+set x_upper [expr {$capture_p_bottom + 0.70}]
+set lower_contact [expr {$capture_n_top - 0.21}]
 foreach y [list $lat_b_bar $lower_contact] {
     mcon $lat_b_x $y
 }
@@ -664,7 +679,7 @@ wire_h m2 $x_x $gate_x(out_p) $level_n
 via1 $gate_x(out_p) $level_n v
 
 # sense output to the forward gates
-wire_v m2 $sense_wire -1.36 $level_p 0.26
+wire_v m2 $sense_wire $sense_p_contact $level_p 0.26
 via1 $gate_x(fwd_pd) $level_p h
 
 # dout to the keeper gates and the port
@@ -673,7 +688,7 @@ wire_h m1 $gate_x(keep_pd) $dout_x $level_dout
 via1 $gate_x(keep_pd) $level_dout h
 wire_h m2 $dout_port $gate_x(keep_pd) $level_dout 0.26
 via23 $dout_port $level_dout
-wire_v m4 $dout_port $level_dout $bottom 0.33
+wire_v m4 $dout_port $level_dout [expr {$bottom + 0.165}] 0.33
 
 # straps
 rect m4 [expr {$vdd_x - 0.2}] $bottom [expr {$vdd_x + 0.2}] $array_top
