@@ -110,16 +110,19 @@ the setup and hold slack at both corners.
 ## Layout
 
 column/sram_column.tcl draws sram_column in Magic with explicit wires: the cell is drawn once and placed 16 times,
-odd rows mirrored so that neighbours share their rails and well, with the write driver, precharge, clamp, sense
-inverter and output capture below the array in rows of devices joined by metal3 tracks and metal4 risers. Every
-port is labelled on metal in the top cell. `make layout` builds build/gds/sram_column.gds, and `make plot` draws
-doc/sram_column.png from it with KLayout (doc/sram_column_plot.py), turned on its side with the array on the left.
+odd rows mirrored so that neighbours share their rails and well. Below the array the periphery is drawn as strips of
+devices that share their source and drain contacts, in three rows. The devices on BL and BLB (the write driver's
+pull-downs, cross-coupled PMOS and header, the precharge, the clamp and the sense inverter) sit at the array's end,
+followed by the write driver's gating and then the capture latch with the output inverter. pre_b, blb_clr, lat and
+wen cross the column on metal3, so that neighbouring columns share them by abutment. Every port is labelled on metal
+in the top cell. `make layout` builds build/gds/sram_column.gds, and `make plot` draws doc/sram_column.png from it
+with KLayout (doc/sram_column_plot.py), turned on its side with the array on the left.
 
 ![sram_column, drawn](doc/sram_column.png)
 
-The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit). The column is 7.30 um by 141.50 um
-over its bounding box, of which the 16 cells take 81.6 um and the periphery the rest. `signoff run
-signoff/sram_column.toml` checks the column alone: the kit's DRC in KLayout and Magic, LVS against
+The cell pitch is 7.30 um across the column by 5.10 um along it (37.2 um2 a bit). The column is 7.30 um by 97.37 um
+over its bounding box (`make layout` at commit fc041e6), of which the 16 cells take 81.6 um and the periphery
+15.6 um. `signoff run signoff/sram_column.toml` checks the column alone: the kit's DRC in KLayout and Magic, LVS against
 column/sram_column.sp, one row on the extracted column (RWL of row 15 to BLB at the sense trip,
 benches/column_read.sp) at the five corners, and a planted layout fault. The same bench prints BLB's capacitance
 (blb_cap_ff), the charge that a source puts into BLB from 0 V to VDD with the precharge and clamp off, over VDD, which
