@@ -238,105 +238,142 @@ rect m2 [expr {$bl_x - 0.13}] 0 [expr {$bl_x + 0.13}] $cell_height
 rect m2 [expr {$blb_x - 0.13}] 0 [expr {$blb_x + 0.13}] $cell_height
 
 # periphery
-# Each row has its gates contacted on top, with stubs up to the channel above,
-# and its drains and sources taken down to the channel below. Power terminals
-# drop on local interconnect to the VSS line and VDD strip under that channel.
-# A row lists name, model, w, l, left, gate, right, slot and an optional gate jog.
-# sense_n sits at slot 4.15 with its gate stub straight up, because its 0.5 um
-# gate leaves no room for a jogged stub beside its drain.
-set periphery {
-    {
-        {nand_pa pfet_01v8_hvt 0.84 0.15 pull_bl wen vdd 0}
-        {nand_pb pfet_01v8_hvt 0.84 0.15 pull_bl wdata vdd 1}
-        {nand_na nfet_01v8 0.84 0.15 pull_bl wen nand_mid 2}
-        {nand_nb nfet_01v8 0.84 0.15 nand_mid wdata vss 3}
-        {wen_n nfet_01v8 0.42 0.15 wen_b wen vss 4}
+# The periphery is drawn as diffusion strips, each a run of devices that share their
+# source and drain contacts, in three rows: the bitline devices, the write driver's
+# gating and the capture latch. A strip is aligned on one edge and has its gates
+# contacted in the band beyond the other. Rows 2 and 3 pair an NMOS and a PMOS strip
+# on common gates, contacted in the band between them.
+set magic_type {
+    sky130_fd_pr__nfet_01v8 nfet
+    sky130_fd_pr__pfet_01v8_hvt pfethvt
+    sky130_fd_pr__pfet_01v8_lvt pfetlvt
+}
+
+# Gate edges stand 0.18 um off the contacts, wider than the rule, so that a strip may
+# change width at any contact and a metal1 wire on a contact clears the gate pads.
+# The devices on BLB take the rule's 0.055 um on the BLB side instead, and 0.135 um
+# where a narrower gate faces the wider diffusion, to keep BLB's junction small.
+proc reach {l {gap 0.18}} {
+    return [expr {0.085 + $gap + $l / 2.0}]
+}
+
+# Draw a strip from its first terminal at x0. The diffusion starts at edge and grows
+# in direction dir (1 up, -1 down). Items alternate terminal and device
+# {name model w l ?left_gap? ?right_gap?}; terminals named vdd or vss drop on local
+# interconnect to the rail. A strip faced on its edge has its gates contacted on the
+# aligned side instead of the far one.
+proc strip {kind edge dir x0 rail items {face far}} {
+    global magic_type gate_x gate_l gate_far
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set contact [expr {$kind eq "n" ? "ndc" : "pdc"}]
+
+    # terminal and gate positions
+    set x $x0
+    set terminals [list [list [lindex $items 0] $x]]
+    set devices {}
+    foreach {device terminal} [lrange $items 1 end] {
+        lassign $device name model w l left_gap right_gap
+        if {$left_gap eq ""} {set left_gap 0.18}
+        if {$right_gap eq ""} {set right_gap 0.18}
+        set gx [expr {$x + [reach $l $left_gap]}]
+        set x [expr {$gx + [reach $l $right_gap]}]
+        lappend devices [list $name $model $w $l $gx]
+        lappend terminals [list $terminal $x]
     }
-    {
-        {wen_p pfet_01v8_hvt 0.84 0.15 wen_b wen vdd 0}
-        {and_p pfet_01v8_hvt 1.26 0.15 pull_blb pull_bl vdd 1}
-        {and_n nfet_01v8 0.64 0.15 pull_blb pull_bl vss 2}
-        {bl_n nfet_01v8 1.0 0.15 bl pull_bl vss 3}
-        {clr nfet_01v8 0.42 0.15 blb blb_clr vss 4}
+
+    # diffusion, channels and gate poly
+    set index 0
+    foreach device $devices {
+        lassign $device name model w l gx
+        set left [lindex $terminals $index 1]
+        set right [lindex $terminals [expr {$index + 1}] 1]
+        set far [expr {$edge + $dir * $w}]
+        rect $diff [expr {$left - 0.145}] $edge [expr {$right + 0.145}] $far
+        rect poly [expr {$gx - $l / 2.0}] [expr {$edge - $dir * 0.13}] \
+            [expr {$gx + $l / 2.0}] [expr {$far + $dir * 0.13}]
+        rect [dict get $magic_type sky130_fd_pr__$model] [expr {$gx - $l / 2.0}] $edge \
+            [expr {$gx + $l / 2.0}] $far
+        set gate_x($name) $gx
+        set gate_l($name) $l
+        set gate_far($name) [expr {$face eq "far" ? $far : $edge}]
+        incr index
     }
-    {
-        {head pfet_01v8_hvt 2.0 0.15 head wen_b vdd 0}
-        {bl_p pfet_01v8_hvt 1.0 0.15 bl blb head 1}
-        {blb_p pfet_01v8_hvt 1.0 0.15 blb bl head 2}
-        {blb_n nfet_01v8 1.0 0.15 blb pull_blb vss 3}
-        {latb_n nfet_01v8 0.84 0.15 lat_b lat vss 4}
-    }
-    {
-        {pre pfet_01v8_hvt 0.84 0.15 blb pre_b vdd 0}
-        {latb_p pfet_01v8_hvt 1.68 0.15 lat_b lat vdd 1}
-        {late_p pfet_01v8_hvt 0.84 0.15 lat_late lat_b vdd 2}
-        {late_n nfet_01v8 0.42 0.15 lat_late lat_b vss 3}
-        {sense_n nfet_01v8 0.84 0.5 so blb vss 4.15 0}
-    }
-    {
-        {sense_p pfet_01v8_lvt 0.84 0.35 so blb vdd 0 0.75}
-        {mpass_p pfet_01v8_hvt 0.84 0.15 so lat_b master 1}
-        {mkeep_p2 pfet_01v8_hvt 0.42 0.15 master lat_late mkeep_p 2}
-        {mpass_n nfet_01v8 0.84 0.15 so lat_late master 3}
-        {mkeep_n2 nfet_01v8 0.42 0.15 master lat_b mkeep_n 4}
-    }
-    {
-        {mfwd_p pfet_01v8_hvt 1.68 0.15 master_b master vdd 0}
-        {mkeep_p1 pfet_01v8_hvt 0.42 0.15 mkeep_p master_b vdd 1}
-        {spass_p pfet_01v8_hvt 0.84 0.15 master_b lat slave 2}
-        {mfwd_n nfet_01v8 0.84 0.15 master_b master vss 3}
-        {mkeep_n1 nfet_01v8 0.42 0.15 mkeep_n master_b vss 4}
-    }
-    {
-        {sfwd_p pfet_01v8_hvt 0.84 0.15 slave_b slave vdd 0}
-        {skeep_p2 pfet_01v8_hvt 0.42 0.15 slave lat_b skeep_p 1}
-        {skeep_p1 pfet_01v8_hvt 0.42 0.15 skeep_p slave_b vdd 2}
-        {spass_n nfet_01v8 0.84 0.15 master_b lat_b slave 3}
-        {sfwd_n nfet_01v8 0.42 0.15 slave_b slave vss 4}
-    }
-    {
-        {out_p pfet_01v8_hvt 1.68 0.15 dout slave vdd 0}
-        {skeep_n2 nfet_01v8 0.42 0.15 slave lat skeep_n 1}
-        {skeep_n1 nfet_01v8 0.42 0.15 skeep_n slave_b vss 2}
-        {out_n nfet_01v8 0.84 0.15 dout slave vss 3}
+
+    # contacts, as tall as the wider neighbour
+    set index 0
+    foreach terminal $terminals {
+        lassign $terminal net x
+        set w 0
+        foreach k [list [expr {$index - 1}] $index] {
+            if {$k >= 0 && $k < [llength $devices]} {
+                set w [expr {max($w, [lindex $devices $k 2])}]
+            }
+        }
+        set near [expr {$edge + $dir * 0.06}]
+        set far [expr {$edge + $dir * ($w - 0.06)}]
+        rect $contact [expr {$x - 0.085}] $near [expr {$x + 0.085}] $far
+        rect li [expr {$x - 0.085}] [expr {$near - $dir * 0.08}] [expr {$x + 0.085}] [expr {$far + $dir * 0.08}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            set beyond [expr {$rail > $edge ? $rail + 0.165 : $rail - 0.165}]
+            rect li [expr {$x - 0.085}] $edge [expr {$x + 0.085}] $beyond
+            mcon $x $rail
+        }
+        incr index
     }
 }
 
-# Channel k lies under row k; channel 0 takes the bitlines from the array.
-# A net ending in * runs the full width as a port shared by all columns.
-set channels {
-    {wen* wdata bl blb}
-    {pull_bl nand_mid wen_b wen blb_clr*}
-    {wen_b pull_blb bl blb lat*}
-    {head bl blb lat_b pre_b* lat}
-    {blb lat_b so lat_late}
-    {so master mkeep_p mkeep_n master_b lat}
-    {master_b mkeep_p mkeep_n slave lat_b slave_b}
-    {slave_b slave skeep_p master_b lat}
-    {dout slave skeep_n}
+# Contact a gate at y, carrying its poly out from the diffusion.
+proc gate_pad {name y} {
+    global gate_x gate_l gate_far
+    set x $gate_x($name)
+    set half [expr {$gate_l($name) / 2.0}]
+    rect poly [expr {$x - $half}] $gate_far($name) [expr {$x + $half}] $y
+    poly_contact $x $y [expr {max($half, 0.135)}]
 }
 
-# metal4 risers between channels: net x first last (last may be bottom)
-set risers {
-    {bl 0.35 0 3}
-    {blb 3.45 0 4}
-    {wdata 6.9 0 bottom}
-    {wen 1.0 0 1}
-    {wen_b 2.8 1 2}
-    {lat 4.1 2 7}
-    {lat_b 5.6 3 6}
-    {so 1.0 4 5}
-    {master_b 6.25 5 7}
-    {mkeep_p 2.8 5 6}
-    {mkeep_n 0.35 5 6}
-    {slave_b 1.0 6 7}
-    {slave 3.45 6 8}
-    {dout 2.8 8 bottom}
+proc poly_contact {x y half} {
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    square pc $x $y 0.085
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    mcon $x $y
 }
 
-set slot_pitch 1.4
-set slot_origin 0.75
-set track_pitch 0.7
+# Join an NMOS and a PMOS gate with one poly line.
+proc common_gate {upper lower} {
+    global gate_x gate_l gate_far
+    set half [expr {min($gate_l($upper), $gate_l($lower)) / 2.0}]
+    set x $gate_x($upper)
+    rect poly [expr {$x - $half}] $gate_far($lower) [expr {$x + $half}] $gate_far($upper)
+}
+
+# thin wires
+proc wire_h {layer x1 x2 y {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.14 m2 0.14 m3 0.3 li 0.17} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc wire_v {layer x y1 y2 {width 0}} {
+    if {$width == 0} {set width [dict get {m1 0.14 m2 0.14 m3 0.3 li 0.17} $layer]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Flatten the metal3 of a rail's via stack along the rail, so that a track may pass
+# closer above or below it.
+proc rail_stack {x y} {
+    via1 $x $y h
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.165}] [expr {$x + 0.5}] [expr {$y + 0.165}]
+}
+
+# metal2 to metal4, with metal3 grown to its minimum area
+proc via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+}
 
 load sram_column -silent
 puts "sram_column: placing the array"
@@ -359,216 +396,299 @@ for {set edge 0} {$edge <= $rows} {incr edge} {
     if {$edge % 2 == 0} {stack $vss_x $y} else {stack $vdd_x $y}
 }
 
-# Collect every pin of every channel before drawing, so each track spans its pins.
-puts "sram_column: placing the periphery"
-set channel_count [llength $channels]
-for {set k 0} {$k < $channel_count} {incr k} {
-    set pins($k) {}
-}
-dict set pins(0) bl [list $bl_x]
-dict set pins(0) blb [list $blb_x]
+puts "sram_column: drawing the periphery"
 
-proc add_pin {channel net x} {
-    upvar pins pins
-    if {[dict exists $pins($channel) $net]} {
-        dict lappend pins($channel) $net $x
-    } else {
-        dict set pins($channel) $net [list $x]
-    }
-}
+# strip edges, from the array down
+set bitline_p_top -1.15
+set bitline_n_top -3.52
+set write_n_top -5.965
+set write_p_bottom -9.675
+set capture_p_bottom -11.915
+set capture_n_top -13.995
 
-# Lay out the channels and rows from the top down.
-set y -0.75
-set track_y(0) {}
-foreach net [lindex $channels 0] {
-    dict set track_y(0) [string trimright $net *] $y
-    set y [expr {$y - $track_pitch}]
+# rails, wells and taps
+set rail_vdd1 -0.69
+set rail_vss2 [expr {$write_n_top + 0.45}]
+set rail_vdd3 [expr {$write_p_bottom - 0.42}]
+set rail_vss4 [expr {$capture_n_top - 1.27}]
+set bottom [expr {$rail_vss4 - 0.38}]
+foreach {y net taps} [list $rail_vdd1 vdd {6.5} $rail_vss2 vss {1.5 6.5} $rail_vdd3 vdd {1.5} \
+        $rail_vss4 vss {1.0}] {
+    rect m1 0 [expr {$y - 0.17}] $column_width [expr {$y + 0.17}]
+    foreach x $taps {
+        if {$net eq "vdd"} {tap nsd nsc $x $y} else {tap psd psc $x $y}
+    }
+    rail_stack [set ${net}_x] $y
 }
-set line_vss {}
-set line_vdd {}
-set row_ydb {}
-set row_index 0
-foreach row $periphery {
-    incr row_index
-    set reach 0
-    foreach device $row {
-        lassign $device name model w l
-        set reach [expr {max($reach, $w + [gate_to_contact sky130_fd_pr__$model])}]
-    }
-    if {$row_index == 1} {
-        set ydb [expr {$y + $track_pitch - 0.19 - 0.6 - $reach}]
-    } else {
-        set ydb [expr {[lindex $line_vdd end] - 0.55 - $reach}]
-    }
-    lappend row_ydb $ydb
-    puts "sram_column: row $row_index at y = [format %.2f $ydb]"
-    set y [expr {$ydb - 0.45}]
-    set track_y($row_index) {}
-    foreach net [lindex $channels $row_index] {
-        dict set track_y($row_index) [string trimright $net *] $y
-        set y [expr {$y - $track_pitch}]
-    }
-    set vss_y [expr {$y + $track_pitch - 0.75}]
-    set vdd_y [expr {$vss_y - 0.8}]
-    lappend line_vss $vss_y
-    lappend line_vdd $vdd_y
-    set y $vdd_y
-}
-set bottom [expr {[lindex $line_vdd end] - 0.5}]
+rect nwell 0 -2.40 $column_width -0.34
+rect nwell 0 -3.45 1.5 -2.40
+rect nwell 0 [expr {$capture_p_bottom - 0.55}] $column_width [expr {$write_p_bottom + 1.66}]
 
-# lines and strips
-foreach vss_y $line_vss vdd_y $line_vdd {
-    rect m1 0 [expr {$vss_y - 0.17}] $column_width [expr {$vss_y + 0.17}]
-    rect m1 0 [expr {$vdd_y - 0.17}] $column_width [expr {$vdd_y + 0.17}]
-    rect nwell 0 [expr {$vdd_y - 0.45}] $column_width [expr {$vdd_y + 0.45}]
-    stack $vss_x $vss_y
-    stack $vdd_x $vdd_y
+# bitline devices
+# BLB meets its devices at the array's end, on the x of its array wire. The sense
+# inverter shares the precharge's and clamp's diffusion, its gate 0.74 um from the
+# precharge's for the LVTN rule.
+set sense_x 4.54
+strip p $bitline_p_top -1 0.40 $rail_vdd1 {
+    vdd {head pfet_01v8_hvt 2.0 0.15} head
+}
+strip p $bitline_p_top -1 2.015 $rail_vdd1 {
+    bl {bl_p pfet_01v8_hvt 1.0 0.15} head {blb_p pfet_01v8_hvt 1.0 0.15 0.18 0.055} blb
+    {pre pfet_01v8_hvt 0.84 0.15 0.135} vdd {sense_p pfet_01v8_lvt 0.42 0.35 0.395} sense_out
+}
+# The bitline NMOS drop their sources past their gate contacts to the rail of row 2,
+# which leaves the band above them free for the sense NMOS gate.
+strip n $bitline_n_top -1 2.015 $rail_vss2 {
+    bl {bl_n nfet_01v8 1.0 0.15} vss {blb_n nfet_01v8 1.0 0.15 0.18 0.055} blb
+    {clr nfet_01v8 0.42 0.15 0.135} vss {sense_n nfet_01v8 0.42 0.5 0.32} sense_out
+}
+# check the sense gates line up
+if {abs($gate_x(sense_p) - $sense_x) > 0.001 || abs($gate_x(sense_n) - $sense_x) > 0.001} {
+    error "sense gates at $gate_x(sense_p) and $gate_x(sense_n), not $sense_x"
 }
 
-# devices, stubs and drops
-set row_index 0
-set taps_vss {}
-set taps_vdd {}
-set gate_stubs {}
-set drain_stubs {}
-foreach row $periphery ydb $row_ydb {
-    incr row_index
-    set vss_y [lindex $line_vss [expr {$row_index - 1}]]
-    set vdd_y [lindex $line_vdd [expr {$row_index - 1}]]
-    if {$row_index == 1} {
-        set well_top ""
-    } else {
-        set well_top [lindex $line_vdd [expr {$row_index - 2}]]
-    }
-    set previous_well ""
-    set reach_row 0
-    foreach device $row {
-        lassign $device name model w l
-        set reach_row [expr {max($reach_row, $w + [gate_to_contact sky130_fd_pr__$model])}]
-    }
-    foreach device $row {
-        lassign $device name model w l left gate right slot jog
-        if {$jog eq ""} {set jog 0.65}
-        set x [expr {$slot_origin + $slot * $slot_pitch}]
-        lassign [place sram_column sky130_fd_pr__$model $w $l $x $ydb] left_x right_x
+# write driver gating, NMOS over PMOS on common gates
+strip n $write_n_top -1 0.74 $rail_vss2 {
+    wen_b {wen_n nfet_01v8 0.42 0.15} vss {nand_nb nfet_01v8 0.84 0.15} nand_mid
+    {nand_na nfet_01v8 0.84 0.15} pull_bl
+}
+strip n $write_n_top -1 3.34 $rail_vss2 {
+    vss {and_n nfet_01v8 0.64 0.15} pull_blb
+}
+strip p $write_p_bottom 1 0.74 $rail_vdd3 {
+    wen_b {wen_p pfet_01v8_hvt 0.84 0.15} vdd {nand_pb pfet_01v8_hvt 0.84 0.15} pull_bl
+    {nand_pa pfet_01v8_hvt 0.84 0.15} vdd
+}
+strip p $write_p_bottom 1 3.34 $rail_vdd3 {
+    vdd {and_p pfet_01v8_hvt 1.26 0.15} pull_blb
+}
 
-        # gate stub up to the channel above
-        set gate_y [expr {$ydb + $w + [gate_to_contact sky130_fd_pr__$model]}]
-        set stub_x [expr {$x + $jog}]
-        rect m1 $x [expr {$gate_y - 0.115}] $stub_x [expr {$gate_y + 0.115}]
-        via1 $stub_x $gate_y h
-        add_pin [expr {$row_index - 1}] $gate $stub_x
-        lappend gate_stubs [list $stub_x $gate_y [expr {$row_index - 1}] $gate]
+# capture latch and output, PMOS over NMOS
+# Both strips are aligned on the band between them, which keeps the gate poly short.
+strip p $capture_p_bottom 1 2.52 $rail_vdd3 {
+    lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
+    {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
+    {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
+} edge
+strip n $capture_n_top -1 2.52 $rail_vss4 {
+    lat_b {latb_n nfet_01v8 0.42 0.15} vss {keep_nd nfet_01v8 0.42 0.15} keep_n
+    {keep_nc nfet_01v8 0.42 0.15} x {fwd_nc nfet_01v8 0.42 0.15} fwd_n
+    {fwd_nd nfet_01v8 0.42 0.15} vss {out_n nfet_01v8 0.84 0.15} dout
+} edge
 
-        # drain and source stubs down to the channel below
-        foreach net [list $left $right] tx [list $left_x $right_x] {
-            if {$net eq "vss" || $net eq "vdd"} {
-                set target [expr {$net eq "vss" ? $vss_y : $vdd_y}]
-                rect li [expr {$tx - 0.085}] $target [expr {$tx + 0.085}] $ydb
-                if {$net eq "vss"} {
-                    tap psd psc $tx $target
-                    lappend taps_vss [list $row_index $tx]
-                } else {
-                    tap nsd nsc $tx $target
-                    lappend taps_vdd [list $row_index $tx]
-                }
-            } else {
-                via1 $tx [expr {$ydb + 0.13}] v
-                add_pin $row_index $net $tx
-                lappend drain_stubs [list $tx [expr {$ydb + 0.13}] $row_index $net]
-            }
-        }
-
-        # well column for a PMOS, joined to its neighbour
-        if {[string match pfet* $model]} {
-            set half [expr {$l / 2.0 + 0.29 + 0.18}]
-            set top [expr {$well_top eq "" ? $ydb + $reach_row + 0.4 : $well_top}]
-            rect nwell [expr {$x - $half}] $top [expr {$x + $half}] $vdd_y
-            if {$previous_well ne ""} {
-                rect nwell $previous_well $top [expr {$x - $half}] $vdd_y
-            }
-            set previous_well [expr {$x + $half}]
-        } else {
-            set previous_well ""
-        }
+# bitline columns
+# BLB is thin between its vias, since its own wire is most of its load.
+puts "sram_column: routing BL and BLB"
+set bl_wire [expr {$gate_x(bl_p) - [reach 0.15]}]
+set level_1 -2.47
+set level_2 -3.01
+set bitline_p_via [expr {$bitline_p_top - 0.25}]
+set bitline_n_via [expr {$bitline_n_top - 0.30}]
+wire_v m2 $bl_x 0 $bitline_p_via 0.26
+wire_h m2 $bl_x $bl_wire $bitline_p_via 0.26
+wire_v m2 $bl_wire $bitline_p_via $bitline_n_via 0.26
+wire_v m2 $blb_x 0 $bitline_n_via
+foreach x [list $bl_wire $blb_x] {
+    foreach y [list $bitline_p_via $bitline_n_via] {
+        mcon $x $y
+        via1 $x $y v
     }
 }
 
-# Give every strip and line a tap even where no device drops onto it.
-for {set k 1} {$k <= [llength $periphery]} {incr k} {
-    set has_vss 0
-    foreach tap_entry $taps_vss {if {[lindex $tap_entry 0] == $k} {set has_vss 1}}
-    if {!$has_vss} {
-        tap psd psc [expr {$vss_x + 0.6}] [lindex $line_vss [expr {$k - 1}]]
-    }
-    set has_vdd 0
-    foreach tap_entry $taps_vdd {if {[lindex $tap_entry 0] == $k} {set has_vdd 1}}
-    if {!$has_vdd} {
-        tap nsd nsc [expr {$vdd_x + 0.6}] [lindex $line_vdd [expr {$k - 1}]]
-    }
+# band under the bitline PMOS
+gate_pad bl_p $level_1
+gate_pad blb_p $level_2
+gate_pad pre $level_2
+set head_pad -3.47
+gate_pad head $head_pad
+gate_pad sense_p $level_1
+wire_h m1 $gate_x(bl_p) $sense_x $level_1
+via1 $blb_x $level_1 h
+set bl_strap -3.40
+wire_v m1 $gate_x(blb_p) $level_2 $bl_strap
+wire_h m1 $bl_wire $gate_x(blb_p) $bl_strap
+wire_v m1 $bl_wire $bl_strap $bitline_n_via 0.26
+
+# sense NMOS gate, contacted above its strip
+set sense_n_pad [expr {$bitline_n_top + 0.275}]
+rect poly [expr {$sense_x - 0.25}] $bitline_n_top [expr {$sense_x + 0.25}] $sense_n_pad
+poly_contact $sense_x $sense_n_pad 0.25
+wire_v m1 $sense_x $level_1 $sense_n_pad
+
+# pre_b track, its via clear of BLB
+set pre_b_y $level_2
+set pre_b_via 3.70
+wire_h m1 $gate_x(pre) $pre_b_via $level_2 0.26
+via1 $pre_b_via $level_2 h
+via2 $pre_b_via $level_2
+rect m3 0 [expr {$pre_b_y - 0.165}] $column_width [expr {$pre_b_y + 0.165}]
+
+# head strap inside the PMOS strip, under the BL via
+set head_y -1.945
+set head_left [expr {$gate_x(head) + [reach 0.15]}]
+set head_right [expr {$gate_x(bl_p) + [reach 0.15]}]
+mcon $head_left $head_y
+mcon $head_right $head_y
+wire_h m1 $head_left $head_right $head_y 0.23
+
+# sense output, kept 1 um off the BLB wire to the sense NMOS gate
+set sense_wire 5.58
+set sense_p_contact [expr {$bitline_p_top - 0.21}]
+set sense_n_contact [expr {$bitline_n_top - 0.21}]
+foreach x [list [expr {$sense_x + [reach 0.35]}] [expr {$sense_x + [reach 0.5]}]] \
+        y [list $sense_p_contact $sense_n_contact] {
+    mcon $x $y
+    wire_h m1 $x $sense_wire $y
+    via1 $sense_wire $y h
 }
 
-# risers join the channels on metal4
-foreach riser $risers {
-    lassign $riser net x first last
-    if {$last eq "bottom"} {
-        set y_end $bottom
-        set last_channel $first
-    } else {
-        set y_end [dict get $track_y($last) $net]
-        set last_channel $last
-    }
-    set y_start [dict get $track_y($first) $net]
-    rect m4 [expr {$x - 0.165}] $y_start [expr {$x + 0.165}] $y_end
-    for {set k $first} {$k <= $last_channel} {incr k} {
-        if {[dict exists $track_y($k) $net]} {
-            via3 $x [dict get $track_y($k) $net]
-            add_pin $k $net $x
-        }
-    }
+# band under the bitline NMOS
+set level_n1 [expr {$bitline_n_top - 1.365}]
+set blb_clr_y $level_n1
+foreach name {bl_n blb_n clr} {
+    gate_pad $name $level_n1
+    via1 $gate_x($name) $level_n1 v
+}
+via2 $gate_x(clr) $level_n1
+rect m3 0 [expr {$blb_clr_y - 0.165}] $column_width [expr {$blb_clr_y + 0.165}]
+
+# row 2 gates
+puts "sram_column: routing the write driver"
+set level_2_pad [expr {$write_n_top - 1.115}]
+foreach {upper lower} {wen_n wen_p nand_nb nand_pb nand_na nand_pa and_n and_p} {
+    common_gate $upper $lower
+    gate_pad $upper $level_2_pad
 }
 
-# tracks, and the stubs that end on them
-for {set k 0} {$k < $channel_count} {incr k} {
-    foreach entry [lindex $channels $k] {
-        set net [string trimright $entry *]
-        if {![dict exists $pins($k) $net]} {
-            error "channel $k lists $net, which has no pin there"
-        }
-    }
-    dict for {net xs} $pins($k) {
-        if {![dict exists $track_y($k) $net]} {
-            error "channel $k has no track for $net"
-        }
-        set ty [dict get $track_y($k) $net]
-        if {[lsearch -exact [lindex $channels $k] "$net*"] >= 0} {
-            set x1 0
-            set x2 $column_width
-        } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.21}]
-            if {$x2 - $x1 < 0.9} {
-                set middle [expr {($x1 + $x2) / 2.0}]
-                set x1 [expr {max(0.0, $middle - 0.45)}]
-                set x2 [expr {$x1 + 0.9}]
-            }
-        }
-        rect m3 $x1 [expr {$ty - 0.165}] $x2 [expr {$ty + 0.165}]
-    }
-}
-foreach stub [concat $gate_stubs $drain_stubs] {
-    lassign $stub x y k net
-    set ty [dict get $track_y($k) $net]
-    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-    via2 $x $ty
-}
+# wen on one track, the second gate joined over the NMOS
+set wen_y $level_2_pad
+set wen_join [expr {$write_n_top - 0.70}]
+wire_v m1 $gate_x(wen_n) $level_2_pad $wen_join
+wire_h m1 $gate_x(wen_n) $gate_x(nand_na) $wen_join
+wire_v m1 $gate_x(nand_na) $wen_join $level_2_pad
+via1 $gate_x(wen_n) $wen_y v
+via2 $gate_x(wen_n) $wen_y
+rect m3 0 [expr {$wen_y - 0.165}] $column_width [expr {$wen_y + 0.165}]
 
-# bitlines from the array into channel 0
-foreach x [list $bl_x $blb_x] net {bl blb} {
-    set ty [dict get $track_y(0) $net]
-    rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] 0
-    via2 $x $ty
+# wen_b from both strips up to the header
+set wen_b_x [expr {$gate_x(wen_n) - [reach 0.15]}]
+set write_n_contact [expr {$write_n_top - 0.21}]
+set write_p_contact [expr {$write_p_bottom + 0.66}]
+mcon $wen_b_x $write_n_contact
+via1 $wen_b_x $write_n_contact v
+mcon $wen_b_x $write_p_contact
+wire_v m1 $wen_b_x $write_n_contact $write_p_contact
+wire_v m2 $wen_b_x $write_n_contact $head_pad 0.26
+via1 $gate_x(head) $head_pad h
+
+# pull_bl from the NAND to the AND gate and up to the BL pull-down
+set pull_bl_low [expr {$level_2_pad - 0.485}]
+set pull_bl_n [expr {$gate_x(nand_na) + [reach 0.15]}]
+set pull_bl_p [expr {$gate_x(nand_pb) + [reach 0.15]}]
+mcon $pull_bl_n [expr {$write_n_top - 0.45}]
+wire_v m1 $pull_bl_n [expr {$write_n_top - 0.45}] $pull_bl_low
+mcon $pull_bl_p $write_p_contact
+wire_v m1 $pull_bl_p $pull_bl_low $write_p_contact
+wire_h m1 $pull_bl_p $gate_x(and_n) $pull_bl_low
+wire_v m1 $gate_x(and_n) $pull_bl_low $level_2_pad
+wire_v m2 $gate_x(bl_n) $level_n1 $pull_bl_low 0.26
+via1 $gate_x(bl_n) $pull_bl_low h
+wire_h m1 $pull_bl_p $gate_x(bl_n) $pull_bl_low 0.26
+
+# pull_blb from the AND gate up to the BLB pull-down
+set pull_blb_jog [expr {$level_2_pad - 0.985}]
+set pull_blb_x [expr {$gate_x(and_n) + [reach 0.15]}]
+set pull_blb_n [expr {$write_n_top - 0.32}]
+set pull_blb_p [expr {$write_p_bottom + 1.06}]
+mcon $pull_blb_x $pull_blb_n
+mcon $pull_blb_x $pull_blb_p
+wire_v m1 $pull_blb_x $pull_blb_n $pull_blb_p
+wire_v m2 $gate_x(blb_n) $level_n1 $pull_blb_jog 0.26
+wire_h m2 $gate_x(blb_n) $pull_blb_x $pull_blb_jog 0.26
+via1 $pull_blb_x $pull_blb_jog v
+
+# wdata from its port
+set wdata_y [expr {$level_2_pad - 0.735}]
+set wdata_x 6.9
+via1 $gate_x(nand_nb) $level_2_pad v
+wire_v m2 $gate_x(nand_nb) $level_2_pad $wdata_y 0.26
+via2 $gate_x(nand_nb) $wdata_y
+wire_h m3 $gate_x(nand_nb) $wdata_x $wdata_y 0.33
+via3 $wdata_x $wdata_y
+wire_v m4 $wdata_x $wdata_y [expr {$bottom + 0.165}] 0.33
+
+# row 3 gates
+# The three lat gates are contacted on one level and joined on metal1 under their
+# track. lat_b runs along the PMOS strip and drops across lat on metal2 to the NMOS
+# keeper.
+puts "sram_column: routing the capture latch"
+set level_p [expr {$capture_p_bottom - 0.32}]
+set level_m [expr {$level_p - 0.54}]
+set level_n [expr {$level_m - 0.54}]
+set level_dout [expr {$level_n - 0.40}]
+foreach {upper lower} {latb_p latb_n keep_pd keep_nd fwd_pd fwd_nd out_p out_n} {
+    common_gate $upper $lower
 }
+gate_pad latb_p $level_m
+gate_pad keep_pc $level_m
+gate_pad fwd_nc $level_m
+gate_pad fwd_pc $level_p
+gate_pad fwd_pd $level_p
+gate_pad keep_nc $level_n
+gate_pad out_p $level_n
+gate_pad keep_pd $level_dout
+
+# contacts that cross the band
+set lat_b_x [expr {$gate_x(latb_p) - [reach 0.15]}]
+set x_x [expr {$gate_x(keep_pc) + [reach 0.15]}]
+set dout_x [expr {$gate_x(out_p) + [reach 0.15]}]
+set lat_b_bar [expr {$capture_p_bottom + 0.18}]
+set upper_contact [expr {$capture_p_bottom + 0.20}]
+set x_upper [expr {$capture_p_bottom + 0.70}]
+set lower_contact [expr {$capture_n_top - 0.21}]
+foreach y [list $lat_b_bar $lower_contact] {
+    mcon $lat_b_x $y
+}
+foreach y [list $upper_contact $lower_contact] {
+    mcon $dout_x $y
+}
+foreach y [list $x_upper $lower_contact] {
+    mcon $x_x $y
+    via1 $x_x $y v
+}
+wire_v m1 $lat_b_x $lat_b_bar $lower_contact
+wire_v m2 $x_x $x_upper $lower_contact
+wire_v m1 $dout_x $upper_contact $lower_contact
+
+# lat
+set lat_y $level_m
+wire_h m1 $gate_x(latb_p) $gate_x(fwd_nc) $level_m
+via1 $gate_x(latb_p) $lat_y v
+via2 $gate_x(latb_p) $lat_y
+rect m3 0 [expr {$lat_y - 0.15}] $column_width [expr {$lat_y + 0.15}]
+
+# lat_b, along the PMOS strip to keep it off lat
+wire_h m1 $lat_b_x $gate_x(fwd_pc) $lat_b_bar
+wire_v m1 $gate_x(fwd_pc) $lat_b_bar $level_p
+via1 $gate_x(keep_nc) $lat_b_bar h
+wire_v m2 $gate_x(keep_nc) $lat_b_bar $level_n 0.26
+via1 $gate_x(keep_nc) $level_n v
+
+# x to the output gates
+wire_h m2 $x_x $gate_x(out_p) $level_n
+via1 $gate_x(out_p) $level_n v
+
+# sense output to the forward gates
+wire_v m2 $sense_wire $sense_p_contact $level_p 0.26
+via1 $gate_x(fwd_pd) $level_p h
+
+# dout to the keeper gates and the port
+set dout_port 2.8
+wire_h m1 $gate_x(keep_pd) $dout_x $level_dout
+via1 $gate_x(keep_pd) $level_dout h
+wire_h m2 $dout_port $gate_x(keep_pd) $level_dout 0.26
+via23 $dout_port $level_dout
+wire_v m4 $dout_port $level_dout [expr {$bottom + 0.165}] 0.33
 
 # straps
 rect m4 [expr {$vdd_x - 0.2}] $bottom [expr {$vdd_x + 0.2}] $array_top
@@ -597,12 +717,8 @@ foreach line {wwl rwl} y_line [list $wwl_y $rwl_y] {
     }
 }
 foreach net {pre_b blb_clr lat wen} {
-    for {set k 0} {$k < $channel_count} {incr k} {
-        if {[lsearch -exact [lindex $channels $k] "$net*"] >= 0} {
-            set ty [dict get $track_y($k) $net]
-            port_label $net m3 0 [expr {$ty - 0.15}] 0.3 [expr {$ty + 0.15}]
-        }
-    }
+    set y [set ${net}_y]
+    port_label $net m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
 }
 port_label wdata m4 6.735 $bottom 7.065 [expr {$bottom + 0.4}]
 port_label dout m4 2.635 $bottom 2.965 [expr {$bottom + 0.4}]
