@@ -81,7 +81,8 @@ xrd_pre clk_i rd_d vss vss vdd vdd rd_pre sky130_fd_sc_hd__dlclkp_1
 * Sensing blb_clr on its own net keeps the clamp and the precharge from
 * overlapping.
 xpre_nand blb_clr rd_pre vss vss vdd vdd pre_b_raw sky130_fd_sc_hd__nand2b_1
-xpre_buf pre_b_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_6
+* pre_b runs straight across the columns at about 3 fF each, gate and wire, so size 2 drives it.
+xpre_buf pre_b_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
 
 * hold the done state from sae until clk rises
 * Clock high wins over sae, so a state that powers up wrong is cleared by the
@@ -95,14 +96,16 @@ xrd_go rd_q clk_b done_b pre_b vss vss vdd vdd rd_go sky130_fd_sc_hd__and4_1
 xrwl_buf rd_go vss vss vdd vdd rwl_en sky130_fd_sc_hd__buf_2
 
 * capture the word at sae
-* lat is a pulse from the rise of sae until the done state, delayed by a buffer, falls
-* through the AND: the columns' capture latches are open while it is high and take the word
-* when it falls. The done gate alone left a pulse of 0.1 ns at tt, too short for a latch at
-* the far column to flip. The clamp, which also waits for done, reaches BLB about 1.4 ns
-* after sae at tt, long after the latches have shut. Size 4 for the latches' gates over the
-* 16 columns.
-xlat_end done_b vss vss vdd vdd lat_end_b sky130_fd_sc_hd__buf_1
+* lat is a pulse that opens the columns' capture latches at sae. Its end is timed from lat
+* itself and held until the clock rises, so the pulse stays wide however slowly lat rises
+* over the 16 columns. A pulse ended by the done state was 0.1 ns wide at tt and never
+* reached VDD on the extracted columns. The clamp, which also waits for done, reaches BLB
+* about 1.4 ns after sae at tt, long after the latches have shut. Size 4 for the latches'
+* gates over the 16 columns.
 xlat_and sae lat_end_b vss vss vdd vdd lat sky130_fd_sc_hd__and2_4
+xlat_late lat vss vss vdd vdd lat_late sky130_fd_sc_hd__buf_1
+xlat_ended lat_late lat_ended clk_b vss vss vdd vdd lat_ended sky130_fd_sc_hd__o21a_1
+xlat_end lat_ended vss vss vdd vdd lat_end_b sky130_fd_sc_hd__inv_1
 
 * open the write window when clk falls
 xws wr_q clk_b vss vss vdd vdd ws sky130_fd_sc_hd__and2_1
@@ -146,5 +149,6 @@ xch_s8 ch_d8 wwl_go vss vss vdd vdd chain_out sky130_fd_sc_hd__and2_1
 xclr_a rd_pre rd_busy win vss vss vdd vdd clr_a sky130_fd_sc_hd__nor3_1
 xclr_b wen far_lo pre_b vss vss vdd vdd clr_b sky130_fd_sc_hd__and3b_1
 xclr_and clr_a clr_b vss vss vdd vdd blb_clr_raw sky130_fd_sc_hd__and2_1
-xclr_buf blb_clr_raw vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_6
+* blb_clr carries about 2.4 fF a column, gate and wire.
+xclr_buf blb_clr_raw vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_2
 .ends

@@ -148,56 +148,56 @@ xmclr2 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsense_load0 rbl sense_load0 vdd vss sense_inv
 xsense_load1 rbl sense_load1 vdd vss sense_inv
 
-* replica bitline wire, 2.12 fF a cell: BLB wiring of the extracted sram_column (33.9 fF
+* replica bitline wire, 1.44 fF a cell: BLB wiring of the extracted sram_column (23.0 fF
 * over 16 cells, Magic, capacitance only), three times over for the three columns
-cw_rbl0 rbl vss 2.12f
-cw_rbl1 rbl vss 2.12f
-cw_rbl2 rbl vss 2.12f
-cw_rbl3 rbl vss 2.12f
-cw_rbl4 rbl vss 2.12f
-cw_rbl5 rbl vss 2.12f
-cw_rbl6 rbl vss 2.12f
-cw_rbl7 rbl vss 2.12f
-cw_rbl8 rbl vss 2.12f
-cw_rbl9 rbl vss 2.12f
-cw_rbl10 rbl vss 2.12f
-cw_rbl11 rbl vss 2.12f
-cw_rbl12 rbl vss 2.12f
-cw_rbl13 rbl vss 2.12f
-cw_rbl14 rbl vss 2.12f
-cw_rbl15 rbl vss 2.12f
-cw_rbl16 rbl vss 2.12f
-cw_rbl17 rbl vss 2.12f
-cw_rbl18 rbl vss 2.12f
-cw_rbl19 rbl vss 2.12f
-cw_rbl20 rbl vss 2.12f
-cw_rbl21 rbl vss 2.12f
-cw_rbl22 rbl vss 2.12f
-cw_rbl23 rbl vss 2.12f
-cw_rbl24 rbl vss 2.12f
-cw_rbl25 rbl vss 2.12f
-cw_rbl26 rbl vss 2.12f
-cw_rbl27 rbl vss 2.12f
-cw_rbl28 rbl vss 2.12f
-cw_rbl29 rbl vss 2.12f
-cw_rbl30 rbl vss 2.12f
-cw_rbl31 rbl vss 2.12f
-cw_rbl32 rbl vss 2.12f
-cw_rbl33 rbl vss 2.12f
-cw_rbl34 rbl vss 2.12f
-cw_rbl35 rbl vss 2.12f
-cw_rbl36 rbl vss 2.12f
-cw_rbl37 rbl vss 2.12f
-cw_rbl38 rbl vss 2.12f
-cw_rbl39 rbl vss 2.12f
-cw_rbl40 rbl vss 2.12f
-cw_rbl41 rbl vss 2.12f
-cw_rbl42 rbl vss 2.12f
-cw_rbl43 rbl vss 2.12f
-cw_rbl44 rbl vss 2.12f
-cw_rbl45 rbl vss 2.12f
-cw_rbl46 rbl vss 2.12f
-cw_rbl47 rbl vss 2.12f
+cw_rbl0 rbl vss 1.44f
+cw_rbl1 rbl vss 1.44f
+cw_rbl2 rbl vss 1.44f
+cw_rbl3 rbl vss 1.44f
+cw_rbl4 rbl vss 1.44f
+cw_rbl5 rbl vss 1.44f
+cw_rbl6 rbl vss 1.44f
+cw_rbl7 rbl vss 1.44f
+cw_rbl8 rbl vss 1.44f
+cw_rbl9 rbl vss 1.44f
+cw_rbl10 rbl vss 1.44f
+cw_rbl11 rbl vss 1.44f
+cw_rbl12 rbl vss 1.44f
+cw_rbl13 rbl vss 1.44f
+cw_rbl14 rbl vss 1.44f
+cw_rbl15 rbl vss 1.44f
+cw_rbl16 rbl vss 1.44f
+cw_rbl17 rbl vss 1.44f
+cw_rbl18 rbl vss 1.44f
+cw_rbl19 rbl vss 1.44f
+cw_rbl20 rbl vss 1.44f
+cw_rbl21 rbl vss 1.44f
+cw_rbl22 rbl vss 1.44f
+cw_rbl23 rbl vss 1.44f
+cw_rbl24 rbl vss 1.44f
+cw_rbl25 rbl vss 1.44f
+cw_rbl26 rbl vss 1.44f
+cw_rbl27 rbl vss 1.44f
+cw_rbl28 rbl vss 1.44f
+cw_rbl29 rbl vss 1.44f
+cw_rbl30 rbl vss 1.44f
+cw_rbl31 rbl vss 1.44f
+cw_rbl32 rbl vss 1.44f
+cw_rbl33 rbl vss 1.44f
+cw_rbl34 rbl vss 1.44f
+cw_rbl35 rbl vss 1.44f
+cw_rbl36 rbl vss 1.44f
+cw_rbl37 rbl vss 1.44f
+cw_rbl38 rbl vss 1.44f
+cw_rbl39 rbl vss 1.44f
+cw_rbl40 rbl vss 1.44f
+cw_rbl41 rbl vss 1.44f
+cw_rbl42 rbl vss 1.44f
+cw_rbl43 rbl vss 1.44f
+cw_rbl44 rbl vss 1.44f
+cw_rbl45 rbl vss 1.44f
+cw_rbl46 rbl vss 1.44f
+cw_rbl47 rbl vss 1.44f
 
 * precharge the replica whenever rwl_en is low
 * The replica is re-armed by rwl_en alone, so an access that powers up stuck on is
