@@ -19,9 +19,10 @@ xsense blb sense_out vdd vss sense_inv
 
 * capture clock
 * lat is a short pulse from sae; its one local inverter makes lat_b, which drives two
-* gates only, so it is at the minimum.
+* gates only. Both devices are at the minimum: lat_b's rise only shuts the latch after lat
+* has already cut the forward NMOS, so its slower PMOS costs no time.
 xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * capture latch, open while lat is high
 * A clocked inverter passes the sense output to the storage node x while lat is high, and a

@@ -466,7 +466,7 @@ strip p $write_p_bottom 1 3.34 $rail_vdd3 {
 # capture latch and output, PMOS over NMOS
 # Both strips are aligned on the band between them, which keeps the gate poly short.
 strip p $capture_p_bottom 1 2.52 $rail_vdd3 {
-    lat_b {latb_p pfet_01v8_hvt 0.84 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
+    lat_b {latb_p pfet_01v8_hvt 0.42 0.15} vdd {keep_pd pfet_01v8_hvt 0.42 0.15} keep_p
     {keep_pc pfet_01v8_hvt 0.42 0.15} x {fwd_pc pfet_01v8_hvt 0.84 0.15} fwd_p
     {fwd_pd pfet_01v8_hvt 0.84 0.15} vdd {out_p pfet_01v8_hvt 1.68 0.15} dout
 } edge

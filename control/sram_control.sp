@@ -81,8 +81,8 @@ xrd_pre clk_i rd_d vss vss vdd vdd rd_pre sky130_fd_sc_hd__dlclkp_1
 * Sensing blb_clr on its own net keeps the clamp and the precharge from
 * overlapping.
 xpre_nand blb_clr rd_pre vss vss vdd vdd pre_b_raw sky130_fd_sc_hd__nand2b_1
-* pre_b runs straight across the columns at about 3 fF each, gate and wire, so size 2 drives it.
-xpre_buf pre_b_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
+* pre_b runs straight across the columns at about 3 fF each, gate and wire, so size 1 drives it.
+xpre_buf pre_b_raw vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_1
 
 * hold the done state from sae until clk rises
 * Clock high wins over sae, so a state that powers up wrong is cleared by the
@@ -150,5 +150,5 @@ xclr_a rd_pre rd_busy win vss vss vdd vdd clr_a sky130_fd_sc_hd__nor3_1
 xclr_b wen far_lo pre_b vss vss vdd vdd clr_b sky130_fd_sc_hd__and3b_1
 xclr_and clr_a clr_b vss vss vdd vdd blb_clr_raw sky130_fd_sc_hd__and2_1
 * blb_clr carries about 2.4 fF a column, gate and wire.
-xclr_buf blb_clr_raw vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_2
+xclr_buf blb_clr_raw vss vss vdd vdd blb_clr sky130_fd_sc_hd__buf_1
 .ends

@@ -87,12 +87,12 @@ cw_rrwl13 rrwl vss 2.62f
 cw_rrwl14 rrwl vss 2.62f
 cw_rrwl15 rrwl vss 2.62f
 
-* replica bitline, loaded like three columns
-* Two reading cells on three columns' load discharge it at two thirds of a column's rate,
-* so sae follows a column's read by half its discharge time. That margin covers a
-* weak cell of the array, which the search at 1.8 V and 27 C does not see. The unselected
-* positions are replica cells with their RWL grounded, so each one has the junctions of a
-* real cell and leaks through an off footer only.
+* replica bitline, loaded like two columns
+* Two reading cells on two columns' load discharge it at a column's rate. A weak cell of
+* the array, which the search at 1.8 V and 27 C does not see, is covered by the capture
+* latches, which stay open for the lat pulse after sae. The unselected positions are
+* replica cells with their RWL grounded, so each one has the junctions of a real cell and
+* leaks through an off footer only.
 xload0 rbl vss vdd vss sram7t_replica
 xload1 rbl vss vdd vss sram7t_replica
 xload2 rbl vss vdd vss sram7t_replica
@@ -123,33 +123,14 @@ xload26 rbl vss vdd vss sram7t_replica
 xload27 rbl vss vdd vss sram7t_replica
 xload28 rbl vss vdd vss sram7t_replica
 xload29 rbl vss vdd vss sram7t_replica
-xload30 rbl vss vdd vss sram7t_replica
-xload31 rbl vss vdd vss sram7t_replica
-xload32 rbl vss vdd vss sram7t_replica
-xload33 rbl vss vdd vss sram7t_replica
-xload34 rbl vss vdd vss sram7t_replica
-xload35 rbl vss vdd vss sram7t_replica
-xload36 rbl vss vdd vss sram7t_replica
-xload37 rbl vss vdd vss sram7t_replica
-xload38 rbl vss vdd vss sram7t_replica
-xload39 rbl vss vdd vss sram7t_replica
-xload40 rbl vss vdd vss sram7t_replica
-xload41 rbl vss vdd vss sram7t_replica
-xload42 rbl vss vdd vss sram7t_replica
-xload43 rbl vss vdd vss sram7t_replica
-xload44 rbl vss vdd vss sram7t_replica
-xload45 rbl vss vdd vss sram7t_replica
 xwd0 rbl_wd0 rbl vss vss vdd vss write_driver
 xwd1 rbl_wd1 rbl vss vss vdd vss write_driver
-xwd2 rbl_wd2 rbl vss vss vdd vss write_driver
 xmclr0 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp copy, held off
 xmclr1 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp copy, held off
-xmclr2 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp copy, held off
 xsense_load0 rbl sense_load0 vdd vss sense_inv
-xsense_load1 rbl sense_load1 vdd vss sense_inv
 
 * replica bitline wire, 1.44 fF a cell: BLB wiring of the extracted sram_column (23.0 fF
-* over 16 cells, Magic, capacitance only), three times over for the three columns
+* over 16 cells, Magic, capacitance only), twice over for the two columns
 cw_rbl0 rbl vss 1.44f
 cw_rbl1 rbl vss 1.44f
 cw_rbl2 rbl vss 1.44f
@@ -182,29 +163,12 @@ cw_rbl28 rbl vss 1.44f
 cw_rbl29 rbl vss 1.44f
 cw_rbl30 rbl vss 1.44f
 cw_rbl31 rbl vss 1.44f
-cw_rbl32 rbl vss 1.44f
-cw_rbl33 rbl vss 1.44f
-cw_rbl34 rbl vss 1.44f
-cw_rbl35 rbl vss 1.44f
-cw_rbl36 rbl vss 1.44f
-cw_rbl37 rbl vss 1.44f
-cw_rbl38 rbl vss 1.44f
-cw_rbl39 rbl vss 1.44f
-cw_rbl40 rbl vss 1.44f
-cw_rbl41 rbl vss 1.44f
-cw_rbl42 rbl vss 1.44f
-cw_rbl43 rbl vss 1.44f
-cw_rbl44 rbl vss 1.44f
-cw_rbl45 rbl vss 1.44f
-cw_rbl46 rbl vss 1.44f
-cw_rbl47 rbl vss 1.44f
 
 * precharge the replica whenever rwl_en is low
 * The replica is re-armed by rwl_en alone, so an access that powers up stuck on is
 * ended by the control and the next read finds the replica high.
 xmpre0 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a column precharge
 xmpre1 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a column precharge
-xmpre2 rbl rwl_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as a column precharge
 
 * detect the replica bitline with a copy of the sense path
 * det is the copy of a column's sense output: the same inverter, loaded by copies of the two
