@@ -51,12 +51,13 @@ run of the kit's stock OpenROAD flow. doc/datasheet.rst is the user guide for a 
 ## Operation
 
 A read precharges every BLB while clk is high, so hold clk high for at most 20 ns in a read cycle. When clk falls,
-the selected RWL and the replica row rise together. The master of each column's output capture follows the sense
-inverter while the slave holds the last word on dout. When the replica bitline, delayed by the trim code, raises
-sae, the master closes, the slave passes the new word to dout, and the wordline ends. The replica bitline carries
-three columns' load on its two reading cells, so sae follows a typical column's read by about half of its
-discharge time, which covers a weak cell that the trim search does not read. The bitlines are clamped low
-again once the dummy wordline has fallen at its far end. A read of the word already on dout leaves dout still.
+the selected RWL and the replica row rise together. Each column's capture latch holds the last word on dout.
+When the replica bitline, delayed by the trim code, raises sae, a pulse on lat opens the latches, which pass the
+new word to dout, and the wordline ends. The pulse ends a fixed delay after lat has risen, and the latches hold the
+word from its fall. The replica bitline carries two columns' load on its two reading cells, so it falls at a
+column's rate, and the latches' open window after sae covers a weak cell that the trim search does not read. The
+bitlines are clamped low again once the dummy wordline has fallen at its far end. A read of the word already on
+dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that stay closed
 for the whole window, the drivers set BL and BLB first, and WWL and RWL rise after them. Outside a precharge and a
