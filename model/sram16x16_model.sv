@@ -18,7 +18,7 @@ module sram16x16_model (
   localparam real KneeFraction  = 0.3;
   localparam real TripFraction  = 0.5;
   localparam real StoredZeros   = 0.7;
-  localparam int  ParameterCount = 60;
+  localparam int  ParameterCount = 64;
 
   // Parameters, named as in the parameter file
   // Each quantity q is exp(q_ln0 + q_inv_v u + q_temp dT + q_inv_v_temp u dT), or the bracket itself
@@ -27,6 +27,7 @@ module sram16x16_model (
   real t_step_ln0, t_step_inv_v, t_step_temp, t_step_inv_v_temp;
   real t_rwl_ln0, t_rwl_inv_v, t_rwl_temp, t_rwl_inv_v_temp;
   real t_lat_ln0, t_lat_inv_v, t_lat_temp, t_lat_inv_v_temp;
+  real t_open_ln0, t_open_inv_v, t_open_temp, t_open_inv_v_temp;
   real t_dout_ln0, t_dout_inv_v, t_dout_temp, t_dout_inv_v_temp;
   real t_half_ln0, t_half_inv_v, t_half_temp, t_half_inv_v_temp;
   real i_read_ln0, i_read_inv_v, i_read_temp, i_read_inv_v_temp;
@@ -57,50 +58,54 @@ module sram16x16_model (
       13: return "t_lat_inv_v";
       14: return "t_lat_temp";
       15: return "t_lat_inv_v_temp";
-      16: return "t_dout_ln0";
-      17: return "t_dout_inv_v";
-      18: return "t_dout_temp";
-      19: return "t_dout_inv_v_temp";
-      20: return "t_half_ln0";
-      21: return "t_half_inv_v";
-      22: return "t_half_temp";
-      23: return "t_half_inv_v_temp";
-      24: return "i_read_ln0";
-      25: return "i_read_inv_v";
-      26: return "i_read_temp";
-      27: return "i_read_inv_v_temp";
-      28: return "c_blb_ln0";
-      29: return "c_blb_inv_v";
-      30: return "c_blb_temp";
-      31: return "c_blb_inv_v_temp";
-      32: return "tau_tail_ln0";
-      33: return "tau_tail_inv_v";
-      34: return "tau_tail_temp";
-      35: return "tau_tail_inv_v_temp";
-      36: return "t_capture_ln0";
-      37: return "t_capture_inv_v";
-      38: return "t_capture_temp";
-      39: return "t_capture_inv_v_temp";
-      40: return "i_col0_ln0";
-      41: return "i_col0_inv_v";
-      42: return "i_col0_temp";
-      43: return "i_col0_inv_v_temp";
-      44: return "i_col1_ln0";
-      45: return "i_col1_inv_v";
-      46: return "i_col1_temp";
-      47: return "i_col1_inv_v_temp";
-      48: return "i_periph_ln0";
-      49: return "i_periph_inv_v";
-      50: return "i_periph_temp";
-      51: return "i_periph_inv_v_temp";
-      52: return "i_droop_at0";
-      53: return "i_droop_inv_v";
-      54: return "i_droop_temp";
-      55: return "i_droop_inv_v_temp";
-      56: return "i_code7_at0";
-      57: return "i_code7_inv_v";
-      58: return "i_code7_temp";
-      59: return "i_code7_inv_v_temp";
+      16: return "t_open_ln0";
+      17: return "t_open_inv_v";
+      18: return "t_open_temp";
+      19: return "t_open_inv_v_temp";
+      20: return "t_dout_ln0";
+      21: return "t_dout_inv_v";
+      22: return "t_dout_temp";
+      23: return "t_dout_inv_v_temp";
+      24: return "t_half_ln0";
+      25: return "t_half_inv_v";
+      26: return "t_half_temp";
+      27: return "t_half_inv_v_temp";
+      28: return "i_read_ln0";
+      29: return "i_read_inv_v";
+      30: return "i_read_temp";
+      31: return "i_read_inv_v_temp";
+      32: return "c_blb_ln0";
+      33: return "c_blb_inv_v";
+      34: return "c_blb_temp";
+      35: return "c_blb_inv_v_temp";
+      36: return "tau_tail_ln0";
+      37: return "tau_tail_inv_v";
+      38: return "tau_tail_temp";
+      39: return "tau_tail_inv_v_temp";
+      40: return "t_capture_ln0";
+      41: return "t_capture_inv_v";
+      42: return "t_capture_temp";
+      43: return "t_capture_inv_v_temp";
+      44: return "i_col0_ln0";
+      45: return "i_col0_inv_v";
+      46: return "i_col0_temp";
+      47: return "i_col0_inv_v_temp";
+      48: return "i_col1_ln0";
+      49: return "i_col1_inv_v";
+      50: return "i_col1_temp";
+      51: return "i_col1_inv_v_temp";
+      52: return "i_periph_ln0";
+      53: return "i_periph_inv_v";
+      54: return "i_periph_temp";
+      55: return "i_periph_inv_v_temp";
+      56: return "i_droop_at0";
+      57: return "i_droop_inv_v";
+      58: return "i_droop_temp";
+      59: return "i_droop_inv_v_temp";
+      60: return "i_code7_at0";
+      61: return "i_code7_inv_v";
+      62: return "i_code7_temp";
+      63: return "i_code7_inv_v_temp";
       default: return "";
     endcase
   endfunction
@@ -140,50 +145,54 @@ module sram16x16_model (
       else if (name == "t_lat_inv_v") begin t_lat_inv_v = value; seen[13] = 1'b1; end
       else if (name == "t_lat_temp") begin t_lat_temp = value; seen[14] = 1'b1; end
       else if (name == "t_lat_inv_v_temp") begin t_lat_inv_v_temp = value; seen[15] = 1'b1; end
-      else if (name == "t_dout_ln0") begin t_dout_ln0 = value; seen[16] = 1'b1; end
-      else if (name == "t_dout_inv_v") begin t_dout_inv_v = value; seen[17] = 1'b1; end
-      else if (name == "t_dout_temp") begin t_dout_temp = value; seen[18] = 1'b1; end
-      else if (name == "t_dout_inv_v_temp") begin t_dout_inv_v_temp = value; seen[19] = 1'b1; end
-      else if (name == "t_half_ln0") begin t_half_ln0 = value; seen[20] = 1'b1; end
-      else if (name == "t_half_inv_v") begin t_half_inv_v = value; seen[21] = 1'b1; end
-      else if (name == "t_half_temp") begin t_half_temp = value; seen[22] = 1'b1; end
-      else if (name == "t_half_inv_v_temp") begin t_half_inv_v_temp = value; seen[23] = 1'b1; end
-      else if (name == "i_read_ln0") begin i_read_ln0 = value; seen[24] = 1'b1; end
-      else if (name == "i_read_inv_v") begin i_read_inv_v = value; seen[25] = 1'b1; end
-      else if (name == "i_read_temp") begin i_read_temp = value; seen[26] = 1'b1; end
-      else if (name == "i_read_inv_v_temp") begin i_read_inv_v_temp = value; seen[27] = 1'b1; end
-      else if (name == "c_blb_ln0") begin c_blb_ln0 = value; seen[28] = 1'b1; end
-      else if (name == "c_blb_inv_v") begin c_blb_inv_v = value; seen[29] = 1'b1; end
-      else if (name == "c_blb_temp") begin c_blb_temp = value; seen[30] = 1'b1; end
-      else if (name == "c_blb_inv_v_temp") begin c_blb_inv_v_temp = value; seen[31] = 1'b1; end
-      else if (name == "tau_tail_ln0") begin tau_tail_ln0 = value; seen[32] = 1'b1; end
-      else if (name == "tau_tail_inv_v") begin tau_tail_inv_v = value; seen[33] = 1'b1; end
-      else if (name == "tau_tail_temp") begin tau_tail_temp = value; seen[34] = 1'b1; end
-      else if (name == "tau_tail_inv_v_temp") begin tau_tail_inv_v_temp = value; seen[35] = 1'b1; end
-      else if (name == "t_capture_ln0") begin t_capture_ln0 = value; seen[36] = 1'b1; end
-      else if (name == "t_capture_inv_v") begin t_capture_inv_v = value; seen[37] = 1'b1; end
-      else if (name == "t_capture_temp") begin t_capture_temp = value; seen[38] = 1'b1; end
-      else if (name == "t_capture_inv_v_temp") begin t_capture_inv_v_temp = value; seen[39] = 1'b1; end
-      else if (name == "i_col0_ln0") begin i_col0_ln0 = value; seen[40] = 1'b1; end
-      else if (name == "i_col0_inv_v") begin i_col0_inv_v = value; seen[41] = 1'b1; end
-      else if (name == "i_col0_temp") begin i_col0_temp = value; seen[42] = 1'b1; end
-      else if (name == "i_col0_inv_v_temp") begin i_col0_inv_v_temp = value; seen[43] = 1'b1; end
-      else if (name == "i_col1_ln0") begin i_col1_ln0 = value; seen[44] = 1'b1; end
-      else if (name == "i_col1_inv_v") begin i_col1_inv_v = value; seen[45] = 1'b1; end
-      else if (name == "i_col1_temp") begin i_col1_temp = value; seen[46] = 1'b1; end
-      else if (name == "i_col1_inv_v_temp") begin i_col1_inv_v_temp = value; seen[47] = 1'b1; end
-      else if (name == "i_periph_ln0") begin i_periph_ln0 = value; seen[48] = 1'b1; end
-      else if (name == "i_periph_inv_v") begin i_periph_inv_v = value; seen[49] = 1'b1; end
-      else if (name == "i_periph_temp") begin i_periph_temp = value; seen[50] = 1'b1; end
-      else if (name == "i_periph_inv_v_temp") begin i_periph_inv_v_temp = value; seen[51] = 1'b1; end
-      else if (name == "i_droop_at0") begin i_droop_at0 = value; seen[52] = 1'b1; end
-      else if (name == "i_droop_inv_v") begin i_droop_inv_v = value; seen[53] = 1'b1; end
-      else if (name == "i_droop_temp") begin i_droop_temp = value; seen[54] = 1'b1; end
-      else if (name == "i_droop_inv_v_temp") begin i_droop_inv_v_temp = value; seen[55] = 1'b1; end
-      else if (name == "i_code7_at0") begin i_code7_at0 = value; seen[56] = 1'b1; end
-      else if (name == "i_code7_inv_v") begin i_code7_inv_v = value; seen[57] = 1'b1; end
-      else if (name == "i_code7_temp") begin i_code7_temp = value; seen[58] = 1'b1; end
-      else if (name == "i_code7_inv_v_temp") begin i_code7_inv_v_temp = value; seen[59] = 1'b1; end
+      else if (name == "t_open_ln0") begin t_open_ln0 = value; seen[16] = 1'b1; end
+      else if (name == "t_open_inv_v") begin t_open_inv_v = value; seen[17] = 1'b1; end
+      else if (name == "t_open_temp") begin t_open_temp = value; seen[18] = 1'b1; end
+      else if (name == "t_open_inv_v_temp") begin t_open_inv_v_temp = value; seen[19] = 1'b1; end
+      else if (name == "t_dout_ln0") begin t_dout_ln0 = value; seen[20] = 1'b1; end
+      else if (name == "t_dout_inv_v") begin t_dout_inv_v = value; seen[21] = 1'b1; end
+      else if (name == "t_dout_temp") begin t_dout_temp = value; seen[22] = 1'b1; end
+      else if (name == "t_dout_inv_v_temp") begin t_dout_inv_v_temp = value; seen[23] = 1'b1; end
+      else if (name == "t_half_ln0") begin t_half_ln0 = value; seen[24] = 1'b1; end
+      else if (name == "t_half_inv_v") begin t_half_inv_v = value; seen[25] = 1'b1; end
+      else if (name == "t_half_temp") begin t_half_temp = value; seen[26] = 1'b1; end
+      else if (name == "t_half_inv_v_temp") begin t_half_inv_v_temp = value; seen[27] = 1'b1; end
+      else if (name == "i_read_ln0") begin i_read_ln0 = value; seen[28] = 1'b1; end
+      else if (name == "i_read_inv_v") begin i_read_inv_v = value; seen[29] = 1'b1; end
+      else if (name == "i_read_temp") begin i_read_temp = value; seen[30] = 1'b1; end
+      else if (name == "i_read_inv_v_temp") begin i_read_inv_v_temp = value; seen[31] = 1'b1; end
+      else if (name == "c_blb_ln0") begin c_blb_ln0 = value; seen[32] = 1'b1; end
+      else if (name == "c_blb_inv_v") begin c_blb_inv_v = value; seen[33] = 1'b1; end
+      else if (name == "c_blb_temp") begin c_blb_temp = value; seen[34] = 1'b1; end
+      else if (name == "c_blb_inv_v_temp") begin c_blb_inv_v_temp = value; seen[35] = 1'b1; end
+      else if (name == "tau_tail_ln0") begin tau_tail_ln0 = value; seen[36] = 1'b1; end
+      else if (name == "tau_tail_inv_v") begin tau_tail_inv_v = value; seen[37] = 1'b1; end
+      else if (name == "tau_tail_temp") begin tau_tail_temp = value; seen[38] = 1'b1; end
+      else if (name == "tau_tail_inv_v_temp") begin tau_tail_inv_v_temp = value; seen[39] = 1'b1; end
+      else if (name == "t_capture_ln0") begin t_capture_ln0 = value; seen[40] = 1'b1; end
+      else if (name == "t_capture_inv_v") begin t_capture_inv_v = value; seen[41] = 1'b1; end
+      else if (name == "t_capture_temp") begin t_capture_temp = value; seen[42] = 1'b1; end
+      else if (name == "t_capture_inv_v_temp") begin t_capture_inv_v_temp = value; seen[43] = 1'b1; end
+      else if (name == "i_col0_ln0") begin i_col0_ln0 = value; seen[44] = 1'b1; end
+      else if (name == "i_col0_inv_v") begin i_col0_inv_v = value; seen[45] = 1'b1; end
+      else if (name == "i_col0_temp") begin i_col0_temp = value; seen[46] = 1'b1; end
+      else if (name == "i_col0_inv_v_temp") begin i_col0_inv_v_temp = value; seen[47] = 1'b1; end
+      else if (name == "i_col1_ln0") begin i_col1_ln0 = value; seen[48] = 1'b1; end
+      else if (name == "i_col1_inv_v") begin i_col1_inv_v = value; seen[49] = 1'b1; end
+      else if (name == "i_col1_temp") begin i_col1_temp = value; seen[50] = 1'b1; end
+      else if (name == "i_col1_inv_v_temp") begin i_col1_inv_v_temp = value; seen[51] = 1'b1; end
+      else if (name == "i_periph_ln0") begin i_periph_ln0 = value; seen[52] = 1'b1; end
+      else if (name == "i_periph_inv_v") begin i_periph_inv_v = value; seen[53] = 1'b1; end
+      else if (name == "i_periph_temp") begin i_periph_temp = value; seen[54] = 1'b1; end
+      else if (name == "i_periph_inv_v_temp") begin i_periph_inv_v_temp = value; seen[55] = 1'b1; end
+      else if (name == "i_droop_at0") begin i_droop_at0 = value; seen[56] = 1'b1; end
+      else if (name == "i_droop_inv_v") begin i_droop_inv_v = value; seen[57] = 1'b1; end
+      else if (name == "i_droop_temp") begin i_droop_temp = value; seen[58] = 1'b1; end
+      else if (name == "i_droop_inv_v_temp") begin i_droop_inv_v_temp = value; seen[59] = 1'b1; end
+      else if (name == "i_code7_at0") begin i_code7_at0 = value; seen[60] = 1'b1; end
+      else if (name == "i_code7_inv_v") begin i_code7_inv_v = value; seen[61] = 1'b1; end
+      else if (name == "i_code7_temp") begin i_code7_temp = value; seen[62] = 1'b1; end
+      else if (name == "i_code7_inv_v_temp") begin i_code7_inv_v_temp = value; seen[63] = 1'b1; end
       else $fatal(1, "sram16x16_model: %s: unknown parameter %s", path, name);
     end
     $fclose(fd);
@@ -219,23 +228,35 @@ module sram16x16_model (
     return scaled(t_rwl_ln0, t_rwl_inv_v, t_rwl_temp, t_rwl_inv_v_temp);
   endfunction
 
-  // lat after sae (sense timing block run) and dout after lat (column pair block run)
+  // lat rising and falling after sae (sense timing block run)
+  function automatic real t_open();
+    return scaled(t_open_ln0, t_open_inv_v, t_open_temp, t_open_inv_v_temp);
+  endfunction
+
   function automatic real t_lat();
     return scaled(t_lat_ln0, t_lat_inv_v, t_lat_temp, t_lat_inv_v_temp);
   endfunction
 
+  // dout after lat rises, with BLB settled (column pair block run)
   function automatic real t_dout();
     return scaled(t_dout_ln0, t_dout_inv_v, t_dout_temp, t_dout_inv_v_temp);
   endfunction
 
-  // Output capture closing after RWL at 50%
+  // Output capture opening and closing after RWL at 50%
+  function automatic real t_opening(input int code);
+    return t_sae(code) - t_rwl() + t_open();
+  endfunction
+
   function automatic real t_close(input int code);
     return t_sae(code) - t_rwl() + t_lat();
   endfunction
 
+  // Latched data: the later of dout, which follows the opening, and the closing edge
   function real access_ns(input int code);
+    real moved;
     check_loaded();
-    return t_close(code) + t_dout();
+    moved = t_opening(code) + t_dout();
+    return (moved > t_close(code)) ? moved : t_close(code);
   endfunction
 
   // BLB of a column reading 1 (column pair block run)
@@ -275,7 +296,7 @@ module sram16x16_model (
     return (blb_zero(at) - blb_one(at)) / vdd;
   endfunction
 
-  // Capture of a 1 (column pair block run)
+  // Capture of a 1 (output capture block run)
   // t_capture is the earliest lat fall that captures a 1 at the fitted read current. The sense trip
   // moves with the read current and the capture's settling after it does not.
   function automatic real t_trip();

@@ -13,7 +13,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_
 # instantiates ahead of the deck, where it would win over this copy.
 BENCH_CELLS = {"sky130_fd_sc_hd__buf_1": "bench_buf_1", "sky130_fd_sc_hd__buf_2": "bench_buf_2",
                "sky130_fd_sc_hd__inv_1": "bench_inv_1", "sky130_fd_sc_hd__inv_2": "bench_inv_2",
-               "sky130_fd_sc_hd__o21a_1": "bench_o21a_1", "sky130_fd_sc_hd__nor2_8": "bench_nor2_8"}
+               "sky130_fd_sc_hd__o21a_1": "bench_o21a_1", "sky130_fd_sc_hd__and2_4": "bench_and2_4",
+               "sky130_fd_sc_hd__and3_1": "bench_and3_1", "sky130_fd_sc_hd__and4_1": "bench_and4_1"}
 
 # Diffusion length beside the gate, as on the project's own devices (um)
 DIFFUSION = 0.29

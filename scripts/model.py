@@ -35,21 +35,30 @@ def run_block(setting, name, deck_text, temperatures, minutes):
 
 def block_runs(setting):
     """The four block runs at the corner's process and the five points, BLOCK_JOBS at a time."""
-    lat_wire = blocks.net_capacitance(setting.netlist.read_text(), "sram_column", "lat")
+    wires = blocks.lat_wires(setting.netlist.read_text())
+    print(f"lat wire of a column: {wires.lat * 1e15:.3f} fF, lat_b {wires.lat_b * 1e15:.3f} fF, "
+          f"{wires.between * 1e15:.3f} fF between them", flush=True)
     own = blocks.own_point(setting.vdd, setting.temp)
     points = blocks.POINTS
     decks = {
-        "timing": (blocks.timing_deck(setting, lat_wire, own), blocks.timing_temperatures(own)),
-        "column": (blocks.column_deck(setting, lat_wire, points), blocks.column_temperatures(points)),
-        "capture": (blocks.capture_deck(setting, lat_wire, points), blocks.capture_temperatures(points)),
+        "timing": (blocks.timing_deck(setting, wires, own), blocks.timing_temperatures(own)),
+        "column": (blocks.column_deck(setting, wires, points), blocks.column_temperatures(points)),
+        "capture": (blocks.capture_deck(setting, wires, points), blocks.capture_temperatures(points)),
         "idle": (blocks.idle_deck(setting, blocks.IDLE_POINTS), blocks.idle_temperatures(blocks.IDLE_POINTS)),
     }
     with concurrent.futures.ThreadPoolExecutor(BLOCK_JOBS) as pool:
         futures = {name: pool.submit(run_block, setting, name, text, temperatures, 30)
                    for name, (text, temperatures) in decks.items()}
+
+        # Check the lat pulse before the runs that depend on it
+        try:
+            timing = blocks.timing_results(measure.values(futures["timing"].result())[0], own)
+        except (measure.MeasureError, ngspice.SimulationError):
+            for future in futures.values():
+                future.cancel()
+            raise
         texts = {name: future.result() for name, future in futures.items()}
     vdd_of_point = {index: vdd for index, (vdd, _) in enumerate(points)}
-    timing = blocks.timing_results(measure.values(texts["timing"])[0], own)
     columns = blocks.column_results(measure.values(texts["column"])[0], vdd_of_point)
     captures = blocks.capture_results(measure.values(texts["capture"])[0], texts["capture"], vdd_of_point)
     for index, capture in captures.items():

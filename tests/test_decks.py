@@ -13,6 +13,7 @@ KIT_CELLS = ROOT / "control" / "kit_cells.sp"
 BENCH_CELLS = ROOT / "benches" / "bench_cells.sp"
 HAND_DECKS = ["hold", "write_margin", "column_read"]
 TIME = re.compile(r"\b(?:at|td|from|to)=(\S+)")
+WIRES = blocks.LatWires(2.0e-15, 1.4e-15, 0.45e-15)
 
 
 def subcircuit_names(path):
@@ -72,9 +73,9 @@ def test_the_read_and_march_frame_defines_every_kit_cell_once(setting):
 
 def test_the_block_decks_define_every_kit_cell_once(setting):
     own = blocks.own_point(1.8, 27.0)
-    decks = {"timing": blocks.timing_deck(setting, 1e-15, own),
-             "column": blocks.column_deck(setting, 1e-15, blocks.POINTS),
-             "capture": blocks.capture_deck(setting, 1e-15, blocks.POINTS),
+    decks = {"timing": blocks.timing_deck(setting, WIRES, own),
+             "column": blocks.column_deck(setting, WIRES, blocks.POINTS),
+             "capture": blocks.capture_deck(setting, WIRES, blocks.POINTS),
              "idle": blocks.idle_deck(setting, blocks.IDLE_POINTS)}
     for name, text in decks.items():
         print(f"checking the kit cells of the {name} block deck")
@@ -174,8 +175,8 @@ def test_the_read_measures_after_a_long_hold_keep_their_edges():
 def test_no_deck_writer_prints_a_time_in_exponent_form(setting):
     decks = {name: "\n".join(lines) for name, lines in gen_benches.benches().items()}
     decks["search"] = bench.search_deck(setting)
-    decks["column"] = blocks.column_deck(setting, 1e-15, blocks.POINTS)
-    decks["capture"] = blocks.capture_deck(setting, 1e-15, blocks.POINTS)
+    decks["column"] = blocks.column_deck(setting, WIRES, blocks.POINTS)
+    decks["capture"] = blocks.capture_deck(setting, WIRES, blocks.POINTS)
     decks["idle"] = blocks.idle_deck(setting, blocks.IDLE_POINTS)
     for name, text in decks.items():
         print(f"checking the times of the {name} deck")

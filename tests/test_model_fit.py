@@ -119,3 +119,50 @@ def test_a_parameter_file_missing_a_name_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(MeasureError, match="no value for t_step_temp"):
         fit.read_parameters(path)
+
+
+def scale(vdd, temp):
+    return fit.evaluate([0.0, 1.2, 0.004, 0.01], vdd, temp, log=True)
+
+
+def block_results():
+    """Block-run results at the five points with every timing quantity different."""
+    timing, columns, idle = [], {}, {}
+    for index, (vdd, temp) in enumerate(blocks.POINTS):
+        factor = scale(vdd, temp)
+        timing.append(blocks.TimingPoint({code: (1.5 + 0.1 * code) * factor * 1e-9 for code in blocks.CODES},
+                                         0.12e-9 * factor, 0.45e-9 * factor))
+        start, slope = 0.1e-9, 2.0e9
+        crossings = {fraction: start + (1 - fraction) * vdd / slope for fraction in (0.9, 0.7, 0.5, 0.3)}
+        crossings[0.1] = crossings[0.3] + 0.25e-9 * math.log(3)
+        columns[index] = blocks.ColumnPoint(0.3e-9 * factor, 0.2e-9 * factor, crossings, 50e-15,
+                                            ((0.5e-9, vdd - 0.001), (4.0e-9, vdd - 0.002)), 1.1e-9 * factor)
+        idle[index] = {"vperiph": 10e-9, "vtim0": 1e-9, "vtim7": 1.5e-9, "vcol0": 2e-9, "vcol1": 3e-9}
+    return timing, columns, idle
+
+
+def test_the_capture_edges_reach_their_own_quantities():
+    print("fit values of the capture's opening and closing edges")
+    values = fit.point_values(*block_results())
+    far = scale(*blocks.POINTS[4])
+    assert values["t_open"][0] == pytest.approx(0.12) and values["t_open"][4] == pytest.approx(0.12 * far)
+    assert values["t_lat"][0] == pytest.approx(0.45) and values["t_lat"][4] == pytest.approx(0.45 * far)
+    assert values["t_dout"][0] == pytest.approx(0.2)
+    parameters, _ = fit.fit_parameters(values)
+    assert math.exp(parameters["t_open_ln0"]) == pytest.approx(0.12, rel=1e-6)
+    assert math.exp(parameters["t_lat_ln0"]) == pytest.approx(0.45, rel=1e-6)
+    assert parameters["t_open_inv_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_the_opening_edge_is_a_parameter_of_the_sense_timing_run():
+    assert [name for name in fit.parameter_names() if name.startswith("t_open_")] == [
+        "t_open_ln0", "t_open_inv_v", "t_open_temp", "t_open_inv_v_temp"]
+    assert fit.BLOCK_RUN["t_open"] == "sense timing"
+
+
+def test_a_parameter_file_without_the_opening_edge_fails(tmp_path):
+    text = (CASES / "model_parameters_known.txt").read_text().replace("t_open_ln0 -2.30258509299\n", "")
+    path = tmp_path / "no_open.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="no value for t_open_ln0"):
+        fit.read_parameters(path)

@@ -72,13 +72,13 @@ def icarus():
 def test_the_model_gives_its_equations_on_known_parameters(tmp_path):
     print("model on the hand-written known parameters")
     found = figures(run_check(tmp_path, KNOWN))
-    # t_sae0 + t_step - t_rwl + t_lat + t_dout = 1.5 + 0.1 - 0.3 + 0.2 + 0.4
-    assert found["access"] == pytest.approx(1.9, abs=1e-6)
+    # t_sae0 + t_step - t_rwl + max(t_lat, t_open + t_dout) = 1.5 + 0.1 - 0.3 + max(0.2, 0.1 + 0.4)
+    assert found["access"] == pytest.approx(1.8, abs=1e-6)
     # BLB of the 1 in its tail 0.1 ns past the knee, against 1.8 V less the droop of 1e-4 V/ns over 1.3 ns
     assert found["blb"] == pytest.approx((1.8 - 1.3e-4 - 0.54 * 0.6065307) / 1.8, abs=1e-5)
     assert found["leak"] == pytest.approx(38.8 / 256, abs=1e-7)
     assert [found[f"ok{code}"] for code in range(8)] == [0, 0, 1, 1, 1, 1, 1, 1]
-    assert found["access_low"] == pytest.approx(1.5 * 1.3498588 + 0.4, abs=1e-5)
+    assert found["access_low"] == pytest.approx(1.5 * 1.3498588 + 0.3, abs=1e-5)
     assert [found[f"weak{code}"] for code in range(8)] == [0, 0, 0, 0, 0, 0, 0, 1]
 
 
@@ -86,14 +86,36 @@ def test_a_read_returns_the_word_after_its_delay(tmp_path):
     found = figures(run_check(tmp_path, KNOWN))
     assert found["word"] == 0xAAAA
     # t_rwl plus the access time at code 3 after the falling clock
-    assert found["delay"] == pytest.approx(0.3 + 2.1, abs=1e-3)
+    assert found["delay"] == pytest.approx(0.3 + 2.0, abs=1e-3)
     assert found["weak"] == 0
+
+
+def test_a_late_closing_edge_sets_the_access(tmp_path):
+    print("model with the capture closing after dout has moved")
+    path = tmp_path / "late_close.txt"
+    path.write_text(KNOWN.read_text().replace("t_lat_ln0 -1.60943791243\n", "t_lat_ln0 -0.105360515658\n"))
+    found = figures(run_check(tmp_path, path))
+    # 1.5 + 0.1 - 0.3 + max(0.9, 0.1 + 0.4)
+    assert found["access"] == pytest.approx(2.2, abs=1e-6)
+    # the later close lets every code from 0 capture the 1
+    assert [found[f"ok{code}"] for code in range(8)] == [1] * 8
+
+
+def test_a_late_opening_edge_sets_the_access(tmp_path):
+    path = tmp_path / "late_open.txt"
+    path.write_text(KNOWN.read_text().replace("t_open_ln0 -2.30258509299\n", "t_open_ln0 -0.510825623766\n"))
+    found = figures(run_check(tmp_path, path))
+    # 1.5 + 0.1 - 0.3 + max(0.2, 0.6 + 0.4), and the closing edge, which decides the capture, is unchanged
+    assert found["access"] == pytest.approx(2.3, abs=1e-6)
+    assert [found[f"ok{code}"] for code in range(8)] == [0, 0, 1, 1, 1, 1, 1, 1]
 
 
 @pytest.mark.parametrize("change, message", [
     (("t_step_temp 0\n", "t_step_temp 0x1\n"), "garbled line"),
     (("t_step_temp 0\n", "t_slope_temp 0\n"), "unknown parameter t_slope_temp"),
     (("t_step_temp 0\n", ""), "no value for t_step_temp"),
+    (("t_open_inv_v 0\n", ""), "no value for t_open_inv_v"),
+    (("t_open_temp 0\n", "t_open_temp zero\n"), "garbled line"),
 ])
 def test_the_model_stops_on_a_bad_parameter_file(tmp_path, change, message):
     path = tmp_path / "bad.txt"
@@ -120,7 +142,7 @@ def test_the_model_bench_searches_and_marches_on_known_parameters(tmp_path):
     # t_sae0 falls at 1.95 V, so code 3 no longer waits for the capture there
     assert found["march_bit_errors"] == 0 and found["grid_read_failures"] == 3
     assert "grid 1.95 V, 105 C: the read fails" in done.stdout and "worst_access_ns = nan" in done.stdout
-    assert found["access_ns"] == pytest.approx(2.1, abs=1e-4)
+    assert found["access_ns"] == pytest.approx(2.0, abs=1e-4)
 
 
 def test_the_tt_parameters_of_the_model_bench_load_and_search(tmp_path):

@@ -4,7 +4,7 @@ import dataclasses
 import math
 import re
 
-from .bench import BENCH_CELLS
+from .bench import BENCH_CELLS, ROOT
 from .measure import MeasureError, need
 from .stimulus import spice_time
 
@@ -12,28 +12,40 @@ from .stimulus import spice_time
 POINTS = [(1.8, 27.0), (1.5, -40.0), (1.5, 105.0), (1.95, -40.0), (1.95, 105.0)]
 CODES = range(8)
 KNEE_FRACTION = 0.3
+PULSE_HEIGHT = 0.9
 CROSSINGS = (0.9, 0.7, 0.5, 0.3, 0.1)
 
-# Column pair stimulus (seconds): a read of word 14, then word 15 with lat falling at a chosen time
-CLAMP_OFF = [0.5e-9, 11.0e-9]
-PRECHARGE_END = [4.5e-9, 15.0e-9]
-LAT_OPEN = [4.6e-9, 11.0e-9]
-RWL_ON = [5.0e-9, 15.5e-9]
-FIRST_CLOSE = 4.0e-9
-NOMINAL_CLOSE = 5.0e-9
+# Sources of the extracted column and the control's copy
+SENSE_NETLIST = ROOT / "column" / "blb_sense.sp"
+CONTROL_NETLIST = ROOT / "control" / "sram_control.sp"
+# Magic names a net inside the sense instance after the instance
+LAT_B_NET = "xsense_lat_b"
+# The control's gates from sae to lat, and the nets that they share with the copy
+PULSE_GATES = ("xdone", "xdone_inv", "xlat_end", "xlat_and")
+PULSE_NETS = ("sae", "done", "clk_b", "done_b", "lat_end_b", "lat")
+
+# Column pair stimulus (seconds): a read of word 14, then word 15 with sae rising at a chosen time
+CLAMP_OFF = [0.5e-9, 12.0e-9]
+PRECHARGE_END = [4.5e-9, 16.0e-9]
+RWL_ON = [5.0e-9, 16.5e-9]
+FIRST_SENSE = 4.0e-9
+NOMINAL_SENSE = 5.0e-9
+SENSE_HIGH = 1.0e-9
+COLUMN_CLEAR = [(0.0, 0.5e-9), (10.5e-9, 12.5e-9)]
 DROOP_SAMPLES = (0.5e-9, 4.0e-9)
 SETTLE = 2.0e-9
-CAPTURE_STEPS = 5
+CAPTURE_STEPS = 6
+CAPTURE_LEAD = 1.0e-9
 CAPTURE_MARGIN = 0.5e-9
 
 # Capture run (seconds): BLB starts precharged, and the first read only sets dout to 0, so neither read needs the
-# clamp or a full precharge. lat stays low for 2 ns between the reads and opens 4 ns ahead of the second, because
-# with 16 columns on it it moves at about 0.3 V/ns at ss, 1.5 V, -40 C.
+# clamp or a full precharge. The done state is cleared 2 ns ahead of the second read, the earliest sae that the
+# bisection tries.
 CAPTURE_PRECHARGE = [(0.0, 1.0e-9), (7.0e-9, 8.0e-9)]
-CAPTURE_LAT_OPEN = [0.5e-9, 7.0e-9]
 CAPTURE_RWL_ON = [2.0e-9, 11.0e-9]
-CAPTURE_FIRST_CLOSE = 3.0e-9
-PROBE_END = CAPTURE_RWL_ON[1] + 4.0e-9 + SETTLE
+CAPTURE_FIRST_SENSE = 3.0e-9
+CAPTURE_CLEAR = [(0.0, 0.5e-9), (6.5e-9, 9.0e-9)]
+PROBE_END = CAPTURE_RWL_ON[1] + NOMINAL_SENSE + SETTLE
 STEP = "50p"
 
 # Idle currents: the state is set by one clock pulse, then held. At -40 C the currents of a short hold are those of
@@ -83,39 +95,139 @@ def own_point(vdd, temp):
     raise MeasureError(f"{vdd} V, {temp} C is not one of the block-run points")
 
 
-def net_capacitance(netlist_text, cell, net):
-    """Sum of the extracted capacitors on one net of a cell in the netlist, in farads."""
+def subcircuit(netlist_text, cell, source="the netlist"):
     found = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b", netlist_text)
     if not found:
-        raise MeasureError(f"the netlist has no .subckt {cell}")
+        raise MeasureError(f"{source} has no .subckt {cell}")
+    return found[0]
+
+
+def net_capacitance(netlist_text, cell, net, to=None):
+    """Sum of the extracted capacitors on one net of a cell in the netlist, in farads, or of those between it and
+    the net to, which may be none."""
     total, count = 0.0, 0
-    for line in found[0].splitlines():
+    for line in subcircuit(netlist_text, cell).splitlines():
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC" and net in (words[1], words[2]):
-            try:
-                total += float(words[3])
-            except ValueError:
-                raise MeasureError(f"capacitor {words[0]} of {cell} has no plain value") from None
-            count += 1
-    if not count:
+        if len(words) < 4 or words[0][0] not in "cC" or net not in (words[1], words[2]):
+            continue
+        if to is not None and to not in (words[1], words[2]):
+            continue
+        try:
+            total += float(words[3])
+        except ValueError:
+            raise MeasureError(f"capacitor {words[0]} of {cell} has no plain value") from None
+        count += 1
+    if not count and to is None:
         raise MeasureError(f"{cell} has no extracted capacitor on {net}")
     return total
 
 
-def lat_load(wire):
-    """The lat input of one column: its wire and the gates that blb_sense hangs on lat (schematic sizes)."""
+@dataclasses.dataclass
+class LatWires:
+    lat: float  # lat to every net but lat_b (F)
+    lat_b: float  # lat_b to every net but lat (F)
+    between: float  # lat to lat_b (F)
+
+
+def lat_wires(netlist_text):
+    """Extracted wires of lat and of its local inverse in one column."""
+    between = net_capacitance(netlist_text, "sram_column", "lat", to=LAT_B_NET)
+    return LatWires(net_capacitance(netlist_text, "sram_column", "lat") - between,
+                    net_capacitance(netlist_text, "sram_column", LAT_B_NET) - between, between)
+
+
+def lat_gates(sense_text):
+    """The devices of blb_sense with lat or lat_b on the gate, their other nodes put on their bulk.
+
+    lat_b's own inverter keeps its output, so the copy makes lat_b as the column does. The other channels sit on
+    their bulk, which gives each gate its full channel charge once it turns on.
+    """
+    kept = {"lat", "lat_b", "vdd", "vss"}
+    gates, driven = [], False
+    for line in subcircuit(sense_text, "blb_sense", str(SENSE_NETLIST.name)).splitlines():
+        words = line.split("$", 1)[0].split()
+        if len(words) < 6 or words[0][0] not in "xX" or not words[5].startswith("sky130_fd_pr__"):
+            continue
+        drain, gate, source, bulk = words[1:5]
+        if gate not in ("lat", "lat_b"):
+            continue
+        driven |= "lat_b" in (drain, source)
+        drain, source = (node if node in kept else bulk for node in (drain, source))
+        gates.append((gate, " ".join([words[0], drain, gate, source, bulk, *words[5:]])))
+    for net in ("lat", "lat_b"):
+        if not any(gate == net for gate, _ in gates):
+            raise MeasureError(f"blb_sense has no device with its gate on {net}")
+    if not driven:
+        raise MeasureError("no device of blb_sense on lat drives lat_b")
+    return [line for _, line in gates]
+
+
+def lat_load(wires, sense_text=None):
+    """The lat input of one column: its extracted wires and the gates that blb_sense hangs on lat and lat_b."""
+    if sense_text is None:
+        sense_text = SENSE_NETLIST.read_text()
     return [
-        "* lat input of one column: extracted wire and the gates of the output capture",
+        "* lat input of one column: extracted wires and the capture's gates at their schematic sizes",
         ".subckt column_lat_load lat vdd vss",
-        f"cw lat vss {wire:.5g}",
-        "xm_latb_n lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-        "xm_latb_p lat_b lat vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
-        "cw_latb lat_b vss 14.6f $ lat_b wire of the drawn column (Magic, capacitance only)",
-        "xm_spass_p vdd lat slave vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-        "xm_skeep_n2 slave lat skeep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xm_skeep_n1 skeep_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        f"cw_lat lat vss {wires.lat:.5g}",
+        f"cw_lat_b lat_b vss {wires.lat_b:.5g}",
+        f"cw_between lat lat_b {wires.between:.5g}",
+        *lat_gates(sense_text),
         ".ends",
     ]
+
+
+def pulse_gates(supply, control_text=None):
+    """The control's gates from sae to lat, and the other gates on done and done_b as loads, as bench cells.
+
+    The loads' other inputs are tied high, as rd_q, clk_b and pre_b are while a read evaluates.
+    """
+    if control_text is None:
+        control_text = CONTROL_NETLIST.read_text()
+    bench_cells = BENCH_CELLS.read_text()
+    instances = {}
+    for line in subcircuit(control_text, "sram_control", str(CONTROL_NETLIST.name)).splitlines():
+        words = line.split()
+        if len(words) >= 7 and words[0][0] in "xX" and words[-1].startswith("sky130_fd_sc_hd__"):
+            instances[words[0]] = words
+    lines = []
+    for name, words in instances.items():
+        inputs, output, cell = words[1:-6], words[-2], words[-1]
+        if name not in PULSE_GATES and not {"done", "done_b"} & set(inputs):
+            continue
+        if name in PULSE_GATES:
+            nodes = [node if node in PULSE_NETS else supply for node in inputs] + [output]
+            if output not in PULSE_NETS:
+                raise MeasureError(f"{name} of sram_control drives {output}, not a net of the lat pulse")
+        else:
+            nodes = [node if node in ("done", "done_b") else supply for node in inputs] + [f"{name}_out"]
+        own = cell.replace("sky130_fd_sc_hd__", "bench_")
+        if not re.search(rf"(?m)^\.subckt {own}\b", bench_cells):
+            raise MeasureError(f"{BENCH_CELLS.name} has no {own}: add {cell} to BENCH_CELLS in "
+                               "scripts/gen_kit_cells.py")
+        lines.append(" ".join([name, *nodes[:-1], "0 0", supply, supply, nodes[-1], own]))
+    missing = [name for name in PULSE_GATES if name not in instances]
+    if missing:
+        raise MeasureError(f"sram_control has no {missing[0]}")
+    return lines
+
+
+def clear_source(windows):
+    """clk_b source: high but low over each window, in which the done state clears."""
+    points = [(0, 0 if windows[0][0] <= 0 else "{vdd}")]
+    for start, end in windows:
+        if start > 0:
+            points += edge(start, "{vdd}", 0)
+        points += edge(end, 0, "{vdd}")
+    return f"vclkb clkb_src 0 {pwl(points)}"
+
+
+def sense_source(first, second):
+    """sae source: a pulse for the first read, then high from the parameter tsae after the second read's start."""
+    points = [(0, 0), *edge(first, 0, "{vdd}"), *edge(first + SENSE_HIGH, "{vdd}", 0)]
+    at = spice_time(second)
+    return (f"vsae sae_src 0 pwl({' '.join(f'{spice_time(t)} {v}' for t, v in points)} "
+            f"{{{at}+tsae}} 0 {{{at}+tsae+1e-10}} {{vdd}})")
 
 
 def header(setting, title):
@@ -144,13 +256,13 @@ def edge(time, start, end):
 
 # Sense timing
 
-def timing_deck(setting, lat_wire, own):
+def timing_deck(setting, wires, own):
     """sense_timing driven like the macro drives it: every code at the corner's point, codes 0 and 7 elsewhere.
 
     It runs at 20 ps steps, because at 50 ps the trim steps came out 4% long.
     """
     lines = header(setting, "sense timing block run")
-    lines += lat_load(lat_wire)
+    lines += lat_load(wires)
     lines += [
         "",
         "* supplies",
@@ -169,9 +281,12 @@ def timing_deck(setting, lat_wire, own):
         "xdrv_trim2 trim2_src 0 0 vbench vbench trim2 bench_buf_2",
         "xtim rwl_en trim0 trim1 trim2 sae vtim 0 sense_timing",
         "",
-        "* sae loads of the control, the done gate and the lat NOR, and lat loaded like 16 columns",
-        "xdone sae 0 0 0 0 vtim vtim done bench_o21a_1",
-        "xlat sae 0 0 0 vtim vtim lat bench_nor2_8",
+        "* lat pulse of the control, loaded like 16 columns",
+        "* clk_b is low for the first 0.5 ns only, to clear the done state: the done gate holds itself, so the",
+        "* operating point could start a run with done high.",
+        clear_source([(0.0, 0.5e-9)]),
+        "xdrv_clkb clkb_src 0 0 vbench vbench clk_b bench_buf_2",
+        *pulse_gates("vtim"),
         *(f"xlat_load{column} lat vtim 0 column_lat_load" for column in range(16)),
         "",
         ".control",
@@ -184,9 +299,11 @@ def timing_deck(setting, lat_wire, own):
             lines += [f"alterparam c0={code & 1}", f"alterparam c1={code >> 1 & 1}", f"alterparam c2={code >> 2 & 1}"]
             lines += step_point(vdd, temp)
             lines += [
-                "tran 20p 8n",
+                "tran 20p 10n",
                 f"meas tran en_{name} when v(rwl_en)={vdd / 2} rise=1",
                 f"meas tran sae_{name} when v(sae)={vdd / 2} rise=1",
+                f"meas tran peak_{name} max v(lat)",
+                f"meas tran open_{name} when v(lat)={vdd / 2} rise=1",
                 f"meas tran lat_{name} when v(lat)={vdd / 2} fall=1",
             ]
     lines += [".endc", ".end"]
@@ -196,63 +313,70 @@ def timing_deck(setting, lat_wire, own):
 @dataclasses.dataclass
 class TimingPoint:
     sae: dict  # code: rwl_en at 50% to sae at 50% (s)
-    lat: float  # sae at 50% to lat at 50%, the mean over the codes run (s)
+    open: float  # sae at 50% to lat rising at 50%, the mean over the codes run (s)
+    lat: float  # sae at 50% to lat falling at 50%, the mean over the codes run (s)
 
 
 def timing_results(found, own):
     results = []
-    for index, _ in enumerate(POINTS):
+    for index, (vdd, _) in enumerate(POINTS):
         codes = CODES if index == own else (0, 7)
-        sae, lat = {}, []
+        sae, opening, closing = {}, [], []
         for code in codes:
             name = f"{point_label(index)}c{code}"
-            enable = need(found, f"en_{name}")
-            sae[code] = need(found, f"sae_{name}") - enable
-            lat.append(need(found, f"lat_{name}") - need(found, f"sae_{name}"))
-            if sae[code] <= 0 or lat[-1] <= 0:
-                raise MeasureError(f"sae or lat of code {code} came before its cause at point {index}")
-        results.append(TimingPoint(sae, sum(lat) / len(lat)))
+            sense = need(found, f"sae_{name}")
+            peak = need(found, f"peak_{name}")
+            if peak < PULSE_HEIGHT * vdd:
+                raise MeasureError(f"lat peaked at {peak:.3f} V after sae of code {code} at point {index} "
+                                   f"({vdd} V), short of {PULSE_HEIGHT:.0%} of VDD")
+            sae[code] = sense - need(found, f"en_{name}")
+            opening.append(need(found, f"open_{name}") - sense)
+            closing.append(need(found, f"lat_{name}") - sense)
+            if sae[code] <= 0 or opening[-1] <= 0:
+                raise MeasureError(f"sae or the rise of lat of code {code} came before its cause at point {index}")
+            if closing[-1] <= opening[-1]:
+                raise MeasureError(f"lat of code {code} fell before it rose at point {index}")
+        results.append(TimingPoint(sae, sum(opening) / len(opening), sum(closing) / len(closing)))
     return results
 
 
 # Column pair behind the row decoder
 
 def column_stimulus():
-    """PWL sources of the column pair run; the lat fall of the second read is the parameter tclose."""
+    """PWL sources of the column pair run; the rise of sae in the second read is the parameter tsae after RWL_ON.
+
+    The clamp returns 2 ns after the first sae, which leaves the capture shut by then at every point.
+    """
     first, second = RWL_ON
-    clamp = [(0, "{vdd}"), *edge(CLAMP_OFF[0], "{vdd}", 0), *edge(first + FIRST_CLOSE + 1e-9, 0, "{vdd}"),
+    clamp = [(0, "{vdd}"), *edge(CLAMP_OFF[0], "{vdd}", 0), *edge(first + FIRST_SENSE + 2e-9, 0, "{vdd}"),
              *edge(CLAMP_OFF[1], "{vdd}", 0)]
     precharge = [(0, "{vdd}")]
     for start, end in zip(CLAMP_OFF, PRECHARGE_END):
         precharge += [*edge(start, "{vdd}", 0), *edge(end, 0, "{vdd}")]
-    enable = [(0, 0), *edge(first, 0, "{vdd}"), *edge(first + FIRST_CLOSE + 0.5e-9, "{vdd}", 0),
+    enable = [(0, 0), *edge(first, 0, "{vdd}"), *edge(first + FIRST_SENSE + 0.5e-9, "{vdd}", 0),
               *edge(second, 0, "{vdd}")]
-    address0 = [(0, 0), *edge(first + FIRST_CLOSE + 1e-9, 0, "{vdd}")]
-    # sae_in high holds lat low; lat opens before each read and closes at sae_in
-    sense = [(0, "{vdd}"), *edge(LAT_OPEN[0], "{vdd}", 0), *edge(first + FIRST_CLOSE, 0, "{vdd}"),
-             *edge(LAT_OPEN[1], "{vdd}", 0)]
-    lines = [
+    address0 = [(0, 0), *edge(first + FIRST_SENSE + 1e-9, 0, "{vdd}")]
+    return [
         f"vclr clr_src 0 {pwl(clamp)}",
         f"vpre pre_src 0 {pwl(precharge)}",
         f"ven en_src 0 {pwl(enable)}",
         f"va0 a0_src 0 {pwl(address0)}",
-        f"vsae sae_src 0 pwl({' '.join(f'{spice_time(t)} {v}' for t, v in sense)} "
-        f"{{{spice_time(second)}+tclose}} 0 {{{spice_time(second)}+tclose+1e-10}} {{vdd}})",
+        sense_source(first + FIRST_SENSE, second),
+        clear_source(COLUMN_CLEAR),
     ]
-    return lines
 
 
-def column_common(lat_wire, columns, stimulus):
+def column_common(wires, columns, stimulus):
     """Supplies, stimulus and lat of the column runs; lat is loaded like 16 columns, the given ones included."""
     return [
-        *lat_load(lat_wire),
+        *lat_load(wires),
         "",
         "* supplies, each column on its own",
         "vcol_one vdd_one 0 {vdd}",
         "vcol_zero vdd_zero 0 {vdd}",
         "vperiph vdd 0 {vdd}",
         "vbench vbench 0 {vdd}",
-        f".param tclose={spice_time(NOMINAL_CLOSE)}",
+        f".param tsae={spice_time(NOMINAL_SENSE)}",
         "",
         "* stimulus through kit buffers",
         *stimulus,
@@ -262,9 +386,10 @@ def column_common(lat_wire, columns, stimulus):
         "xdrv_a0 a0_src 0 0 vbench vbench a0 bench_buf_2",
         "xtie_a vbench 0 0 vbench vbench a_hi bench_buf_2",
         "xdrv_sae sae_src 0 0 vbench vbench sae bench_buf_2",
+        "xdrv_clkb clkb_src 0 0 vbench vbench clk_b bench_buf_2",
         "",
-        "* lat from the control's NOR",
-        "xlat sae 0 0 0 vdd vdd lat bench_nor2_8",
+        "* lat pulse of the control",
+        *pulse_gates("vdd"),
         *(f"xlat_load{column} lat vdd 0 column_lat_load" for column in range(16 - columns)),
         "",
         f"* the other {16 - columns} columns on RWL15: the cell's wordline gates and 2.62 fF of wire each",
@@ -288,12 +413,13 @@ def column_cells(names):
 ROWS = " ".join(f"wwl{row}" for row in range(16)) + " " + " ".join(f"rwl{row}" for row in range(16))
 
 
-def column_deck(setting, lat_wire, points):
+def column_deck(setting, wires, points):
     """Two extracted columns on word 15 of the row decoder, one reading 1 and one reading 0, with their BLBs
-    precharged and then floating and dout into kit buffers. Word 14 is read first, so every dout toggles."""
+    precharged and then floating and dout into kit buffers. Word 14 is read first, so every dout toggles. sae of
+    the second read comes NOMINAL_SENSE after rwl_en, long after BLB has settled."""
     lines = header(setting, "column pair block run")
     second = RWL_ON[1]
-    lines += column_common(lat_wire, 2, column_stimulus())
+    lines += column_common(wires, 2, column_stimulus())
     lines += [
         "",
         "* row decoder on word 14, then word 15",
@@ -309,7 +435,7 @@ def column_deck(setting, lat_wire, points):
     ]
     lines += ["", ".control", "save v(rwl_en) v(rwl15) v(lat) v(blb_one) v(blb_zero) v(dout_one) v(dout_zero)"
               " i(vcol_one) i(vcol_zero)"]
-    end = second + NOMINAL_CLOSE + SETTLE
+    end = second + NOMINAL_SENSE + SETTLE
     precharge_from, precharge_to = spice_time(CLAMP_OFF[0]), spice_time(PRECHARGE_END[0])
     for vdd, temp in points:
         name = point_label(POINTS.index((vdd, temp)))
@@ -322,7 +448,7 @@ def column_deck(setting, lat_wire, points):
             f"meas tran first_zero_{name} find v(dout_zero) at={spice_time(second - 1e-9)}",
             f"meas tran en_{name} when v(rwl_en)={half} rise=1 td={spice_time(second - 1e-9)}",
             f"meas tran rwl_{name} when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
-            f"meas tran lat_{name} when v(lat)={half} fall=1 td={spice_time(second)}",
+            f"meas tran open_{name} when v(lat)={half} rise=1 td={spice_time(second)}",
             f"meas tran dout_one_{name} when v(dout_one)={half} rise=1 td={spice_time(second)}",
             f"meas tran dout_zero_{name} when v(dout_zero)={half} fall=1 td={spice_time(second)}",
             f"meas tran last_one_{name} find v(dout_one) at={spice_time(end - 0.1e-9)}",
@@ -337,29 +463,30 @@ def column_deck(setting, lat_wire, points):
 
 
 def capture_stimulus():
-    """PWL sources of the capture run; rwl_en holds word 14's wordline, a0 word 15's, and sae_in the lat fall."""
+    """PWL sources of the capture run; rwl_en holds word 14's wordline, a0 word 15's, and the sae source the
+    second read's lat pulse."""
     first, second = CAPTURE_RWL_ON
     precharge = [(0, 0)]
     for index, (start, end) in enumerate(CAPTURE_PRECHARGE):
         precharge += ([] if index == 0 else edge(start, "{vdd}", 0)) + edge(end, 0, "{vdd}")
-    sense = [(0, "{vdd}"), *edge(CAPTURE_LAT_OPEN[0], "{vdd}", 0), *edge(first + CAPTURE_FIRST_CLOSE, 0, "{vdd}"),
-             *edge(CAPTURE_LAT_OPEN[1], "{vdd}", 0)]
+    enable = [(0, 0), *edge(first, 0, "{vdd}"), *edge(first + CAPTURE_FIRST_SENSE + 0.5e-9, "{vdd}", 0)]
     return [
         "vclr clr_src 0 0",
         f"vpre pre_src 0 {pwl(precharge)}",
-        f"ven en_src 0 {pwl([(0, 0), *edge(first, 0, '{vdd}'), *edge(first + CAPTURE_FIRST_CLOSE + 0.5e-9, '{vdd}', 0)])}",
+        f"ven en_src 0 {pwl(enable)}",
         f"va0 a0_src 0 {pwl([(0, 0), *edge(second, 0, '{vdd}')])}",
-        f"vsae sae_src 0 pwl({' '.join(f'{spice_time(t)} {v}' for t, v in sense)} "
-        f"{{{spice_time(second)}+tclose}} 0 {{{spice_time(second)}+tclose+1e-10}} {{vdd}})",
+        sense_source(first + CAPTURE_FIRST_SENSE, second),
+        clear_source(CAPTURE_CLEAR),
     ]
 
 
-def capture_deck(setting, lat_wire, points):
+def capture_deck(setting, wires, points):
     """The column reading 1 alone, its rows 14 and 15 driven by wordline drivers of the row decoder, and the
-    earliest lat fall that still captures its 1 bisected between RWL at 50% and BLB at 10% plus CAPTURE_MARGIN."""
+    earliest lat fall that still captures its 1. The bisection moves sae from CAPTURE_LEAD ahead of RWL at 50% to
+    CAPTURE_MARGIN after BLB at 10%, and lat falls where the pulse gates take it."""
     lines = header(setting, "output capture block run")
     second = CAPTURE_RWL_ON[1]
-    lines += column_common(lat_wire, 1, capture_stimulus())
+    lines += column_common(wires, 1, capture_stimulus())
     lines += [
         "",
         "* wordline drivers of rows 14 and 15, enabled in turn",
@@ -378,29 +505,30 @@ def capture_deck(setting, lat_wire, points):
     for vdd, temp in points:
         name = point_label(POINTS.index((vdd, temp)))
         half = vdd / 2
-        lines += [f"alterparam tclose={spice_time(NOMINAL_CLOSE)}", *step_point(vdd, temp),
-                  f"tran {STEP} {spice_time(second + NOMINAL_CLOSE + SETTLE)}",
+        lines += [f"alterparam tsae={spice_time(NOMINAL_SENSE)}", *step_point(vdd, temp),
+                  f"tran {STEP} {spice_time(PROBE_END)}",
                   f"meas tran bracket_rwl_{name} when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
                   f"meas tran bracket_blb_{name} when v(blb_one)={0.1 * vdd:.5g} fall=1 td={spice_time(second)}",
                   f"meas tran bracket_dout_{name} find v(dout_one) "
-                  f"at={spice_time(second + NOMINAL_CLOSE + SETTLE - 0.1e-9)}",
+                  f"at={spice_time(PROBE_END - 0.1e-9)}",
                   f"meas tran bracket_first_{name} find v(dout_one) at={spice_time(second - 0.5e-9)}"]
 
-        # Bisect the sae edge of the second read, in absolute time
+        # bisect the sae edge of the second read, in absolute time
         lines += [
-            f'set lo = "$&bracket_rwl_{name}"',
+            f"let lo_start = bracket_rwl_{name} - {spice_time(CAPTURE_LEAD)}",
+            'set lo = "$&lo_start"',
             f"let hi_start = bracket_blb_{name} + {spice_time(CAPTURE_MARGIN)}",
             'set hi = "$&hi_start"',
             f"repeat {CAPTURE_STEPS}",
             "  let mid = ($lo + $hi) / 2",
             '  set mid_at = "$&mid"',
-            f"  let close = mid - {spice_time(second)}",
-            '  set close_at = "$&close"',
-            "  alterparam tclose=$close_at",
+            f"  let sense = mid - {spice_time(second)}",
+            '  set sense_at = "$&sense"',
+            "  alterparam tsae=$sense_at",
             *("  " + line for line in step_point(vdd, temp)),
             f"  tran {STEP} {spice_time(PROBE_END)}",
             f"  meas tran probe_rwl when v(rwl15)={half} rise=1 td={spice_time(second - 1e-9)}",
-            f"  meas tran probe_lat when v(lat)={half} fall=1 td={spice_time(second)}",
+            f"  meas tran probe_lat when v(lat)={half} fall=1 td={spice_time(CAPTURE_CLEAR[1][1])}",
             f"  meas tran probe_dout find v(dout_one) at={spice_time(PROBE_END - 0.1e-9)}",
             "  let probe_at = probe_lat - probe_rwl",
             f"  if probe_dout > {0.7 * vdd:.4g}",
@@ -448,7 +576,7 @@ def earliest_capture(probes):
 @dataclasses.dataclass
 class ColumnPoint:
     rwl: float  # rwl_en at 50% to RWL15 at 50% (s)
-    dout: float  # lat at 50% to the later dout at 50% (s)
+    dout: float  # lat rising at 50% to the later dout at 50%, BLB settled (s)
     crossings: dict  # fraction of VDD: BLB of the column reading 1 after RWL at 50% (s)
     c_blb: float  # precharge charge over VDD (F)
     droop: tuple  # (time after RWL, BLB of the column reading 0 in V), two samples
@@ -467,14 +595,17 @@ def column_results(found, vdd_of_point):
                                        f"at point {index}")
         rwl_at = need(found, f"rwl_{name}")
         rwl = rwl_at - need(found, f"en_{name}")
-        lat = need(found, f"lat_{name}")
-        dout = max(need(found, f"dout_one_{name}"), need(found, f"dout_zero_{name}")) - lat
+        opening = need(found, f"open_{name}")
+        edges = (need(found, f"dout_one_{name}"), need(found, f"dout_zero_{name}"))
+        if min(edges) <= opening:
+            raise MeasureError(f"dout moved before lat rose at point {index}")
+        dout = max(edges) - opening
         crossings = {fraction: need(found, f"blb{round(fraction * 100)}_{name}") - rwl_at for fraction in CROSSINGS}
         charge = -(need(found, f"qone_{name}") + need(found, f"qzero_{name}")) / 2
         droop = tuple((RWL_ON[1] + delay - rwl_at, need(found, f"droop{sample}_{name}"))
                       for sample, delay in enumerate(DROOP_SAMPLES))
-        if rwl <= 0 or dout <= 0 or charge <= 0:
-            raise MeasureError(f"RWL, dout or the precharge charge is not positive at point {index}")
+        if rwl <= 0 or charge <= 0:
+            raise MeasureError(f"RWL or the precharge charge is not positive at point {index}")
         results[index] = ColumnPoint(rwl, dout, crossings, charge / vdd, droop)
     return results
 

@@ -14,7 +14,7 @@ REFERENCE_TEMP = 27.0
 
 # Fitted quantities and their units; all but the droop current are positive and fitted in the logarithm
 LOG_QUANTITIES = {
-    "t_sae0": "ns", "t_step": "ns", "t_rwl": "ns", "t_lat": "ns", "t_dout": "ns", "t_half": "ns",
+    "t_sae0": "ns", "t_step": "ns", "t_rwl": "ns", "t_lat": "ns", "t_open": "ns", "t_dout": "ns", "t_half": "ns",
     "i_read": "uA", "c_blb": "fF", "tau_tail": "ns", "t_capture": "ns",
     "i_col0": "nA", "i_col1": "nA", "i_periph": "nA",
 }
@@ -25,7 +25,7 @@ IDLE_QUANTITIES = ("i_col0", "i_col1", "i_periph", "i_code7")
 LOG_TERMS = ("ln0", "inv_v", "temp", "inv_v_temp")
 LINEAR_TERMS = ("at0", "inv_v", "temp", "inv_v_temp")
 BLOCK_RUN = {
-    "t_sae0": "sense timing", "t_step": "sense timing", "t_lat": "sense timing",
+    "t_sae0": "sense timing", "t_step": "sense timing", "t_lat": "sense timing", "t_open": "sense timing",
     "t_rwl": "column pair", "t_dout": "column pair", "t_half": "column pair", "i_read": "column pair",
     "c_blb": "column pair", "tau_tail": "column pair", "t_capture": "column pair", "i_droop": "column pair",
     "i_col0": "idle currents", "i_col1": "idle currents", "i_periph": "idle currents", "i_code7": "idle currents",
@@ -139,7 +139,8 @@ def point_values(timing, columns, idle):
         droop_rate = (early_level - late_level) / (late - early)
         for quantity, value in (
             ("t_sae0", first * 1e9), ("t_step", step * 1e9), ("t_rwl", column.rwl * 1e9),
-            ("t_lat", timing[index].lat * 1e9), ("t_dout", column.dout * 1e9), ("t_half", half * 1e9),
+            ("t_lat", timing[index].lat * 1e9), ("t_open", timing[index].open * 1e9),
+            ("t_dout", column.dout * 1e9), ("t_half", half * 1e9),
             ("i_read", i_read * 1e6), ("c_blb", c_blb * 1e15), ("tau_tail", tau * 1e9),
             ("t_capture", column.capture * 1e9), ("i_droop", droop_rate * c_blb * 1e9),
         ):

@@ -78,16 +78,18 @@ macro's pins, and it gives the read access from RWL at 50% to latched data, the 
 leakage against supply, temperature and trim code:
 
 - the sense-enable delay is linear in the code, t_sae = t_sae0 + code * t_step;
-- the read access is t_sae - t_rwl + t_lat + t_dout, the sense-enable less the decoder's RWL delay, plus sae to the
-  capture clock and the capture to dout;
+- the read access is t_sae - t_rwl + max(t_lat, t_open + t_dout), the sense-enable less the decoder's RWL delay,
+  plus the later of the capture's closing edge (lat falling, t_lat after sae) and dout, which follows lat's rise
+  (t_open after sae) by t_dout;
 - BLB of a column reading 1 falls at I / C_blb to a knee at 0.3 VDD and then on an RC tail, and a read of 1 is
-  captured only when the capture closes after BLB has passed the sense trip and the master has settled;
+  captured only when lat falls after BLB has passed the sense trip and the latch has settled;
 - each quantity q is exp(q0 + q1 u + q2 dT + q3 u dT) with u = 1/V - 1/1.8 V and dT = T - 27 C.
 
 Its parameters come from the model bench (scripts/model.py), which CI runs at every corner. It simulates the blocks
 through signoff's netlist at the corner's process and at five points (1.8 V and 27 C, and 1.5 V and 1.95 V at -40 C
-and 105 C): one sense_timing stepped through the codes, two extracted columns behind the row decoder, one column
-with a bisection of the earliest capture, and the periphery and two columns idle for the leakage (at 27 C and 105 C
+and 105 C): one sense_timing stepped through the codes, which drives a copy of the control's lat pulse gates
+loaded like 16 columns, two extracted columns behind the row decoder, one column with a bisection of the earliest
+capture, and the periphery and two columns idle for the leakage (at 27 C and 105 C
 only, because at -40 C a short hold shows its settling rather than its leakage). It fits the
 parameters, runs trim_search around the model at 1.8 V and 27 C, the march at the corner and a grid of 1.5 V,
 1.8 V and 1.95 V by -40 C, 27 C and 105 C with the searched code, and then reads the whole transistor macro at the
