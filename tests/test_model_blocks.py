@@ -68,16 +68,15 @@ def test_the_lat_load_follows_the_sense_text():
     assert devices[3].split()[1:5] == ["vdd", "lat_b", "vdd", "vdd"]
 
 
-@pytest.mark.parametrize("change, message", [
-    (("lat_b sense_out vdd", "vss sense_out vdd"), "gate on lat_b"),
-    (("xm_latb_n lat_b", "xm_latb_n nb"), None),
-    (("blb_sense", "other_sense"), "no .subckt blb_sense"),
+@pytest.mark.parametrize("changes, message", [
+    ([("lat_b sense_out vdd", "vss sense_out vdd")], "gate on lat_b"),
+    ([("xm_latb_n lat_b", "xm_latb_n nb"), ("xm_latb_p lat_b", "xm_latb_p pb")], "drives lat_b"),
+    ([("blb_sense", "other_sense")], "no .subckt blb_sense"),
 ])
-def test_a_sense_without_its_lat_gates_fails(change, message):
-    text = SENSE.replace(*change)
-    if message is None:
-        text = text.replace("xm_latb_p lat_b", "xm_latb_p pb")
-        message = "drives lat_b"
+def test_a_sense_without_its_lat_gates_fails(changes, message):
+    text = SENSE
+    for change in changes:
+        text = text.replace(*change)
     with pytest.raises(MeasureError, match=message):
         blocks.lat_gates(text)
 
@@ -205,8 +204,11 @@ def test_a_lat_that_rises_before_sae_fails():
 
 
 def test_a_runt_pulse_of_lat_fails():
-    found, _ = values(timing_log(1.5e-9, 2.2e-9).replace("peak_p1c7 = 1.500", "peak_p1c7 = 0.880"))
-    with pytest.raises(MeasureError, match="lat peaked at 0.880 V after sae of code 7 at point 1"):
+    text = timing_log(1.5e-9, 2.2e-9).replace("peak_p1c7 = 1.500", "peak_p1c7 = 0.880")
+    text = text.replace("peak_p3c0 = 1.950", "peak_p3c0 = 1.700")
+    found, _ = values(text)
+    with pytest.raises(MeasureError, match=r"VDD after sae: 0.880 V at 1.5 V, -40 C \(code 7\), "
+                                           r"1.700 V at 1.95 V, -40 C \(code 0\)$"):
         blocks.timing_results(found, 0)
 
 

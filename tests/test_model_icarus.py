@@ -152,6 +152,8 @@ def test_the_tt_parameters_of_the_model_bench_load_and_search(tmp_path):
                     str(ROOT / "model" / "model_bench.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(build), f"+parameters={CASES / 'model_parameters_tt.txt'}",
                            "+vdd_mv=1800", "+temp_c=27"], capture_output=True, text=True, timeout=120)
+    text = done.stdout + done.stderr
+    assert "FATAL" not in text, text
     found = figures(done.stdout)
     assert found["trim_code"] == 1 and found["march_bit_errors"] == 0 and found["grid_read_failures"] == 0
     assert 1.5 < found["access_ns"] < 2.5

@@ -317,18 +317,28 @@ class TimingPoint:
     lat: float  # sae at 50% to lat falling at 50%, the mean over the codes run (s)
 
 
+def runt_pulses(found, own):
+    """The lowest peak of lat at each point where a pulse fell short of PULSE_HEIGHT, as text."""
+    runts = []
+    for index, (vdd, temp) in enumerate(POINTS):
+        peaks = {code: need(found, f"peak_{point_label(index)}c{code}") for code in (CODES if index == own else (0, 7))}
+        code = min(peaks, key=peaks.get)
+        if peaks[code] < PULSE_HEIGHT * vdd:
+            runts.append(f"{peaks[code]:.3f} V at {vdd} V, {temp:.0f} C (code {code})")
+    return runts
+
+
 def timing_results(found, own):
+    runts = runt_pulses(found, own)
+    if runts:
+        raise MeasureError(f"lat peaked short of {PULSE_HEIGHT:.0%} of VDD after sae: " + ", ".join(runts))
     results = []
-    for index, (vdd, _) in enumerate(POINTS):
+    for index, _ in enumerate(POINTS):
         codes = CODES if index == own else (0, 7)
         sae, opening, closing = {}, [], []
         for code in codes:
             name = f"{point_label(index)}c{code}"
             sense = need(found, f"sae_{name}")
-            peak = need(found, f"peak_{name}")
-            if peak < PULSE_HEIGHT * vdd:
-                raise MeasureError(f"lat peaked at {peak:.3f} V after sae of code {code} at point {index} "
-                                   f"({vdd} V), short of {PULSE_HEIGHT:.0%} of VDD")
             sae[code] = sense - need(found, f"en_{name}")
             opening.append(need(found, f"open_{name}") - sense)
             closing.append(need(found, f"lat_{name}") - sense)
