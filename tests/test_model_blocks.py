@@ -85,30 +85,35 @@ def test_the_pulse_gates_copy_the_control():
     print("lat pulse gates from control/sram_control.sp")
     lines = blocks.pulse_gates("vp")
     gates = {line.split()[0]: line.split() for line in lines}
-    assert list(gates) == ["xdone", "xdone_inv", "xrd_busy", "xrd_go", "xlat_end", "xlat_and"]
+    assert list(gates) == ["xdone", "xdone_inv", "xrd_busy", "xrd_go", "xlat_and", "xlat_late", "xlat_ended",
+                           "xlat_end"]
     assert gates["xdone"] == "xdone sae done clk_b 0 0 vp vp done bench_o21a_1".split()
     assert gates["xdone_inv"] == "xdone_inv done 0 0 vp vp done_b bench_inv_1".split()
-    assert gates["xlat_end"] == "xlat_end done_b 0 0 vp vp lat_end_b bench_buf_1".split()
     assert gates["xlat_and"] == "xlat_and sae lat_end_b 0 0 vp vp lat bench_and2_4".split()
+    assert gates["xlat_late"] == "xlat_late lat 0 0 vp vp lat_late bench_buf_1".split()
+    assert gates["xlat_ended"] == "xlat_ended lat_late lat_ended clk_b 0 0 vp vp lat_ended bench_o21a_1".split()
+    assert gates["xlat_end"] == "xlat_end lat_ended 0 0 vp vp lat_end_b bench_inv_1".split()
     assert gates["xrd_go"] == "xrd_go vp vp done_b vp 0 0 vp vp xrd_go_out bench_and4_1".split()
 
 
 CONTROL = """.subckt sram_control sae lat vdd vss
 xdone sae done clk_b vss vss vdd vdd done sky130_fd_sc_hd__o21a_1
 xdone_inv done vss vss vdd vdd done_b sky130_fd_sc_hd__inv_1
-xlat_end done_b vss vss vdd vdd lat_end_b sky130_fd_sc_hd__buf_1
 xlat_and sae lat_end_b vss vss vdd vdd lat sky130_fd_sc_hd__and2_4
+xlat_late lat vss vss vdd vdd lat_late sky130_fd_sc_hd__buf_1
+xlat_ended lat_late lat_ended clk_b vss vss vdd vdd lat_ended sky130_fd_sc_hd__o21a_1
+xlat_end lat_ended vss vss vdd vdd lat_end_b sky130_fd_sc_hd__inv_1
 .ends
 """
 
 
 @pytest.mark.parametrize("change, message", [
     (("and2_4", "and2_8"), "no bench_and2_8: add sky130_fd_sc_hd__and2_8"),
-    (("xlat_end done_b", "xlat_hold done_b"), "no xlat_end"),
+    (("xlat_end lat_ended", "xlat_hold lat_ended"), "no xlat_end"),
     (("vdd lat sky130", "vdd lat_raw sky130"), "drives lat_raw"),
 ])
 def test_a_control_that_the_copy_cannot_follow_fails(change, message):
-    assert len(blocks.pulse_gates("vdd", CONTROL)) == 4
+    assert len(blocks.pulse_gates("vdd", CONTROL)) == 6
     with pytest.raises(MeasureError, match=message):
         blocks.pulse_gates("vdd", CONTROL.replace(*change))
 

@@ -21,8 +21,8 @@ CONTROL_NETLIST = ROOT / "control" / "sram_control.sp"
 # Magic names a net inside the sense instance after the instance
 LAT_B_NET = "xsense_lat_b"
 # The control's gates from sae to lat, and the nets that they share with the copy
-PULSE_GATES = ("xdone", "xdone_inv", "xlat_end", "xlat_and")
-PULSE_NETS = ("sae", "done", "clk_b", "done_b", "lat_end_b", "lat")
+PULSE_GATES = ("xdone", "xdone_inv", "xlat_and", "xlat_late", "xlat_ended", "xlat_end")
+PULSE_NETS = ("sae", "done", "clk_b", "done_b", "lat", "lat_late", "lat_ended", "lat_end_b")
 
 # Column pair stimulus (seconds): a read of word 14, then word 15 with sae rising at a chosen time
 CLAMP_OFF = [0.5e-9, 12.0e-9]
