@@ -77,8 +77,9 @@ Operation
 
 In a read cycle every BLB is precharged to VDD while clk is high. When clk falls, the selected read wordline (RWL)
 and the replica row rise together. The replica bitline, delayed by the trim code, raises the sense-enable (sae),
-which captures the sensed word, passes it to dout and ends the wordline. The bitlines are then clamped low again.
-A read of the word already on dout leaves dout still.
+which ends the wordline and opens each column's output latch for a short pulse. The latch passes the sensed bit to
+dout while it is open and holds it from the pulse's end until the next read. The bitlines are then clamped low
+again. A read of the word already on dout leaves dout still.
 
 A write is a self-timed window that opens when clk falls. The write data pass through latches that are closed for
 the whole window, the drivers set BL and BLB, and the wordlines rise after them. Outside a precharge and a write
@@ -182,7 +183,8 @@ clk_to_dout_ns is measured on that read. The bench drives each input pin through
 (sky130_fd_sc_hd__buf_2) supplied at VDD, which is fed by a piecewise-linear source with 0.1 ns edges. The clock is
 taken at the macro's clk pin, the buffer's output, and not at the source. Each dout bit drives the input of a kit
 buffer (sky130_fd_sc_hd__buf_1). The dout edges are the same edges that the read access uses, each taken after the
-capture edge, and the figure is the slowest of the 16 less the clock edge.
+latch has opened, and the figure is the later of the slowest of the 16 and the latch's closing edge, less the clock
+edge.
 
 Holding data
 ------------
@@ -346,8 +348,9 @@ Layout
 
 Only the column is drawn. It is placed 16 times across the macro, and the top level is generated from a script and
 has no layout yet, so no area of the macro is given. The cell pitch is 7.30 um across the column by 5.10 um along
-it (37.2 um2 a bit). The column is 7.30 um by 141.50 um over its bounding box (1032.9 um2), of which the 16 cells
-take 81.6 um and the periphery the rest. It passes the kit's DRC and LVS (CI run of commit 2e6f9fa on a clean clone).
+it (37.2 um2 a bit). The column is 7.30 um by 97.37 um over its bounding box (710.8 um2), of which the 16 cells
+take 81.6 um and the periphery 15.6 um. It passes the kit's DRC and LVS (``signoff run signoff/sram_column.toml``,
+commit 1e961ca).
 
 .. figure:: sram_column.png
 
@@ -366,13 +369,9 @@ while one stands.
 
    * - Item
      - State
-   * - Read energy
-     - 10.56 pJ for a 16-bit read at tt against the 6 pJ of the specification (energy bench, extracted column,
-       CI run of commit 2e6f9fa on a clean clone). Three attempts at cutting it are recorded, and the row needs another sense and capture scheme or
-       a lower BLB capacitance.
    * - First passing code of the search
-     - Code 0 passes at 1.8 V and 27 C at every process, so the search returns code 1. The replica leads the
-       selected row by too little for code 0 to fail.
+     - Code 0 passes at 1.8 V and 27 C at every process, so the search returns code 1. The output latches stay
+       open for a pulse after sae, which leaves them time to take the word even at code 0.
    * - Hold leakage stretch goal
      - 8.01 nA a bit at ff_hot against the 5 nA stretch goal, which gates nothing.
    * - Write timing chain

@@ -592,3 +592,55 @@ fs_cold with the wordline held high had not shown. Every other row of that run w
 mismatch at ss_cold from 3.885 ns to 4.232 ns over the samples, which the replica's four new devices had drawn in
 another order. The row enable is the inverter again until the cut can be shown sound at every point of the model
 bench's block runs.
+
+Capture with one clock
+----------------------
+
+The master-slave capture, with three clock phases in every column, is replaced by one latch a column: a clocked
+inverter from the sense output to the storage node x, a clocked keeper from dout back to x, and the output inverter.
+A pulse on lat from sae opens it, and one local inverter in each column makes lat_b. A bit that reads the value it
+holds moves no node of the latch. The sense inverter went to half width (0.42 um in both devices), since it now
+drives only the latch's two data gates, and the detector in the sense timing is the sense output itself, loaded by
+copies of those two gates. The baseline before the change was 10.556 pJ at tt (commit 9db53f1, with the shares in
+the README).
+
+The first pulse ran from sae until the done state was set, through an AND of sae and done_b. On the schematic the
+energy bench at tt read 48 bits wrong, every read returning 0x0000 (``signoff sim ... energy --corner tt
+--schematic -j 1 --samples 0``, commit 4e6d45d): the done gate follows sae within 0.15 ns, and no latch flipped. A
+buffer on done_b gave 0 errors and 4.129 pJ on the schematic, but on the extracted column the bench again read 48
+bits wrong (working tree of commit 28f3fcf). A copy of that energy deck with the internal nodes saved (plain
+ngspice with signoff's start-up file) showed lat rising 0.3 ns after sae through the 16 columns' gates and wire and
+peaking at 0.91 V before the delayed done state cut it, with x still at VDD. The pulse's end is now timed from lat
+itself: a buffer from lat sets a held state (an o21a, cleared while clk is high) whose inverse ends the AND, so the
+pulse stays about two gate delays and an o21a wide after lat has risen, however slowly it rises. The energy bench at
+tt then read every word right, at 6.026 pJ (extracted column, commit 25928ca).
+
+The read bench then printed no access time ("dout1 moved before the capture edge"), since dout now changes while
+the latch is open and the closing edge follows it. The access time is still taken to latched data, the later of
+the slowest dout at 50% and the closing edge, and every dout edge must now follow the opening edge, so that dout
+still moves only once the new word is latched at sae. The model bench's block runs copy the control's pulse gates
+and give the model the opening edge (t_open) beside the closing edge (t_lat).
+
+Replica wordline ended by a latched detector
+--------------------------------------------
+
+The replica row was driven through a NAND of rwl_en and a state that det sets and rwl_en clears, so that a replica
+bitline left near the trip could not raise the row again. Block runs of the schematic sense_timing beside the
+unchanged one (rwl_en held high for 7 ns, codes 0 and 7, plain ngspice decks at 1.8 V and 27 C at four processes)
+showed the replica bitline's lowest level at 0.12 V to 0.33 V against 0 V, so it still swung 1.47 V to 1.68 V of
+1.8 V, and sae came 20 ps to 30 ps later at both codes. The row falls only after det has crossed half of VDD, the
+latch and the NAND have switched and the row driver has pulled 16 gates down, and by then the bitline has passed the
+trip by most of its remaining swing. The saving, under a fifth of the bitline's charge, did not justify the later
+sae, and the change was not kept.
+
+Replica loaded like two columns
+-------------------------------
+
+With the capture latches open for the lat pulse after sae, the replica no longer needs to lag a column by half its
+discharge time to cover a weak cell: a cell whose BLB reaches the trip before the pulse ends is read right. The
+replica bitline now carries two columns' load on its two reading cells and falls at a column's rate, and its wire is
+1.44 fF a cell, from the BLB wiring of the redrawn column (23.0 fF over 16 cells). The energy bench at tt gave
+5.8285 pJ with 0 read errors, against 6.0262 pJ with three columns' load (extracted column, commit 1e961ca, which
+also takes the local lat inverter's PMOS and the pre_b and blb_clr buffers to the minimum). The read bench at
+ss_cold returned code 1 and read every bit right, with 3.1298 ns of read access and 0.953 VDD of BLB difference at
+sae (``signoff sim ... read --corner ss_cold -j 1 --samples 0``, same commit).

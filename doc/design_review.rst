@@ -116,8 +116,8 @@ is.
        the code.
      - high
      - Access time is taken to latched data: the later of the slowest dout at 50% and the closing edge of the
-       output latch.
-     - read bench (read_access and its mismatch row)
+       output latch, and every dout edge must follow the latch's opening at sae.
+     - read bench (read_access and its mismatch row), model bench (the same measure on its transistor read)
    * - R15
      - With no reset pin, the read loop could lock at power-up. If the state that holds rwl_en comes up set, the
        replica is never precharged, its detector stays tripped, and no new edge makes an sae pulse, so rwl_en
@@ -152,10 +152,9 @@ is.
        precharged, so a read of 1 after 1 pulsed every dout low for about 0.5 ns. The energy pattern was not the
        worst one, and the energy bench did not judge its own read.
      - medium
-     - dout comes from a master-slave capture in each column: the master follows the sense inverter from the
-       start of the precharge, and the slave takes the new word only at sae, so dout holds the last word until
-       then. The energy bench takes the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF and judges the
-       word it reads.
+     - dout comes from one latch in each column, opened by a pulse on lat from sae and shut at the pulse's end,
+       so dout holds the last word until sae. The energy bench takes the worse of 0x5555 after 0xAAAA and 0xFFFF
+       after 0xFFFF and judges the word it reads.
      - read bench (a second read of the same word, with a dout glitch figure), energy bench (read_errors)
    * - R19
      - The kit's standard cells in the control and in the bench drivers had no junction areas, because the kit's
@@ -216,11 +215,12 @@ is.
        about 300 fF over the 16 columns, three capture clock phases toggled in every column on every read, and BLB
        carried about 52 fF. Attempts that moved single nets saved at most 0.14 pJ.
      - high
-     - The periphery is to be redrawn compact around a capture with one clock, BLB brought to about 40 fF, the
-       replica wordline ended by its detector, and the energy bench made to print each block's share so that a
+     - The periphery is redrawn compact (15.6 um) around a capture with one clock, BLB is at about 40 fF, the
+       replica bitline carries two columns' load, and the energy bench prints each block's share so that the
        budget can be checked line by line.
      - energy bench (read_pj and read_errors at tt, and the shares of the columns, the capture clock, the precharge
-       and clamp drivers, the rest of the control, the sense timing and the decoder); read_energy is pending
+       and clamp drivers, the rest of the control, the sense timing and the decoder); 5.8285 pJ at tt (``signoff
+       sim ... energy --corner tt``, extracted column, commit 1e961ca)
    * - R28
      - Code 0 passes the search at every process, so the search returns 1 and the trim decides nothing, while sae
        fires with BLB already 0.90 to 1.00 VDD apart. Centring the trim would let the search calibrate away the
@@ -246,17 +246,20 @@ is.
        pre_b and blb_clr of the control reach the columns, and the replica bitline swings about 1.7 V because the
        replica wordline stays high until rwl_en falls.
      - critical
-     - Lines without a rule are carried at their measured values. The detector ends the replica wordline, so the
-       replica bitline swings about half of VDD.
-     - energy bench shares (timing_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj); a cut-off of the
-       replica row at det_b was taken back after an early sae in the model bench at sf_cold (design notes)
+     - Lines without a rule are carried at their measured values. Ending the replica wordline at the detector was
+       tried twice and not kept, because the row falls only after the bitline has passed the trip by most of its
+       swing. The replica bitline carries two columns' load instead of three, since the capture's open window
+       after sae now covers a weak cell, which cuts its charge by a third.
+     - energy bench shares (timing_pj, precharge_driver_pj, clamp_driver_pj, control_rest_pj); both cut-offs of
+       the replica row and the two-column load are in the design notes
    * - R32
      - The capture clock was a column port with no bound on its wire, so it cost 0.71 to 0.87 pJ a read, and the
        output stage toggled on every read without a budget line.
      - high
-     - The capture clock carries at most about 2.5 fF of wire a column, and the output stage has its own line of
-       1.3 pJ.
-     - energy bench share capture_clock_pj; the capture with one clock is not built yet
+     - The capture clock carries at most about 2.5 fF of wire a column (2.48 fF extracted), with one local
+       inverter, and the output stage is counted with the columns.
+     - energy bench share capture_clock_pj (0.367 pJ at tt, commit 1e961ca); extracted wire of lat in the model
+       bench's copy of the columns' lat load
    * - R33
      - A switch in the sense inverter's stack saves about 1.6 fJ a column, costs about 0.27 pJ in its window net,
        and as a copy in the detector would fire sae before any BLB had fallen or lower the trip.
@@ -268,18 +271,20 @@ is.
        inside the array about 13 fF.
      - medium
      - BLB is budgeted at 42 fF, the sense inverter goes to half width, and the replica's load is derived again
-       from the new extraction.
-     - column read bench (blb_cap_ff beside blb_fall_ns; 54.1 fF at tt on the extracted column, ``signoff sim
-       signoff/sram_column.toml column_read --corner tt``, commit 0d7a4ad); the half-width sense inverter was taken
-       back after a mismatch sample read over the access row at ss_cold (design notes)
+       from the new extraction. The redrawn array end leaves BLB at 39.75 fF at tt, of which the array's own wire
+       is about 20.4 fF, not the 13 fF assumed.
+     - column read bench (blb_cap_ff beside blb_fall_ns; 39.75 fF at tt and 40.81 fF at fs_cold on the extracted
+       column, ``signoff run signoff/sram_column.toml``, commit fc041e6); the replica's wire of 1.44 fF a cell
+       comes from the same extraction
    * - R35
      - The plan's trip window of 0.5 to 0.6 VDD can't be met, since the built inverter's trip spreads over 0.13 VDD
        across the corners and no width ratio narrows it.
      - medium
      - The trip must be at or under 0.65 VDD at every corner, with the detector a copy of the sense inverter, and a
        project row prints it.
-     - sense trip bench and row sense_trip at every corner; the detector's copy matched the column's trip within
-       0.25 mV in block runs
+     - sense trip bench and row sense_trip at every corner (0.480 VDD at sf_cold to 0.608 VDD at fs_cold with the
+       half-width inverter, commit 1e961ca); the detector is the same subcircuit with copies of the latch's data
+       gates
 
 No block needs a stability or start-up row for an amplifier or a bias network, because the macro has neither. The
 starved cells of the trim take their gate bias from the rails, and no block draws static current.
