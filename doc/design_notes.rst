@@ -615,6 +615,14 @@ itself: a buffer from lat sets a held state (an o21a, cleared while clk is high)
 pulse stays about two gate delays and an o21a wide after lat has risen, however slowly it rises. The energy bench at
 tt then read every word right, at 6.026 pJ (extracted column, commit 25928ca).
 
+The pulse must stay wide enough for a latch to flip at sf_cold. In the model bench's sense timing block
+run at sf_cold (``signoff sim ... model --corner sf_cold -j 1 --samples 0``, commit 7958cbe), at sf, 1.5 V and
+-40 C, lat reached half of VDD 0.52 ns after sae, stayed above it for 0.83 ns and peaked at 1.394 V (93% of VDD)
+over the copy of 16 columns' lat load, and at 1.8 V and 27 C it stayed above half of VDD for 0.44 ns and peaked at
+1.702 V. The bench stops if lat peaks under 90% of VDD at any point. The march at sf_cold on the extracted column
+read back every word at code 1 (``signoff sim ... march --corner sf_cold -j 1 --samples 0``, commit 1e961ca,
+whose circuits are those of commit 7958cbe).
+
 The read bench then printed no access time ("dout1 moved before the capture edge"), since dout now changes while
 the latch is open and the closing edge follows it. The access time is still taken to latched data, the later of
 the slowest dout at 50% and the closing edge, and every dout edge must now follow the opening edge, so that dout
@@ -643,4 +651,9 @@ replica bitline now carries two columns' load on its two reading cells and falls
 5.8285 pJ with 0 read errors, against 6.0262 pJ with three columns' load (extracted column, commit 1e961ca, which
 also takes the local lat inverter's PMOS and the pre_b and blb_clr buffers to the minimum). The read bench at
 ss_cold returned code 1 and read every bit right, with 3.1298 ns of read access and 0.953 VDD of BLB difference at
-sae (``signoff sim ... read --corner ss_cold -j 1 --samples 0``, same commit).
+sae (``signoff sim ... read --corner ss_cold -j 1 --samples 0``, same commit). Its 10 mismatch samples, each with its own search,
+all returned code 1 and read every bit right, with read access from 3.044 ns to 3.320 ns and BLB difference at sae
+from 0.734 VDD to 0.961 VDD (``signoff sim ... read --corner ss_cold -j 3 --samples 10``, commit 7958cbe, whose
+circuits are those of commit 1e961ca), against 4.132 ns at worst before the redraw. The hold leakage at ff_hot fell
+from 8.01 nA to 4.861 nA a bit, under the 5 nA stretch goal, with no hold errors (``signoff sim ... leakage --corner
+ff_hot -j 1 --samples 0``, commit 01a8a3c), since the replica and the capture hold fewer devices.

@@ -193,23 +193,23 @@ sense timing run, whose steps set the model's t_step), the precharge gate withou
 bench's read errors, and the search's clamp at 7 dropped by the controller's bench.
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
-the parts that are not built yet. The read energy is over its limit after three attempts at cutting it
-(doc/design_notes.rst). The energy bench also prints each block's share of the worse read, which gate nothing. It
-splits the supplies in copies of the top level and the control that it writes in its run folder. The shares of the
-toggling read at tt below come from `signoff sim signoff/sram16x16.toml energy --corner tt` on commit 9db53f1, whose
-circuits are those of this cut (extracted column, the other blocks as schematics). The design notes give the
-changes that were tried against them and taken back.
+the parts that are not built yet. The energy bench also prints each block's share of the worse read, which gate
+nothing. It splits the supplies in copies of the top level and the control that it writes in its run folder. The
+table gives the shares of the toggling read at tt before and after the column's periphery was redrawn around the
+capture with one clock (`signoff sim signoff/sram16x16.toml energy --corner tt -j 1 --samples 0`, extracted column,
+the other blocks as schematics, on commits 9db53f1 and 1e961ca). The design notes give each change and the runs
+between them.
 
-| Share of a read at tt | Figure | pJ |
-|---|---|---|
-| 16 columns | columns_pj | 6.422 |
-| capture clock lat and its driver | capture_clock_pj | 1.046 |
-| precharge driver (pre_b) | precharge_driver_pj | 0.281 |
-| clamp driver (blb_clr) | clamp_driver_pj | 0.360 |
-| clock, input flops and the rest of the control | control_rest_pj | 0.508 |
-| replica and sense timing | timing_pj | 1.196 |
-| decoder, RWL and dummy row | decoder_pj | 0.744 |
-| read energy | read_pj | 10.556 |
+| Share of a read at tt | Figure | Before (pJ) | After (pJ) |
+|---|---|---|---|
+| 16 columns | columns_pj | 6.422 | 2.969 |
+| capture clock lat and its driver | capture_clock_pj | 1.046 | 0.367 |
+| precharge driver (pre_b) | precharge_driver_pj | 0.281 | 0.176 |
+| clamp driver (blb_clr) | clamp_driver_pj | 0.360 | 0.253 |
+| clock, input flops and the rest of the control | control_rest_pj | 0.508 | 0.497 |
+| replica and sense timing | timing_pj | 1.196 | 0.829 |
+| decoder, RWL and dummy row | decoder_pj | 0.744 | 0.738 |
+| read energy | read_pj | 10.556 | 5.829 |
 
 The clean-clone CI runs of this cut take over the 60 minutes that the project allows (see Run time), and
 signoff/pending lists that as ci_time.
