@@ -33,8 +33,8 @@ xm_fwd_pd fwd_p sense_out vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 xm_fwd_pc x lat_b fwd_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_fwd_nc x lat fwd_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_fwd_nd fwd_n sense_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the keeper only holds x against leakage, so it is at the minimum and the forward stack
-* overcomes it at once
+* the keeper is shut while the latch is open and only holds x against leakage, so it is at
+* the minimum
 xm_keep_pd keep_p dout vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_keep_pc x lat keep_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_keep_nc x lat_b keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -129,19 +129,19 @@ corner (rows read_cycle and write_cycle, reported, extracted column).
    * - High, read
      - at most 20 ns
      - The march read every word with a 20 ns high phase, and the read and power-up benches with 5 ns, at all
-       five corners (CI run of commit 2e6f9fa on a clean clone, extracted column). A minimum high phase was not measured.
+       five corners (CI run of commit 6242071 on a clean clone, extracted column). A minimum high phase was not measured.
    * - High, write
      - not set
      - Every bench writes with a 5 ns high phase. A minimum was not measured.
    * - Low, read
      - at least read_cycle
-     - 3.924 ns at tt, 8.120 ns at ss_cold, 3.211 ns at ff_hot, 5.727 ns at fs_cold and 6.606 ns at sf_cold (read bench, CI run of commit 2e6f9fa on a clean clone, extracted column).
+     - 3.944 ns at tt, 8.666 ns at ss_cold, 3.197 ns at ff_hot, 5.752 ns at fs_cold and 7.339 ns at sf_cold (read bench, CI run of commit 6242071 on a clean clone, extracted column).
    * - Low, write
      - at least write_cycle
-     - 5.390 ns at tt, 4.238 ns at ff_hot and 7.798 ns at fs_cold (write bench, CI run of commit 2e6f9fa on a clean clone, extracted column). At ss_cold (11.41 ns) and sf_cold (10.00 ns) the bench's next rising clock, 10 ns after the fall, ended the write window before it closed by itself, so these two figures show the bench's low phase, not the window. The cell had been written by then (write time 1.253 ns and 1.222 ns from WWL), and the march wrote and read back every word at both corners.
+     - 5.698 ns at tt, 4.471 ns at ff_hot and 8.150 ns at fs_cold (write bench, CI run of commit 6242071 on a clean clone, extracted column). At ss_cold (11.97 ns) and sf_cold (10.60 ns) the bench's next rising clock, 10 ns after the fall, ended the write window before it closed by itself, so these two figures show the bench's low phase, not the window. The cell had been written by then (write time 1.247 ns and 1.182 ns from WWL), and the march wrote and read back every word at both corners.
 
 Every bench at the five corners holds clk low for 10 ns in each read and write, and with it the march wrote and read
-back every word at each corner (CI run of commit 2e6f9fa on a clean clone, extracted column). The trim search ran with a 5 ns low phase at 1.8 V and
+back every word at each corner (CI run of commit 6242071 on a clean clone, extracted column). The trim search ran with a 5 ns low phase at 1.8 V and
 27 C. Keep the low phase at or above the longest of these figures with margin, for example 10 ns as in the benches.
 
 In every bench the inputs change 1 ns after the previous falling clock edge and then hold until 1 ns after the
@@ -162,21 +162,21 @@ read_access) is the part of it from RWL at 50%, which the trim sets.
      - ff_hot
      - fs_cold
      - sf_cold
-   * - clk falling at 50% to the slowest dout edge at 50% (clk_to_dout)
-     - 3.044 ns
-     - 6.389 ns
-     - 2.529 ns
-     - 4.612 ns
-     - 4.945 ns
-   * - RWL rising at 50% to the same dout edge (read_access)
-     - 1.880 ns
-     - 3.944 ns
-     - 1.458 ns
-     - 2.913 ns
-     - 2.832 ns
+   * - clk falling at 50% to latched data (clk_to_dout)
+     - 3.033 ns
+     - 6.612 ns
+     - 2.524 ns
+     - 4.572 ns
+     - 5.336 ns
+   * - RWL rising at 50% to latched data (read_access)
+     - 1.522 ns
+     - 3.130 ns
+     - 1.220 ns
+     - 2.308 ns
+     - 2.359 ns
 
-These figures come from the read bench in the CI run of commit 2e6f9fa on a clean clone (extracted column, the other blocks as schematics), with the
-trim code 1 that the search returned at every corner. At tt the falling clk pin leads RWL by 1.164 ns.
+These figures come from the read bench in the CI run of commit 6242071 on a clean clone (extracted column, the other blocks as schematics), with the
+trim code 1 that the search returned at every corner. At tt the falling clk pin leads RWL by 1.510 ns.
 
 The read bench reads word 15 after word 14, which holds the inverse word, so that every dout bit toggles, and
 clk_to_dout_ns is measured on that read. The bench drives each input pin through a kit buffer
@@ -193,7 +193,7 @@ Both pull-ups of the cell are the kit's thick-oxide PMOS (pfet_g5v0d10v5, W = 0.
 gate-induced drain leakage is far below that of a thin-oxide device. A stored 0 holds Q low through the wide access
 device into BL, and a stored 1 holds QB low through the two access devices into BLB, with both bitlines held low.
 The hold needs no bias network, and it holds at every process, at both ends of the supply range and at -40 C, 27 C
-and 105 C. The figures below come from the CI run of commit 2e6f9fa on a clean clone.
+and 105 C. The figures below come from the CI run of commit 6242071 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ and 105 C. The figures below come from the CI run of commit 2e6f9fa on a clean c
      - extracted column
    * - Hold leakage at ff_hot, 70% of cells storing 0
      - at most 20 nA a bit
-     - 8.01 nA a bit (the stretch goal of 5 nA is missed)
+     - 4.861 nA a bit (the stretch goal of 5 nA is met)
      - extracted column
    * - Bit errors with the supply at 1.2 V, ss, 0 C and 70 C (stretch)
      - 0
@@ -231,7 +231,7 @@ and 105 C. The figures below come from the CI run of commit 2e6f9fa on a clean c
 No wake time is needed after power-up. The power-up bench starts the supply at 60% of VDD with a read access stuck
 on and the replica bitline low, ramps it to VDD in 8 ns, and clocks the macro from 10 ns. The macro ends the stray
 access by itself, takes a write at the first clock, and reads the four words that it wrote back (0 bit errors at
-all five corners, CI run of commit 2e6f9fa on a clean clone, extracted column). Note that the bench does not start
+all five corners, CI run of commit 6242071 on a clean clone, extracted column). Note that the bench does not start
 the supply from 0 V.
 
 Trim procedure
@@ -271,16 +271,16 @@ below come from the model bench's run of sense_timing stepped through the codes 
      - Step
      - Run
    * - tt, 1.8 V, 27 C (the specification's 0.08 ns to 0.16 ns)
-     - 0.1035 ns to 0.1200 ns, smallest and largest of the seven
-     - CI run of commit 2e6f9fa on a clean clone
+     - 0.1137 ns to 0.1200 ns, smallest and largest of the seven
+     - CI run of commit 6242071 on a clean clone
    * - ss, 1.5 V, 105 C
-     - 0.2379 ns, the mean of the seven (codes 0 and 7 only were run)
-     - CI run of commit 2e6f9fa on a clean clone
+     - 0.2406 ns, the mean of the seven (codes 0 and 7 only were run)
+     - CI run of commit 6242071 on a clean clone
    * - ss, 1.5 V, -40 C (ss_cold)
-     - 0.2259 ns to 0.2461 ns, smallest and largest of the seven
-     - CI run of commit 2e6f9fa on a clean clone
+     - 0.2418 ns to 0.2459 ns, smallest and largest of the seven
+     - CI run of commit 6242071 on a clean clone
 
-With the code searched at each process, every read row of the five corners is met (CI run of commit 2e6f9fa on a clean clone, extracted column). In
+With the code searched at each process, every read row of the five corners is met (CI run of commit 6242071 on a clean clone, extracted column). In
 this cut the search passes at code 0 at every process and returns code 1, so the project row that asks code 0 to
 fail and the first passing code to lie between 1 and 5 is not met (see Open items).
 
@@ -312,7 +312,7 @@ cycle after the read.
      - 0
      -
 
-These figures come from the CI run of commit 2e6f9fa on a clean clone (RTL through the stock flow).
+These figures come from the CI run of commit 6242071 on a clean clone (RTL through the stock flow).
 
 Results
 -------
@@ -327,7 +327,7 @@ temperature and code. Its parameters are fitted at each corner to block runs of 
 supply and temperature, and at every corner its read access is compared with a read of the whole transistor macro
 at the corner with the code that the search around the model returned (row model_agreement, at most 15%, see
 Results). The plots below are drawn by ``make plots`` from the model sweep (doc/model_sweep.csv, written by ``make
-model-sweep`` from the parameter files of the model bench's runs at commit 2e72c63), and each plot's title names
+model-sweep`` from the parameter files of the model bench's runs at commit 7958cbe), and each plot's title names
 that run. Below 27 C the model's leakage is extrapolated from block runs at 27 C and 105 C, because a short hold at
 -40 C shows the settling of the cells rather than their leakage, so the leakage curves under 27 C are estimates.
 
@@ -372,8 +372,6 @@ while one stands.
    * - First passing code of the search
      - Code 0 passes at 1.8 V and 27 C at every process, so the search returns code 1. The output latches stay
        open for a pulse after sae, which leaves them time to take the word even at code 0.
-   * - Hold leakage stretch goal
-     - 8.01 nA a bit at ff_hot against the 5 nA stretch goal, which gates nothing.
    * - Write timing chain
      - The delay cells of the write window have slow internal edges at -40 C. At ss_cold and sf_cold the window
        outlasts the 10 ns low phase of the benches, whose rising clock then ends it. A chain with sharper edges is

@@ -235,8 +235,11 @@ The slower replica lets code 0 pass the search by a wider margin still, so the p
 guard of one step can't hold a weak cell of the array at ss_cold, so margin against such a cell has to come from the
 replica.
 
-Read energy over its limit (open)
----------------------------------
+Read energy over its limit
+--------------------------
+
+This entry records the first drawn column. The row is met since the periphery was redrawn around the capture with
+one clock (see "Capture with one clock" and "Replica loaded like two columns" below).
 
 The energy bench at tt gives 10.56 pJ a read on the extracted column (``signoff sim signoff/sram16x16.toml energy
 --corner tt``, commit 9dabada), against the 6 pJ of the specification. A copy of the energy deck of commit b8e123e
@@ -657,3 +660,14 @@ from 0.734 VDD to 0.961 VDD (``signoff sim ... read --corner ss_cold -j 3 --samp
 circuits are those of commit 1e961ca), against 4.132 ns at worst before the redraw. The hold leakage at ff_hot fell
 from 8.01 nA to 4.861 nA a bit, under the 5 nA stretch goal, with no hold errors (``signoff sim ... leakage --corner
 ff_hot -j 1 --samples 0``, commit 01a8a3c), since the replica and the capture hold fewer devices.
+
+Starving device at minimum length no longer caught
+--------------------------------------------------
+
+The planted fault that draws the trim steps' starving NMOS at minimum length was caught by trim_step_min in the CI
+runs of the previous cut. In the clean-clone CI run of commit 6242071 it shortened the steps at tt to 0.0877 ns to
+0.0971 ns, against 0.1137 ns to 0.1200 ns without it, so the smallest step stayed above the row's 0.08 ns and no
+row went from pass to fail. Without the fault the smallest step is 0.1137 ns, against 0.1035 ns in the CI run of
+commit 2e6f9fa, and the same fault then took it under 0.08 ns. The cause of the rise was not isolated. The fault
+stays in, and it stands in signoff/pending as a planted fault that is not caught. Every other row of that run was
+met or pending, the read energy at 5.8285 pJ, and the run took 2867 s.

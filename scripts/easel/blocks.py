@@ -213,7 +213,7 @@ def pulse_gates(supply, control_text=None):
 
 
 def clear_source(windows):
-    """clk_b source: high but low over each window, in which the done state clears."""
+    """clk_b source: high but low over each window, in which the done state and the pulse's own clear."""
     points = [(0, 0 if windows[0][0] <= 0 else "{vdd}")]
     for start, end in windows:
         if start > 0:
@@ -282,8 +282,8 @@ def timing_deck(setting, wires, own):
         "xtim rwl_en trim0 trim1 trim2 sae vtim 0 sense_timing",
         "",
         "* lat pulse of the control, loaded like 16 columns",
-        "* clk_b is low for the first 0.5 ns only, to clear the done state: the done gate holds itself, so the",
-        "* operating point could start a run with done high.",
+        "* clk_b is low for the first 0.5 ns only, to clear the done state and the pulse's own: both gates hold",
+        "* themselves, so the operating point could start a run with either one high.",
         clear_source([(0.0, 0.5e-9)]),
         "xdrv_clkb clkb_src 0 0 vbench vbench clk_b bench_buf_2",
         *pulse_gates("vtim"),

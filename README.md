@@ -14,8 +14,9 @@ schematics, and the top level is generated from a script. Thick-oxide pull-ups h
 process, supply and temperature of the hold bench. A real-number SystemVerilog model of the macro, fitted at each
 corner to block runs of the transistors, gives read access, BLB difference and hold leakage over the whole supply
 and temperature range, and the trim controller has its own self-checking bench on that model, a reset test and a
-run of the kit's stock OpenROAD flow. doc/datasheet.rst is the user guide for a SoC team. Two rows are still open
-(see Results): the read energy and the first passing code of the trim search. This cut is not signed off.
+run of the kit's stock OpenROAD flow. doc/datasheet.rst is the user guide for a SoC team. One row is still open
+(see Results), the first passing code of the trim search, and one planted fault is not caught. This cut is not
+signed off.
 
 ```
              addr[3:0] cs we     clk              trim[2:0]
@@ -135,7 +136,7 @@ of VDD (row sense_trip, at most 0.65 VDD at every corner).
 
 ## Results
 
-Every figure below comes from the CI run of commit 2e6f9fa on a clean clone (`.ci/run`, 2026-12-26, 8 cores), which
+Every figure below comes from the CI run of commit 6242071 on a clean clone (`.ci/run`, 2026-12-27, 8 cores), which
 prints every row at every corner. In every whole-macro bench the column is the netlist extracted from its layout
 (Magic, wiring capacitance) and the row decoder, sense timing and control are their schematics; signoff's table calls
 such a mixed run "on the schematic". The cell-level rows (write margin, hold) run on the cell and decoder schematics,
@@ -147,50 +148,52 @@ scripts/datasheet_tables.py.
 | Figure | Specification | tt | ss_cold | fs_cold | sf_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | March bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, RWL at 50% to captured data (ns) | at most 4.5 | 1.880 | 3.944 | 2.913 | 2.832 | 1.458 |
-| BLB difference at sae (VDD) | at least 0.3 | 0.957 | 0.998 | 0.968 | 1.000 | 0.904 |
-| Model against transistors, read access (%) | at most 15 | 1.381 | 0.995 | 0.777 | 1.886 | 0.267 |
-| Model's worst read access over 1.5 V to 1.95 V, -40 C to 105 C (ns, project row) | at most 4.5 | 2.815 | 3.983 | 3.051 | 2.885 | 2.191 |
-| Model's worst BLB difference over the same grid (VDD, project row) | at least 0.3 | 0.913 | 0.927 | 0.893 | 0.932 | 0.893 |
-| Falling clk pin to captured data (ns, reported) | | 3.044 | 6.389 | 4.612 | 4.945 | 2.529 |
+| Read access, RWL at 50% to latched data (ns) | at most 4.5 | 1.522 | 3.130 | 2.308 | 2.359 | 1.220 |
+| BLB difference at sae (VDD) | at least 0.3 | 0.870 | 0.953 | 0.854 | 0.964 | 0.787 |
+| Model against transistors, read access (%) | at most 15 | 0.598 | 0.970 | 0.474 | 1.018 | 2.195 |
+| Model's worst read access over 1.5 V to 1.95 V, -40 C to 105 C (ns, project row) | at most 4.5 | 2.265 | 3.160 | 2.399 | 2.383 | 1.772 |
+| Model's worst BLB difference over the same grid (VDD, project row) | at least 0.3 | 0.826 | 0.855 | 0.786 | 0.866 | 0.677 |
+| Falling clk pin to latched data (ns, reported) | | 3.033 | 6.612 | 4.572 | 5.336 | 2.524 |
 | dout bits moving in a repeated read (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.513 | 1.253 | 0.788 | 1.222 | 0.442 |
+| Write time, WWL at 50% to Q at 90% (ns) | at most 1.5 | 0.511 | 1.247 | 0.786 | 1.182 | 0.442 |
 | First passing code of the search (project row) | 1 to 5 | 0 (open) | 0 (open) | 0 (open) | 0 (open) | 0 (open) |
 | Power-up with a read access stuck on, bit errors (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Sense trip, BLB level at half-VDD output (VDD, project row) | at most 0.65 | 0.523 | 0.533 | 0.608 | 0.480 | 0.534 |
 
 The model's grid rows come from a 3 by 3 grid of 1.5 V, 1.8 V and 1.95 V and -40 C, 27 C and 105 C with the
 searched code. `make model-sweep` on a 50 mV and 5 C grid gave the same worst figures (doc/model_sweep.rst,
-parameter files of commit 2e72c63, whose circuits are those of 2e6f9fa).
+parameter files of the model bench runs of commit 7958cbe, whose circuits are those of 6242071).
 
 | Figure | Specification | Result | Where |
 |---|---|---|---|
-| Read access with mismatch, 10 samples | at most 4.5 ns | 4.132 ns at worst | ss_cold |
-| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.965 VDD at worst | ss_cold |
+| Read access with mismatch, 10 samples | at most 4.5 ns | 3.320 ns at worst | ss_cold |
+| BLB difference at sae with mismatch, 10 samples | at least 0.3 VDD | 0.734 VDD at worst | ss_cold |
 | Write margin, mean less 3 sigma of 40 samples | at least 300 mV | 663.9 mV | ss_cold (cell schematic) |
-| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 8.01 nA a bit (stretch missed) | ff_hot |
+| Hold leakage, 70% of cells storing 0 | at most 20 nA a bit (stretch 5 nA) | 4.861 nA a bit (stretch met) | ff_hot |
 | Hold errors after 20 us with the clock stopped (project rows) | 0 | 0 bits at ff_hot, 0 bits at fs, 1.95 V, 105 C | ff_hot; fs_cold moved to 1.95 V, 105 C |
 | Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.66 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
 | QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.11 mV at worst | fs, 1.95 V, 27 C; the same points |
 | The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.06 mV, QB 85.25 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
-| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 10.56 pJ (open) | tt |
+| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 5.829 pJ | tt |
 | Read errors of the energy bench (project row) | 0 | 0 bits | tt |
-| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.1035 ns to 0.1200 ns | tt (sense timing block run of the model bench) |
+| Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.1137 ns to 0.1200 ns | tt (sense timing block run of the model bench) |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
 | Trim controller's bench on the model, failed checks | 0 | 0 | RTL and model |
 | Trim controller's reset test, unknown outputs | 0 | 0 | RTL |
 | Trim controller's flow: route violations | 0 | 0 | sky130hd, stock flow |
 | Trim controller's flow: setup and hold slack, slow | at least 0 ns | 1.808 ns and 1.084 ns | ss_n40C_1v44, 48 MHz, 5% derate |
 | Trim controller's flow: setup and hold slack, fast | at least 0 ns | 8.791 ns and 0.214 ns | ff_n40C_1v95 |
-| Column area, bounding box (reported) | | 1032.9 um2 | drawn column |
-| RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.472 ns to 0.902 ns (fs_cold) | extracted column, five corners |
+| Column area, bounding box (reported) | | 710.8 um2 | drawn column |
+| RWL of row 15 to BLB at 0.5 VDD, column alone (project row) | at most 2.4 ns | 0.364 ns to 0.701 ns (fs_cold) | extracted column, five corners |
 
 The write margin row is mean less three sigma of the 40 samples. The README of the previous cut gave 757 mV there,
 which is the nominal run's figure that signoff also prints, not the statistic.
 
-In that run the planted faults were caught: the broken BLB strap of the layout by LVS, the trim step starved too
-long by trim_step_max and the starving device drawn at minimum length by trim_step_min (both on the model bench's
-sense timing run, whose steps set the model's t_step), the precharge gate without its inversion by the energy
-bench's read errors, and the search's clamp at 7 dropped by the controller's bench.
+In that run four of the five planted faults were caught: the broken BLB strap of the layout by LVS, the trim step
+starved too long by trim_step_max (on the model bench's sense timing run, whose steps set the model's t_step), the
+precharge gate without its inversion by the energy bench's read errors, and the search's clamp at 7 dropped by the
+controller's bench. The starving device drawn at minimum length was not caught: it shortened the steps at tt to
+0.0877 ns to 0.0971 ns, still above the 0.08 ns of trim_step_min, so it stands in signoff/pending as a miss.
 
 The rows marked open are not met, and they are listed with their reasons in signoff/pending, which CI prints with
 the parts that are not built yet. The energy bench also prints each block's share of the worse read, which gate
@@ -211,8 +214,7 @@ between them.
 | decoder, RWL and dummy row | decoder_pj | 0.744 | 0.738 |
 | read energy | read_pj | 10.556 | 5.829 |
 
-The clean-clone CI runs of this cut take over the 60 minutes that the project allows (see Run time), and
-signoff/pending lists that as ci_time.
+The clean-clone CI run of this cut took 48 minutes (see Run time), within the 60 minutes that the project allows.
 doc/crossings.rst holds the shortest bench of each block at the crossings of the supply and temperature ranges.
 
 ## Running it
@@ -263,43 +265,34 @@ the leakage bench at ff_hot it moved leak_na_per_bit from 8.0105 to 8.0098 nA (`
 analysis from 84 s to 70 s with every measure the same to the last digit (plain ngspice with signoff's start-up
 file, two runs side by side).
 
-The CI run of commit 2e6f9fa on a clean clone took about 80 minutes on 8 cores with 7 jobs, over the 60 minutes that
-the project allows: 4762 s for the macro's sign-off, of which 4359 s for its specification
-rows and 402 s for its four planted circuit and logic faults, which run after them, and 11 s for the drawn column. It
-ended in SIGNOFF OPEN for the macro, with only rows of signoff/pending failing, and SIGNOFF PASS for the column. Each
-job's time below runs from the start to the end of its simulation in that run, on one core beside six others.
+The CI run of commit 6242071 on a clean clone took 2867 s, about 48 minutes, on 8 cores with 7 jobs: 2849 s for
+the macro's sign-off, of which 2600 s for its specification rows and 248 s for its four planted circuit and logic
+faults, which run after them, and 8 s for the drawn column. It ended in SIGNOFF FAIL for the macro, because the
+planted fault of the trim's starving device at minimum length was not caught and was not yet on the pending list,
+and SIGNOFF PASS for the column; its only failing row, first_code, is pending. The table gives each bench's
+simulation time in that run, summed from the ngspice times in its runs' logs (for the flow, from its files), each
+run on one core beside six others.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) |
 |---|---|---|---|
-| march (search, then 64 cycles) | 5 | 171.2 | 37.7 |
-| read (search, then three reads), with 10 mismatch samples | 15 | 165.0 | 11.8 |
-| model (block runs, fit, model in Icarus, one transistor read) | 5 | 35.3 | 7.4 |
-| retention | 2 | 25.2 | 12.7 |
-| leakage | 2 | 24.2 | 12.2 |
-| powerup | 5 | 22.6 | 6.0 |
-| hold (cells and decoder) | 110 | 22.2 | 1.7 |
-| write | 5 | 16.9 | 3.6 |
-| energy | 1 | 6.7 | 6.7 |
-| flow (stock OpenROAD flow, two threads) | 1 | 2.4 | 2.4 |
-| write margin (cell) | 40 | 0.6 | 0.0 |
+| march (search, then 64 cycles) | 5 | 105.3 | 23.3 |
+| read (search, then three reads), with 10 mismatch samples | 15 | 96.4 | 6.6 |
+| model (block runs, fit, model in Icarus, one transistor read) | 5 | 17.9 | 3.8 |
+| leakage | 2 | 14.5 | 7.3 |
+| retention | 2 | 14.4 | 7.3 |
+| powerup | 5 | 13.9 | 3.6 |
+| write | 5 | 11.2 | 3.4 |
+| hold (cells and decoder) | 110 | 10.2 | 0.7 |
+| energy | 1 | 4.2 | 4.2 |
+| flow (stock OpenROAD flow, two threads) | 1 | 1.1 | 1.1 |
+| sense trip | 5 | 0.9 | 0.2 |
+| write margin (cell) | 40 | 0.3 | 0.0 |
 | logic (Icarus) | 1 | 0.0 | 0.0 |
 
-Most of the overrun is the machine, not the new benches. The benches that this run shares with the CI run of commit
-324a36b (55 minutes, 338 core-minutes, on an earlier machine of this workplace) took 455 core-minutes against 334,
-36% longer with the same circuits and decks: a march took 1961 s to 2260 s against at most 1602 s. The model bench
-adds 35 core-minutes and its two fault reruns at tt, the flow 2.4, and the trim bench that it replaces had taken 3.7.
-Scaled by that ratio, this run would have taken about 59 minutes on the earlier machine, an estimate that no run
-has checked. The time of a run varies with the machine: clean-clone runs of commit 324a36b's tree took 2721 s to 3540 s.
-The machine's used memory peaked at 20.8 GB of 23 with seven whole-macro simulations at once, sampled every 5 s
-during the run of commit 2e6f9fa, so `.ci/run` still gives each job 3 GB and starts at most 7.
-
-The clean-clone CI run of commit 2d66f37 (2026-12-27) took 4333 s, about 72 minutes: 4307 s for the macro's
-sign-off, of which 3920 s for its rows and 387 s for its faults, and 16 s for the column. Its benches took 438
-core-minutes (marches 152.4, reads 140.0, model 28.2, leakage 23.8, retention 24.1, power-up 23.6, hold 21.0,
-write 14.5, energy 5.9, sense trip 2.1, flow 2.1), measured from the files of each run folder. That run ended in
-SIGNOFF FAIL, because its replica wordline cut-off broke the model bench at sf_cold, and that change is taken back
-(design notes); its other rows were met or pending. The design notes record the integration settings that were
-tried to shorten the runs and why none is used.
+The clean-clone CI runs of the previous cut took 72 minutes (commit 2d66f37) and 80 minutes (commit 2e6f9fa), with
+40 devices in each column's periphery against 30 now. The design notes record the integration
+settings that were tried earlier to shorten the runs and why none is used. `.ci/run` gives each job 3 GB and starts
+at most 7, because seven whole-macro simulations at once peaked at 20.8 GB of 23 in the run of commit 2e6f9fa.
 
 ## Files
 
