@@ -269,7 +269,9 @@ The CI run of commit 6242071 on a clean clone took 2867 s, about 48 minutes, on 
 the macro's sign-off, of which 2600 s for its specification rows and 248 s for its four planted circuit and logic
 faults, which run after them, and 8 s for the drawn column. It ended in SIGNOFF FAIL for the macro, because the
 planted fault of the trim's starving device at minimum length was not caught and was not yet on the pending list,
-and SIGNOFF PASS for the column; its only failing row, first_code, is pending. The table gives each bench's
+and SIGNOFF PASS for the column; its only failing row, first_code, is pending. The clean-clone CI run of commit
+bf3a817, with that fault on the pending list and the same circuits, took 2931 s, about 49 minutes, and ended in
+SIGNOFF OPEN for the macro and SIGNOFF PASS for the column, with exit 0. The table gives each bench's
 simulation time in that run, summed from the ngspice times in its runs' logs (for the flow, from its files), each
 run on one core beside six others.
 
