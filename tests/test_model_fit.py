@@ -113,11 +113,14 @@ def test_a_garbled_parameter_file_fails(tmp_path, line, message):
         fit.read_parameters(path)
 
 
-def test_a_parameter_file_missing_a_name_fails(tmp_path):
-    text = (CASES / "model_parameters_known.txt").read_text().replace("t_step_temp 0\n", "")
+@pytest.mark.parametrize("line, name", [("t_step_temp 0\n", "t_step_temp"),
+                                        ("t_open_ln0 -2.30258509299\n", "t_open_ln0")])
+def test_a_parameter_file_missing_a_name_fails(tmp_path, line, name):
+    text = (CASES / "model_parameters_known.txt").read_text()
+    assert line in text
     path = tmp_path / "short.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError, match="no value for t_step_temp"):
+    path.write_text(text.replace(line, ""))
+    with pytest.raises(MeasureError, match=f"no value for {name}"):
         fit.read_parameters(path)
 
 
@@ -158,11 +161,3 @@ def test_the_opening_edge_is_a_parameter_of_the_sense_timing_run():
     assert [name for name in fit.parameter_names() if name.startswith("t_open_")] == [
         "t_open_ln0", "t_open_inv_v", "t_open_temp", "t_open_inv_v_temp"]
     assert fit.BLOCK_RUN["t_open"] == "sense timing"
-
-
-def test_a_parameter_file_without_the_opening_edge_fails(tmp_path):
-    text = (CASES / "model_parameters_known.txt").read_text().replace("t_open_ln0 -2.30258509299\n", "")
-    path = tmp_path / "no_open.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError, match="no value for t_open_ln0"):
-        fit.read_parameters(path)
