@@ -254,8 +254,9 @@ production search.
    trim[2:0] of the search carries the code under test while it runs and the result once done is raised, so it can
    drive the macro's trim pins directly.
 
-When no code passes, fail is raised, the search ends with done, and code[2:0] and trim[2:0] are left at 7. That
-code is not a trimmed code, so treat the part as failed.
+When no code passes, fail is raised and the search ends with done. code[2:0] and trim[2:0] are then 7 after a
+search started from reset, but a search started again without a reset keeps the previous search's result there, so
+judge every search by fail, not by its code, and treat the part as failed when fail is raised.
 
 trim_search keeps its result in its flops only until rst_n falls or the supply is lost. If you search at
 production test, store the code and drive it on trim[2:0] from power-up on, at every supply and temperature of the
@@ -316,6 +317,9 @@ These figures come from the CI run of commit 6242071 on a clean clone (RTL throu
 
 Results
 -------
+
+Read energy is given with each dout driving one sky130_fd_sc_hd__buf_1 input and no wire. Wire on dout is charged
+from the macro's supply and adds to it.
 
 .. include:: datasheet_results.rst
 

@@ -174,7 +174,7 @@ parameter files of the model bench runs of commit 7958cbe, whose circuits are th
 | Q of a stored 0 in a settled hold (project row) | at most 100 mV | 11.66 mV at worst | fs, 1.95 V, 105 C; every process at 1.5 V and 1.95 V, -40, 27 and 105 C |
 | QB of a stored 1 in a settled hold (project row) | at most 100 mV | 8.11 mV at worst | fs, 1.95 V, 27 C; the same points |
 | The same with mismatch, 40 samples at each end | at most 100 mV | Q 30.06 mV, QB 85.25 mV at worst | fs_cold moved to 1.95 V, at -40 C and 105 C |
-| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF | at most 6 pJ | 5.829 pJ | tt |
+| Read energy, the worse of 0x5555 after 0xAAAA and 0xFFFF after 0xFFFF, each dout driving one sky130_fd_sc_hd__buf_1 input and no wire | at most 6 pJ | 5.829 pJ | tt |
 | Read errors of the energy bench (project row) | 0 | 0 bits | tt |
 | Trim step, smallest and largest (project rows) | 0.08 ns to 0.16 ns | 0.1137 ns to 0.1200 ns | tt (sense timing block run of the model bench) |
 | Retention at 1.2 V (stretch) | 0 bit errors | 0 bits at 0 C and at 70 C | ss_cold moved to 0 C and 70 C |
